@@ -1,0 +1,106 @@
+# ==============================================================================
+# runner.py   ngspice batch runner with strict error checks
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+
+# Lines that void a run. A failed measure keeps its old value in ngspice, so
+# it is treated as an error too.
+ERROR_PATTERNS = [
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"\berror:", re.IGNORECASE),
+    re.compile(r"\bmeas(ure)?\b.*failed", re.IGNORECASE),
+    re.compile(r"out of interval", re.IGNORECASE),
+    re.compile(r"failed to", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"no convergence", re.IGNORECASE),
+    re.compile(r"gmin stepping failed", re.IGNORECASE),
+    re.compile(r"source stepping failed", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def check_log(text):
+    """Raise on the first line that marks a failed simulation."""
+    for line in text.splitlines():
+        for pattern in ERROR_PATTERNS:
+            if pattern.search(line):
+                raise SimulationError(f"ngspice: {line.strip()}")
+
+
+def parse_figures(text):
+    """Figures printed as 'name = number'; a non-numeric value is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            value = float(match.group(2))
+            if value != value:
+                raise SimulationError(f"figure {match.group(1)} is nan")
+            figures[match.group(1)] = value
+    return figures
+
+
+def run_deck(deck_text, workdir, name, expect=(), timeout_s=3600):
+    """Run one batch deck and return its figures, raising on any failure."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+
+    env = dict(os.environ)
+    env.setdefault("OMP_NUM_THREADS", "1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=workdir, env=env, capture_output=True, text=True, timeout=timeout_s,
+        )
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice timed out") from error
+
+    text = result.stdout + "\n" + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    check_log(text)
+
+    figures = parse_figures(text)
+    missing = [key for key in expect if key not in figures]
+    if missing:
+        raise SimulationError(f"{name}: missing figures {', '.join(missing)}, see {log}")
+    return figures
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors into x and y arrays."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing output {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"garbled output {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"output {path} has shape {data.shape}, expected {2 * columns} columns")
+    x = data[:, 0]
+    y = data[:, 1::2]
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"output {path} holds non-finite values")
+    return x, y

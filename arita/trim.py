@@ -1,0 +1,199 @@
+# ==============================================================================
+# trim.py   Trim search and trimmed figures of the amplifier
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from arita import measure, search
+from arita.bias import IREF_DESIGN_A, RREF_NET, RREF_OHM
+from arita.runner import SimulationError, read_wrdata, run_deck
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CLOCK_HZ = 200e6
+CLOCK_PP_V = 4e-3
+TRAN_CYCLES = 60
+FOURIER_CYCLES = 20
+
+SEARCH_SWEEP = "ac dec 100 100e6 400e6"
+FINAL_SWEEP = "ac dec 200 50e6 1e9"
+
+
+class Setting:
+    """Operating conditions handed over by signoff."""
+
+    def __init__(self, environ):
+        try:
+            self.corner = environ["SIGNOFF_CORNER"]
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.workdir = Path(environ["SIGNOFF_DIR"])
+        except KeyError as error:
+            raise SystemExit(f"trim: {error.args[0]} is not set") from error
+        except ValueError as error:
+            raise SystemExit(f"trim: bad SIGNOFF_VDD: {error}") from error
+        self.seeded = bool(environ.get("SIGNOFF_SEED", "").strip())
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def code_sources(vdd):
+    lines = []
+    for pin in ["gm2", "gm1", "gm0", "ca3", "ca2", "ca1", "ca0", "cb3", "cb2", "cb1", "cb0"]:
+        lines.append(f"v{pin} {pin} 0 dc 0")
+    return "\n".join(lines)
+
+
+def alter_codes(codes, vdd):
+    lines = []
+    for name, width in (("gm", 3), ("ca", 4), ("cb", 4)):
+        bits = search.code_bits(codes[name], width)
+        for index, bit in enumerate(bits):
+            pin = f"{name}{width - 1 - index}"
+            lines.append(f"alter v{pin} dc = {vdd if bit else 0}")
+    return lines
+
+
+def deck(setting, title, body):
+    half = CLOCK_PP_V / 2
+    period = 1 / CLOCK_HZ
+    return f"""* ARITA trim, {title}
+.include {setting.header}
+.include {setting.netlist}
+.include {ROOT}/cells/arita.spice
+
+vdd vdd 0 dc {setting.vdd}
+vsrc src 0 dc 0 ac 1 pulse({-half} {half} 0 100p 100p {period / 2 - 100e-12} {period})
+rsrc src in 200 noisy=0
+xdut in out vdd 0 gm2 gm1 gm0 ca3 ca2 ca1 ca0 cb3 cb2 cb1 cb0 arita
+cload out 0 200f
+{code_sources(setting.vdd)}
+
+.control
+set num_threads=1
+op
+let iref = v({RREF_NET}) / {RREF_OHM}
+echo "iref_a = $&iref"
+{body}
+.endc
+.end
+"""
+
+
+def check_bias(figures):
+    current = figures.get("iref_a")
+    if current is None:
+        raise SimulationError("bias reference current was not printed")
+    if current < 0.5 * IREF_DESIGN_A:
+        raise SimulationError(f"bias reference current {current:.3e} A is below half its design value")
+
+
+def sweep_points(setting, name, points):
+    """One ngspice session: an AC sweep at each set of codes, in order."""
+    body = []
+    for index, codes in enumerate(points):
+        body += alter_codes(codes, setting.vdd)
+        body += [SEARCH_SWEEP, "let g = db(v(out))", f"wrdata {name}_{index}.txt g", "destroy all"]
+    figures = run_deck(deck(setting, name, "\n".join(body)), setting.workdir, name, expect=["iref_a"])
+    check_bias(figures)
+
+    bands = []
+    for index in range(len(points)):
+        freq, gain = read_wrdata(setting.workdir / f"{name}_{index}.txt", 1)
+        band = measure.passband(freq, gain[:, 0])
+        bands.append((band["centre"] / 1e6, band["bandwidth"] / 1e6))
+    return bands
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def run_search(setting):
+    nominal = dict(search.NOMINAL)
+
+    gm_points = [dict(nominal, gm=code) for code in search.GM_CODES]
+    gm_bands = sweep_points(setting, "search_gm", gm_points)
+    untrimmed = gm_bands[nominal["gm"]][0]
+    print(f"fc_untrimmed_mhz = {untrimmed:.4f}")
+    print(f"fc_untrimmed_err_pct = {search.error_pct(untrimmed):.4f}")
+    gm = search.pick_gm_code({code: gm_bands[code][0] for code in search.GM_CODES})
+
+    common = search.common_cap_points()
+    common_points = [dict(gm=gm, ca=ca, cb=cb) for ca, cb in common]
+    common_bands = sweep_points(setting, "search_common", common_points)
+    start = search.pick_common_cap({point: band[0] for point, band in zip(common, common_bands)})
+
+    local = search.local_cap_points(start)
+    local_points = [dict(gm=gm, ca=ca, cb=cb) for ca, cb in local]
+    local_bands = sweep_points(setting, "search_local", local_points)
+    ca, cb = search.pick_cap_pair(dict(zip(local, local_bands)))
+
+    codes = dict(gm=gm, ca=ca, cb=cb)
+    print(f"gm_code = {gm}")
+    print(f"ca_code = {ca}")
+    print(f"cb_code = {cb}")
+    return codes, dict(zip(local, local_bands))[(ca, cb)]
+
+
+# ------------------------------------------------------------------------------
+# Figures at the trimmed codes
+# ------------------------------------------------------------------------------
+
+def run_final(setting, codes):
+    period = 1 / CLOCK_HZ
+    stop = TRAN_CYCLES * period
+    body = alter_codes(codes, setting.vdd) + [
+        FINAL_SWEEP,
+        "let g = db(v(out))",
+        "wrdata final_ac.txt g",
+        "destroy all",
+        "noise v(out) vsrc lin 1 200e6 200e6",
+        "let vn = inoise_spectrum",
+        'echo "input_noise_v = $&vn"',
+        "destroy all",
+        f"tran 5p {stop:.4e} 0 10p",
+        "wrdata final_tran.txt v(src) v(out)",
+    ]
+    figures = run_deck(deck(setting, "final", "\n".join(body)), setting.workdir, "final",
+                       expect=["iref_a", "input_noise_v"])
+    check_bias(figures)
+
+    freq, gain = read_wrdata(setting.workdir / "final_ac.txt", 1)
+    gain = gain[:, 0]
+    band = measure.passband(freq, gain)
+    time, waves = read_wrdata(setting.workdir / "final_tran.txt", 2)
+    tran_gain = measure.fourier_gain_db(time, waves[:, 0], waves[:, 1], CLOCK_HZ, FOURIER_CYCLES)
+
+    print(f"fc_mhz = {band['centre'] / 1e6:.4f}")
+    print(f"bw_mhz = {band['bandwidth'] / 1e6:.4f}")
+    print(f"gain_db = {band['peak_db']:.4f}")
+    print(f"rej_100m_db = {measure.rejection(freq, gain, 100e6):.4f}")
+    print(f"rej_400m_db = {measure.rejection(freq, gain, 400e6):.4f}")
+    print(f"noise_nv = {figures['input_noise_v'] * 1e9:.4f}")
+    print(f"tran_gain_db = {tran_gain:.4f}")
+
+
+def main():
+    setting = Setting(os.environ)
+    try:
+        codes, band = run_search(setting)
+        if setting.seeded:
+            print(f"fc_mhz = {band[0]:.4f}")
+            return 0
+        run_final(setting, codes)
+    except (SimulationError, measure.MeasurementError, search.SearchError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,178 @@
+* ARITA active-inductor real part, every gm and bank code
+
+* ==============================================================================
+* ai_re.sp   Inductor impedance, tank alone and with its driver
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Leg terminations for bias outputs that a set-up leaves unused
+* ------------------------------------------------------------------------------
+
+.subckt leg_sink_end leg vss
+xn leg leg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends leg_sink_end
+
+.subckt leg_source_end leg vdd
+xp leg leg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends leg_source_end
+
+vdd  vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Set-up A: tank alone on its real bias, loads removed
+* ------------------------------------------------------------------------------
+
+xbias_a vdd 0 gm2 gm1 gm0 vcm_a ib_in_a ib_mid_a ib_buf_a ibn_a ibp_a ica_a icb_a ibn_ax ibp_ax ica_ax icb_ax arita_bias
+xtank_a ta vcm_a ibn_a ibp_a ica_a icb_a c3 c2 c1 c0 vdd 0 arita_tank
+xe_a1 ib_in_a 0 leg_sink_end
+xe_a2 ib_mid_a 0 leg_sink_end
+xe_a3 ib_buf_a 0 leg_sink_end
+xe_a4 ibn_ax 0 leg_sink_end
+xe_a5 ica_ax 0 leg_sink_end
+xe_a6 ibp_ax vdd leg_source_end
+xe_a7 icb_ax vdd leg_source_end
+ia 0 ta dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* Set-up B1: tank with the input transconductor attached
+* ------------------------------------------------------------------------------
+
+xbias_b vdd 0 gm2 gm1 gm0 vcm_b ib_in_b ib_mid_b ib_buf_b ibn_b ibp_b ica_b icb_b ibn_bx ibp_bx ica_bx icb_bx arita_bias
+xtank_b tb vcm_b ibn_b ibp_b ica_b icb_b c3 c2 c1 c0 vdd 0 arita_tank
+xgmin_b in_b tb ib_in_b vdd 0 arita_gm_in
+rsrc_b in_b 0 200
+xe_b2 ib_mid_b 0 leg_sink_end
+xe_b3 ib_buf_b 0 leg_sink_end
+xe_b4 ibn_bx 0 leg_sink_end
+xe_b5 ica_bx 0 leg_sink_end
+xe_b6 ibp_bx vdd leg_source_end
+xe_b7 icb_bx vdd leg_source_end
+ib 0 tb dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* Set-up B2: tank with the interstage transconductor attached
+* ------------------------------------------------------------------------------
+
+xbias_c vdd 0 gm2 gm1 gm0 vcm_c ib_in_c ib_mid_c ib_buf_c ibn_cx ibp_cx ica_cx icb_cx ibn_c ibp_c ica_c icb_c arita_bias
+xtank_c tc vcm_c ibn_c ibp_c ica_c icb_c c3 c2 c1 c0 vdd 0 arita_tank
+xgmmid_c in_c tc ib_mid_c vdd 0 arita_gm_mid
+rsrc_c in_c 0 200
+xe_c1 ib_in_c 0 leg_sink_end
+xe_c3 ib_buf_c 0 leg_sink_end
+xe_c4 ibn_cx 0 leg_sink_end
+xe_c5 ica_cx 0 leg_sink_end
+xe_c6 ibp_cx vdd leg_source_end
+xe_c7 icb_cx vdd leg_source_end
+ic 0 tc dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* Unbiased twin, for the bank and the devices' own loss
+* ------------------------------------------------------------------------------
+
+* With every leg off the twin holds the same bank and switches, so its
+* admittance is taken from each set-up's to leave the gyrator's own. Its
+* node is held at vcm by 10 Mohm, which cancels in the difference.
+xtank_z tz vcm_a 0 vdd 0 vdd c3 c2 c1 c0 vdd 0 arita_tank
+rhold tz vcm_a 10meg
+iz 0 tz dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* Codes
+* ------------------------------------------------------------------------------
+
+vgm2 gm2 0 0
+vgm1 gm1 0 0
+vgm0 gm0 0 0
+vc3  c3  0 0
+vc2  c2  0 0
+vc1  c1  0 0
+vc0  c0  0 0
+
+.control
+set num_threads=1
+
+* loop vectors live in the const plot, which destroy leaves alone
+let high = @vdd[dc]
+let worst = 1e9
+let worst_a = 1e9
+let worst_b = 1e9
+let worst_c = 1e9
+let worst_gm = -1
+let worst_cap = -1
+let gm = 0
+let cap = 0
+
+op
+let iref = v(xbias_a.rtop) / 11.4k
+let iref_ua = iref * 1e6
+echo "iref_ua = $&iref_ua"
+if iref < 5u
+  echo "bias reference below half its design value, figures withheld"
+  quit 1
+end
+destroy all
+
+* gm code 0 first, where the loop lag is largest
+while gm < 8
+  let g2 = high * floor(gm / 4)
+  let g1 = high * (floor(gm / 2) - 2 * floor(gm / 4))
+  let g0 = high * (gm - 2 * floor(gm / 2))
+  alter vgm2 dc = $&g2
+  alter vgm1 dc = $&g1
+  alter vgm0 dc = $&g0
+  let cap = 0
+  while cap < 16
+    let b3 = high * floor(cap / 8)
+    let b2 = high * (floor(cap / 4) - 2 * floor(cap / 8))
+    let b1 = high * (floor(cap / 2) - 2 * floor(cap / 4))
+    let b0 = high * (cap - 2 * floor(cap / 2))
+    alter vc3 dc = $&b3
+    alter vc2 dc = $&b2
+    alter vc1 dc = $&b1
+    alter vc0 dc = $&b0
+    ac dec 50 10e6 2e9
+    let yz = 1 / v(tz)
+    let ra = vecmin(real(1 / (1 / v(ta) - yz)))
+    let rb = vecmin(real(1 / (1 / v(tb) - yz)))
+    let rc = vecmin(real(1 / (1 / v(tc) - yz)))
+    set ra_text = "$&ra"
+    set rb_text = "$&rb"
+    set rc_text = "$&rc"
+    destroy all
+    let ra = $ra_text
+    let rb = $rb_text
+    let rc = $rc_text
+    if ra < worst_a
+      let worst_a = ra
+    end
+    if rb < worst_b
+      let worst_b = rb
+    end
+    if rc < worst_c
+      let worst_c = rc
+    end
+    let least = ra
+    if rb < least
+      let least = rb
+    end
+    if rc < least
+      let least = rc
+    end
+    if least < worst
+      let worst = least
+      let worst_gm = gm
+      let worst_cap = cap
+    end
+    let cap = cap + 1
+  end
+  let gm = gm + 1
+end
+
+echo "re_min_alone_ohm = $&worst_a"
+echo "re_min_gm_in_ohm = $&worst_b"
+echo "re_min_gm_mid_ohm = $&worst_c"
+echo "worst_gm_code = $&worst_gm"
+echo "worst_cap_code = $&worst_cap"
+echo "re_min_ohm = $&worst"
+.endc
+.end

@@ -1,0 +1,131 @@
+* ==============================================================================
+* arita_gm_in.spice  Input transconductor, cascoded nfet with pfet source
+* ==============================================================================
+
+.subckt arita_gm_in in out ib vdd vss
+
+* ------------------------------------------------------------------------------
+* Local bias
+* ------------------------------------------------------------------------------
+
+* ib termination, wide-swing cascode input
+Xn1      rep_n     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58 $ unit of the input device
+Xn1c     ib        cas_n     rep_n     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.25 ad=0.58    as=0.58    pd=4.58   ps=4.58 $ density of the nfet cascode
+
+* Each cascode gate comes from a diode at the cascode density stacked on
+* res_high_po, so the device below the cascode keeps I*R across it. I follows
+* 1/R of the bias resistor, so I*R holds steady over the corners.
+
+* pfet cascode gate
+Xn6      cas_p     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58 $ 10 uA leg
+Xr6      vdd       deg_p     vss  sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, I*R is the source-drain of the pfet source
+Xp6      cas_p     cas_p     deg_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.25 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ density of the pfet cascode
+
+* nfet cascode gate
+Xr7      vdd       deg_a     vss  sky130_fd_pr__res_high_po w=0.35 l=30 $ matches Xr6
+Xp7      cas_n     cas_p     deg_a     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.25 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ copy of Xp6
+Xn7      cas_n     cas_n     deg_n     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.25 ad=0.58    as=0.58    pd=4.58   ps=4.58 $ density of the nfet cascode
+Xr8      deg_n     vss       vss  sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, I*R is the drain-source of the input device
+
+* pfet mirror input
+Xn5      rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58 $ copy of Xn1
+Xn5c     mirror_p  cas_n     rep_c     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.25 ad=0.58    as=0.58    pd=4.58   ps=4.58 $ copy of Xn1c
+Xp3c     mirror_p  cas_p     rep_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.25 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ density of the pfet cascode
+Xp3      rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ unit of the pfet source
+
+* decoupling
+Xc1      ib        vss       sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the gate bias quiet
+Xc2      mirror_p  vdd       sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, shorts mirror noise at 200 MHz
+Xc3      cas_n     vss       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+Xc4      cas_p     vdd       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+
+* ------------------------------------------------------------------------------
+* Input coupling and gate bias
+* ------------------------------------------------------------------------------
+
+Xcin     in        gate      sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, loses little to the gate capacitance
+Xrg      ib        gate      vss  sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, corner near 1 MHz with Xcin
+
+* ------------------------------------------------------------------------------
+* Transconductor
+* ------------------------------------------------------------------------------
+
+* common-source nfet, 24 units
+Xn2_1    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58 $ 240 uA at 3.3 uA/um for gm near 3 mS
+Xn2_2    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_3    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_4    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_5    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_6    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_7    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_8    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_9    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_10   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_11   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_12   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_13   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_14   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_15   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_16   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_17   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_18   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_19   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_20   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_21   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_22   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_23   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_24   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+
+Xn2c_1   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58 $ 0.25 um keeps out below 20 uS
+Xn2c_2   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_3   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_4   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_5   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_6   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_7   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_8   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_9   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_10  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_11  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_12  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+
+* pfet source, 24 units
+Xp4_1    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ 240 uA at 2 uA/um, overdrive near 0.15 V
+Xp4_2    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_3    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_4    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_5    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_6    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_7    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_8    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_9    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_10   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_11   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_12   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_13   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_14   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_15   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_16   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_17   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_18   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_19   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_20   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_21   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_22   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_23   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_24   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+
+Xp4c_1   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58 $ 0.25 um keeps out below 20 uS
+Xp4c_2   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_3   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_4   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_5   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_6   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_7   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_8   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_9   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_10  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_11  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_12  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+
+.ends arita_gm_in

@@ -1,0 +1,91 @@
+* ==============================================================================
+* arita_gm_mid.spice Interstage transconductor, cascoded nfet with pfet source
+* ==============================================================================
+
+.subckt arita_gm_mid in out ib vdd vss
+
+* ------------------------------------------------------------------------------
+* Local bias
+* ------------------------------------------------------------------------------
+
+* ib termination, wide-swing cascode input
+Xn1      rep_n     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 $ unit of the input device
+Xn1c     ib        cas_n     rep_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58 $ density of the nfet cascode
+
+* Each cascode gate comes from a diode at the cascode density stacked on
+* res_high_po, so the device below the cascode keeps I*R across it. I follows
+* 1/R of the bias resistor, so I*R holds steady over the corners.
+
+* pfet cascode gate
+Xn6      cas_p     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=0.625 l=0.7  ad=0.1812  as=0.1812  pd=1.83   ps=1.83 $ long, near 3.5 uA to save current
+Xr6      vdd       deg_p     vss  sky130_fd_pr__res_high_po w=0.35 l=122 $ 120 kohm, I*R is the source-drain of the pfet source
+Xp6      cas_p     cas_p     deg_p     vdd  sky130_fd_pr__pfet_01v8 w=0.625 l=0.15 ad=0.1812  as=0.1812  pd=1.83   ps=1.83 $ density of the pfet cascode
+
+* nfet cascode gate
+Xr7      vdd       deg_a     vss  sky130_fd_pr__res_high_po w=0.35 l=122 $ matches Xr6
+Xp7      cas_n     cas_p     deg_a     vdd  sky130_fd_pr__pfet_01v8 w=0.625 l=0.15 ad=0.1812  as=0.1812  pd=1.83   ps=1.83 $ copy of Xp6
+Xn7      cas_n     cas_n     deg_n     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42 $ density of the nfet cascode
+Xr8      deg_n     vss       vss  sky130_fd_pr__res_high_po w=0.35 l=122 $ 120 kohm, I*R is the drain-source of the input device
+
+* pfet mirror input
+Xn5      rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 $ copy of Xn1
+Xn5c     mirror_p  cas_n     rep_c     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58 $ copy of Xn1c
+Xp3c     mirror_p  cas_p     rep_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ density of the pfet cascode
+Xp3      rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ unit of the pfet source
+
+* decoupling
+Xc1      ib        vss       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds the gate bias quiet
+Xc2      mirror_p  vdd       sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, shorts mirror noise at 200 MHz
+Xc3      cas_n     vss       sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+Xc4      cas_p     vdd       sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+
+* ------------------------------------------------------------------------------
+* Input coupling and gate bias
+* ------------------------------------------------------------------------------
+
+Xcin     in        gate      sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against a gate near 25 fF
+Xrg      ib        gate      vss  sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, light shunt on tank 1
+
+* ------------------------------------------------------------------------------
+* Transconductor
+* ------------------------------------------------------------------------------
+
+* common-source nfet, 8 units
+Xn2_1    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 $ 80 uA at 8 uA/um for gm near 0.8 mS
+Xn2_2    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_3    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_4    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_5    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_6    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_7    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_8    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+
+Xn2c_1   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58 $ short for low capacitance at out
+Xn2c_2   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_3   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_4   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_5   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_6   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_7   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_8   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* pfet source, 8 units
+Xp4_1    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ 80 uA at 2 uA/um, overdrive near 0.15 V
+Xp4_2    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_3    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_4    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_5    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_6    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_7    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_8    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+
+Xp4c_1   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ short for low capacitance at out
+Xp4c_2   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_3   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_4   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_5   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_6   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_7   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_8   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+
+.ends arita_gm_mid

@@ -1,0 +1,27 @@
+* ==============================================================================
+* arita_loads.spice   Tank Q resistors and stagger capacitor
+* ==============================================================================
+
+.subckt arita_loads t1 t2 vss
+
+* ------------------------------------------------------------------------------
+* Tank 1
+* ------------------------------------------------------------------------------
+
+* R1, about 7.9 kohm, sets the damping of stage 1
+Xrq1  t1  vq1 vss sky130_fd_pr__res_high_po w=1.41 l=24.3
+* AC ground of R1, about 3.2 pF (250 ohm at 200 MHz)
+Xcq1  vq1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* ------------------------------------------------------------------------------
+* Tank 2
+* ------------------------------------------------------------------------------
+
+* R2, about 0.81 R1 for equal damping at the lower tank frequency
+Xrq2  t2  vq2 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+Xcq2  vq2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* stagger, about 0.41 pF, moves tank 2 down to 189 MHz
+Xcst  t2  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+
+.ends arita_loads

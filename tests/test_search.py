@@ -1,0 +1,51 @@
+# ==============================================================================
+# test_search.py   Trim code search
+# ==============================================================================
+
+import pytest
+
+from arita import search
+from arita.search import SearchError
+
+
+def test_gm_code_nearest_target_both_orders():
+    centres = {0: 150.0, 1: 170.0, 2: 188.0, 3: 203.0, 4: 221.0}
+    assert search.pick_gm_code(centres) == 3
+    assert search.pick_gm_code(dict(reversed(list(centres.items())))) == 3
+
+
+def test_gm_code_tie_takes_lower():
+    assert search.pick_gm_code({5: 204.0, 4: 196.0}) == 4
+    assert search.pick_gm_code({4: 196.0, 5: 204.0}) == 4
+
+
+def test_gm_code_missing_point_fails():
+    with pytest.raises(SearchError):
+        search.pick_gm_code({})
+    with pytest.raises(SearchError):
+        search.pick_gm_code({0: 190.0, 1: None})
+
+
+def test_cap_pair_prefers_centre_then_bandwidth():
+    bands = {(6, 8): (200.5, 22.0), (7, 7): (201.0, 30.0), (8, 6): (196.0, 30.0)}
+    assert search.pick_cap_pair(bands) == (7, 7)
+    assert search.pick_cap_pair(dict(reversed(list(bands.items())))) == (7, 7)
+
+
+def test_local_points_stay_in_range():
+    points = search.local_cap_points((0, 15), reach=2)
+    assert (0, 15) in points and (2, 13) in points
+    assert all(0 <= ca <= 15 and 0 <= cb <= 15 for ca, cb in points)
+    assert len(points) == 9
+
+
+def test_code_bits():
+    assert search.code_bits(4, 3) == [1, 0, 0]
+    assert search.code_bits(7, 4) == [0, 1, 1, 1]
+    with pytest.raises(SearchError):
+        search.code_bits(8, 3)
+
+
+def test_error_pct_sign():
+    assert search.error_pct(164.0) == pytest.approx(-18.0)
+    assert search.error_pct(250.0) == pytest.approx(25.0)
