@@ -19,7 +19,8 @@ CLOCK_PP_V = 4e-3
 TRAN_CYCLES = 60
 FOURIER_CYCLES = 20
 
-SEARCH_SWEEP = "ac dec 100 100e6 400e6"
+GM_SWEEP = "ac dec 100 40e6 1e9"
+CAP_SWEEP = "ac dec 100 100e6 400e6"
 FINAL_SWEEP = "ac dec 200 50e6 1e9"
 
 
@@ -95,12 +96,12 @@ def check_bias(figures):
         raise SimulationError(f"bias reference current {current:.3e} A is below half its design value")
 
 
-def sweep_points(setting, name, points):
+def sweep_points(setting, name, points, sweep):
     """One ngspice session: an AC sweep at each set of codes, in order."""
     body = []
     for index, codes in enumerate(points):
         body += alter_codes(codes, setting.vdd)
-        body += [SEARCH_SWEEP, "let g = db(v(out))", f"wrdata {name}_{index}.txt g", "destroy all"]
+        body += [sweep, "let g = db(v(out))", f"wrdata {name}_{index}.txt g", "destroy all"]
     figures = run_deck(deck(setting, name, "\n".join(body)), setting.workdir, name, expect=["iref_a"])
     check_bias(figures)
 
@@ -120,7 +121,7 @@ def run_search(setting):
     nominal = dict(search.NOMINAL)
 
     gm_points = [dict(nominal, gm=code) for code in search.GM_CODES]
-    gm_bands = sweep_points(setting, "search_gm", gm_points)
+    gm_bands = sweep_points(setting, "search_gm", gm_points, GM_SWEEP)
     untrimmed = gm_bands[nominal["gm"]][0]
     print(f"fc_untrimmed_mhz = {untrimmed:.4f}")
     print(f"fc_untrimmed_err_pct = {search.error_pct(untrimmed):.4f}")
@@ -128,12 +129,12 @@ def run_search(setting):
 
     common = search.common_cap_points()
     common_points = [dict(gm=gm, ca=ca, cb=cb) for ca, cb in common]
-    common_bands = sweep_points(setting, "search_common", common_points)
+    common_bands = sweep_points(setting, "search_common", common_points, CAP_SWEEP)
     start = search.pick_common_cap({point: band[0] for point, band in zip(common, common_bands)})
 
-    local = search.local_cap_points(start)
+    local = search.local_cap_points(start, reach=2)
     local_points = [dict(gm=gm, ca=ca, cb=cb) for ca, cb in local]
-    local_bands = sweep_points(setting, "search_local", local_points)
+    local_bands = sweep_points(setting, "search_local", local_points, CAP_SWEEP)
     ca, cb = search.pick_cap_pair(dict(zip(local, local_bands)))
 
     codes = dict(gm=gm, ca=ca, cb=cb)
