@@ -73,8 +73,8 @@ def p1db(folder):
     points = []
     for record in records:
         time, waves = read_wrdata(record, 2)
-        points.append((measure.fundamental(time, waves[:, 0], CLOCK_HZ, 40),
-                       measure.fundamental(time, waves[:, 1], CLOCK_HZ, 40)))
+        points.append((measure.fundamental(time, waves[:, 0], CLOCK_HZ, 30),
+                       measure.fundamental(time, waves[:, 1], CLOCK_HZ, 30)))
     points.sort()
     amplitude_in = np.array([point[0] for point in points])
     amplitude_out = np.array([point[1] for point in points])

@@ -10,7 +10,9 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 # Lines that void a run. A failed measure keeps its old value in ngspice, so
-# it is treated as an error too.
+# it is treated as an error too. A failed gmin stepping is not listed because
+# ngspice goes on to true gmin and source stepping, and only the last failing
+# is fatal.
 ERROR_PATTERNS = [
     re.compile(r"^\s*error", re.IGNORECASE),
     re.compile(r"\berror:", re.IGNORECASE),
@@ -20,7 +22,6 @@ ERROR_PATTERNS = [
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"singular matrix", re.IGNORECASE),
     re.compile(r"no convergence", re.IGNORECASE),
-    re.compile(r"gmin stepping failed", re.IGNORECASE),
     re.compile(r"source stepping failed", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),

@@ -47,7 +47,7 @@ while index < 12
   let amplitude = amplitudes[index] * 1m
   alter @vsrc[sin] = [ 0 $&amplitude 200e6 ]
   save v(src) v(out)
-  tran 20p 400n 0 20p
+  tran 40p 300n 0 40p
   linearize v(src) v(out)
   wrdata p1db_{$&index}.txt v(src) v(out)
   destroy all

@@ -65,7 +65,7 @@ while bank < 4
     alter vgm1 dc = $&b1
     alter vgm0 dc = $&b0
     save v(out)
-    tran 20p 320n 0 20p
+    tran 50p 200n 0 50p
     let ca_code = 15 * floor(bank / 2)
     let cb_code = 15 * (bank - 2 * floor(bank / 2))
     linearize v(out)

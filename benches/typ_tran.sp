@@ -30,7 +30,7 @@ vcb0 cb0 0 {vdd}
 .control
 set num_threads=1
 save v(src) v(out) i(vdd) v(xdut.xbias.rtop)
-tran 5p 1.5u 0 10p
+tran 25p 1.5u 0 25p
 let iref = v(xdut.xbias.rtop)[length(time) - 1] / 11.4k
 let iref_ua = iref * 1e6
 echo "iref_ua = $&iref_ua"

@@ -50,8 +50,8 @@ Xrg      ib        gate      vss  sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 koh
 * Transconductor
 * ------------------------------------------------------------------------------
 
-* common-source nfet, 24 units
-Xn2_1    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58 $ 240 uA at 3.3 uA/um for gm near 3 mS
+* common-source nfet, 36 units
+Xn2_1    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58 $ 360 uA at 3.3 uA/um for gm near 4.5 mS
 Xn2_2    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
 Xn2_3    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
 Xn2_4    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
@@ -75,6 +75,18 @@ Xn2_21   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.
 Xn2_22   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
 Xn2_23   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
 Xn2_24   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_25   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_26   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_27   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_28   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_29   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_30   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_31   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_32   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_33   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_34   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_35   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn2_36   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
 
 Xn2c_1   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58 $ 0.25 um keeps out below 20 uS
 Xn2c_2   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
@@ -88,9 +100,15 @@ Xn2c_9   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.
 Xn2c_10  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
 Xn2c_11  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
 Xn2c_12  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_13  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_14  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_15  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_16  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_17  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
+Xn2c_18  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.25 ad=1.16    as=1.16    pd=8.58   ps=8.58
 
-* pfet source, 24 units
-Xp4_1    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ 240 uA at 2 uA/um, overdrive near 0.15 V
+* pfet source, 36 units
+Xp4_1    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ 360 uA at 2 uA/um, overdrive near 0.15 V
 Xp4_2    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4_3    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4_4    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
@@ -114,6 +132,18 @@ Xp4_21   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.
 Xp4_22   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4_23   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4_24   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_25   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_26   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_27   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_28   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_29   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_30   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_31   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_32   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_33   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_34   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_35   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_36   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 
 Xp4c_1   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58 $ 0.25 um keeps out below 20 uS
 Xp4c_2   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
@@ -127,5 +157,11 @@ Xp4c_9   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.
 Xp4c_10  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4c_11  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4c_12  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_13  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_14  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_15  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_16  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_17  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4c_18  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.25 ad=1.45    as=1.45    pd=10.58  ps=10.58
 
 .ends arita_gm_in

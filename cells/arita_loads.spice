@@ -21,7 +21,7 @@ Xcq1  vq1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 Xrq2  t2  vq2 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 Xcq2  vq2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* stagger, about 0.41 pF, moves tank 2 down to 189 MHz
-Xcst  t2  vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+* stagger, about 0.45 pF, moves tank 2 down to 189 MHz
+Xcst  t2  vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
 
 .ends arita_loads

@@ -18,7 +18,7 @@ def test_good_log_parses():
     assert figures == {"iref_a": 1.02e-05, "input_noise_v": 1.2e-08}
 
 
-@pytest.mark.parametrize("case", ["log_measure_failed.txt", "log_timestep.txt"])
+@pytest.mark.parametrize("case", ["log_measure_failed.txt", "log_timestep.txt", "log_source_stepping.txt"])
 def test_error_lines_raise(case):
     with pytest.raises(SimulationError):
         check_log((CASES / case).read_text())
