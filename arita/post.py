@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from arita import measure
+from arita.bias import IREF_DESIGN_A
 from arita.runner import SimulationError, read_wrdata
 
 CLOCK_HZ = 200e6
@@ -60,8 +61,13 @@ def startup(folder):
     for name, ramp in (("startup_10u", 10e-6), ("startup_1m", 1e-3)):
         # reference current, both tank nodes and the output level
         time, waves = read_wrdata(folder / f"{name}.txt", 4)
-        settle[name] = max(measure.settle_time(time, waves[:, column], ramp)
-                           for column in range(4)) * 1e6
+        if waves[-1, 0] < 0.5 * IREF_DESIGN_A:
+            print(f"{name}_started = 0")
+            settle[name] = (time[-1] - ramp) * 1e6
+        else:
+            print(f"{name}_started = 1")
+            settle[name] = max(measure.settle_time(time, waves[:, column], ramp)
+                               for column in range(4)) * 1e6
         print(f"{name}_us = {settle[name]:.4f}")
     print(f"settle_us = {max(settle.values()):.4f}")
 

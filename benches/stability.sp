@@ -33,6 +33,8 @@ set num_threads=1
 let high = @vdd[dc]
 let bank = 0
 let gm = 0
+let ca_code = 0
+let cb_code = 0
 
 op
 let iref = v(xdut.xbias.rtop) / 11.4k
@@ -48,6 +50,8 @@ destroy all
 while bank < 4
   let ca_level = high * floor(bank / 2)
   let cb_level = high * (bank - 2 * floor(bank / 2))
+  let ca_code = 15 * floor(bank / 2)
+  let cb_code = 15 * (bank - 2 * floor(bank / 2))
   alter vca3 dc = $&ca_level
   alter vca2 dc = $&ca_level
   alter vca1 dc = $&ca_level
@@ -66,8 +70,6 @@ while bank < 4
     alter vgm0 dc = $&b0
     save v(out)
     tran 50p 200n 0 50p
-    let ca_code = 15 * floor(bank / 2)
-    let cb_code = 15 * (bank - 2 * floor(bank / 2))
     linearize v(out)
     wrdata stability_g{$&gm}_a{$&ca_code}_b{$&cb_code}.txt v(out)
     destroy all
