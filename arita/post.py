@@ -52,7 +52,10 @@ def stability(folder):
         time, waves = read_wrdata(record, 1)
         decays[record.stem] = measure.decay_db(time, waves[:, 0], 20e-9, 20e-9, 20e-9)
     worst, value = measure.least(decays)
-    print(f"worst_case = {worst.split('_', 1)[1].replace('_', '')}")
+    gm, ca, cb = (int(part[1:]) for part in worst.split("_")[1:])
+    print(f"worst_gm_code = {gm}")
+    print(f"worst_ca_code = {ca}")
+    print(f"worst_cb_code = {cb}")
     print(f"decay_db = {value:.4f}")
 
 

@@ -8,13 +8,13 @@
 * Leg terminations for bias outputs that a set-up leaves unused
 * ------------------------------------------------------------------------------
 
-.subckt leg_sink_end leg vss
+.subckt source_leg_end leg vss
 xn leg leg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends leg_sink_end
+.ends source_leg_end
 
-.subckt leg_source_end leg vdd
+.subckt sink_leg_end leg vdd
 xp leg leg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends leg_source_end
+.ends sink_leg_end
 
 vdd  vdd 0 {vdd}
 
@@ -24,13 +24,13 @@ vdd  vdd 0 {vdd}
 
 xbias_a vdd 0 gm2 gm1 gm0 vcm_a ib_in_a ib_mid_a ib_buf_a ibn_a ibp_a ica_a icb_a ibn_ax ibp_ax ica_ax icb_ax arita_bias
 xtank_a ta vcm_a ibn_a ibp_a ica_a icb_a c3 c2 c1 c0 vdd 0 arita_tank
-xe_a1 ib_in_a 0 leg_sink_end
-xe_a2 ib_mid_a 0 leg_sink_end
-xe_a3 ib_buf_a 0 leg_sink_end
-xe_a4 ibn_ax 0 leg_sink_end
-xe_a5 ica_ax 0 leg_sink_end
-xe_a6 ibp_ax vdd leg_source_end
-xe_a7 icb_ax vdd leg_source_end
+xe_a1 ib_in_a 0 source_leg_end
+xe_a2 ib_mid_a 0 source_leg_end
+xe_a3 ib_buf_a 0 source_leg_end
+xe_a4 ibn_ax 0 source_leg_end
+xe_a5 ica_ax 0 source_leg_end
+xe_a6 ibp_ax vdd sink_leg_end
+xe_a7 icb_ax vdd sink_leg_end
 ia 0 ta dc 0 ac 1
 
 * ------------------------------------------------------------------------------
@@ -41,12 +41,12 @@ xbias_b vdd 0 gm2 gm1 gm0 vcm_b ib_in_b ib_mid_b ib_buf_b ibn_b ibp_b ica_b icb_
 xtank_b tb vcm_b ibn_b ibp_b ica_b icb_b c3 c2 c1 c0 vdd 0 arita_tank
 xgmin_b in_b tb ib_in_b vdd 0 arita_gm_in
 rsrc_b in_b 0 200
-xe_b2 ib_mid_b 0 leg_sink_end
-xe_b3 ib_buf_b 0 leg_sink_end
-xe_b4 ibn_bx 0 leg_sink_end
-xe_b5 ica_bx 0 leg_sink_end
-xe_b6 ibp_bx vdd leg_source_end
-xe_b7 icb_bx vdd leg_source_end
+xe_b2 ib_mid_b 0 source_leg_end
+xe_b3 ib_buf_b 0 source_leg_end
+xe_b4 ibn_bx 0 source_leg_end
+xe_b5 ica_bx 0 source_leg_end
+xe_b6 ibp_bx vdd sink_leg_end
+xe_b7 icb_bx vdd sink_leg_end
 ib 0 tb dc 0 ac 1
 
 * ------------------------------------------------------------------------------
@@ -57,12 +57,12 @@ xbias_c vdd 0 gm2 gm1 gm0 vcm_c ib_in_c ib_mid_c ib_buf_c ibn_cx ibp_cx ica_cx i
 xtank_c tc vcm_c ibn_c ibp_c ica_c icb_c c3 c2 c1 c0 vdd 0 arita_tank
 xgmmid_c in_c tc ib_mid_c vdd 0 arita_gm_mid
 rsrc_c in_c 0 200
-xe_c1 ib_in_c 0 leg_sink_end
-xe_c3 ib_buf_c 0 leg_sink_end
-xe_c4 ibn_cx 0 leg_sink_end
-xe_c5 ica_cx 0 leg_sink_end
-xe_c6 ibp_cx vdd leg_source_end
-xe_c7 icb_cx vdd leg_source_end
+xe_c1 ib_in_c 0 source_leg_end
+xe_c3 ib_buf_c 0 source_leg_end
+xe_c4 ibn_cx 0 source_leg_end
+xe_c5 ica_cx 0 source_leg_end
+xe_c6 ibp_cx vdd sink_leg_end
+xe_c7 icb_cx vdd sink_leg_end
 ic 0 tc dc 0 ac 1
 
 * ------------------------------------------------------------------------------
@@ -112,24 +112,26 @@ if iref < 5u
 end
 destroy all
 
-* gm code 0 first, where the loop lag is largest
-while gm < 8
-  let g2 = high * floor(gm / 4)
-  let g1 = high * (floor(gm / 2) - 2 * floor(gm / 4))
-  let g0 = high * (gm - 2 * floor(gm / 2))
-  alter vgm2 dc = $&g2
-  alter vgm1 dc = $&g1
-  alter vgm0 dc = $&g0
-  let cap = 0
-  while cap < 16
-    let b3 = high * floor(cap / 8)
-    let b2 = high * (floor(cap / 4) - 2 * floor(cap / 8))
-    let b1 = high * (floor(cap / 2) - 2 * floor(cap / 4))
-    let b0 = high * (cap - 2 * floor(cap / 2))
-    alter vc3 dc = $&b3
-    alter vc2 dc = $&b2
-    alter vc1 dc = $&b1
-    alter vc0 dc = $&b0
+* Bank codes step in the outer loop because a bank switch that opens leaves
+* its node on a weak pull-up, and that operating point is slow to find. gm
+* code 0, where the loop lag is largest, comes first at every bank code.
+while cap < 16
+  let b3 = high * floor(cap / 8)
+  let b2 = high * (floor(cap / 4) - 2 * floor(cap / 8))
+  let b1 = high * (floor(cap / 2) - 2 * floor(cap / 4))
+  let b0 = high * (cap - 2 * floor(cap / 2))
+  alter vc3 dc = $&b3
+  alter vc2 dc = $&b2
+  alter vc1 dc = $&b1
+  alter vc0 dc = $&b0
+  let gm = 0
+  while gm < 8
+    let g2 = high * floor(gm / 4)
+    let g1 = high * (floor(gm / 2) - 2 * floor(gm / 4))
+    let g0 = high * (gm - 2 * floor(gm / 2))
+    alter vgm2 dc = $&g2
+    alter vgm1 dc = $&g1
+    alter vgm0 dc = $&g0
     ac dec 50 10e6 2e9
     let yz = 1 / v(tz)
     let ra = vecmin(real(1 / (1 / v(ta) - yz)))
@@ -163,9 +165,9 @@ while gm < 8
       let worst_gm = gm
       let worst_cap = cap
     end
-    let cap = cap + 1
+    let gm = gm + 1
   end
-  let gm = gm + 1
+  let cap = cap + 1
 end
 
 echo "re_min_alone_ohm = $&worst_a"

@@ -114,7 +114,11 @@ carried in the tank cell.
      - A fixed resistor in series with C1 cannot null a loop lag that
        scales as 1/gm, so the inductor's real part goes negative at some gm
        codes below 2 GHz.
-     - SEE_C1_FIX
+     - No series element on C1. A 28 fF MIM feeds the tank voltage forward
+       into node 1, a lead of C_ff/gm1eff. The main lag is C_j/(4 gm1eff)
+       on the pair's common-source node, so both follow the gm code and one
+       fixed capacitor nulls the lag at every code. A smaller tail with more
+       headroom cuts C_j.
      - ai_re at every gm and bank code and every corner.
    * - C2
      - The single vcm net carries tank 2's signal back into tank 1 through
