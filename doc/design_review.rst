@@ -52,8 +52,9 @@ the item stands in signoff/pending.
      - medium
      - One current leg per block and tank, bias voltages made and decoupled
        in each block.
-     - Now: typ_ac prints reverse_margin_db, the reverse transmission from
-       tank 2 to tank 1 below the forward path, at tt. Later: every corner.
+     - Now: the project's own row reverse_margin_db (typ_ac, at least
+       30 dB) at every corner, the transmission from tank 2 back to tank 1
+       below the forward path.
    * - R5
      - The inductor benches miss the driver's imbalance current, the bank
        loss hides a negative gyrator conductance, and the stability bench
@@ -89,7 +90,8 @@ the item stands in signoff/pending.
      - medium
      - One deck loops the codes with alter. Each trim phase is one ngspice
        session.
-     - Now: CI's run time, in the README with the run that measured it.
+     - Now: the run time of the whole sign-off, in the README with the run
+       that measured it.
    * - R10
      - One Q resistor in the shared tank cell gives unequal damping.
      - medium
@@ -126,4 +128,4 @@ carried in the tank cell.
      - Each tank feeds its reference gate from vcm through its own
        res_high_po and a local MIM.
      - The tank block bench prints the share of the tank signal on the vcm
-       pin; typ_ac prints reverse_margin_db.
+       pin, and the own row reverse_margin_db holds at every corner.

@@ -30,12 +30,65 @@ kit devices only (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1).
 
 ## 2 Results
 
-The table below gives the figures of the schematic at each corner, each from
-the run named beside it. All runs were made on 2026-12-23. The corners are
-tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and cap high) and
-ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
+The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
+cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
-RESULTS_TABLE
+The first table holds every row of the specification. Its figures come from
+one run of `signoff run signoff/arita.toml` on 2026-12-23 (25.6 minutes on
+8 cores, 169 CPU minutes), which judged the schematic of every block with
+estimated wire loads. Centre, bandwidth, gain, rejection, noise and clock
+gain are taken at the codes that the trim search found at each corner.
+
+| Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
+|---|---|---|---|---|
+| Centre after trim (MHz) | 196 to 204 | 200.65 | 200.46 | 200.51 |
+| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.88 to 200.42 | | |
+| -3 dB bandwidth after trim (MHz) | 24 to 36 | 33.52 | 29.42 | 29.66 |
+| Midband gain into 200 fF (dB) | at least 20 | 28.35 | 24.76 | 34.06 |
+| Rejection at 100 MHz (dB) | at least 30 | 39.01 | 40.15 | 36.25 |
+| Rejection at 400 MHz (dB) | at least 30 | 39.13 | 40.32 | 36.33 |
+| Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 11.94 | 13.86 | 8.66 |
+| Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 1.25 | 2.59 | 2.93 |
+| Supply power (mW) | at most 7 | 3.37 | | |
+| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 27.48 | | |
+| Clock gain, transient at the trimmed codes (dB) | at least 20 | 26.86 | 23.90 | 31.14 |
+| Ringing decay after a step, every gm code (dB) | at least 20 | 45.78 | 32.22 | 77.36 |
+| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 0.00 | 0.94 | 0.00 |
+| Model against transistors, midband gain (dB) | at most 1 | not built | | |
+| Centre error before trim, stretch (%) | none | 1.26 | -24.76 | 39.97 |
+| Output 1 dB compression, stretch (mV peak) | at least 100 | 36.6 (missed) | | |
+| Model trim over 200 mismatch samples, stretch (%) | at most 2 | not built | | |
+
+The codes found by the same run were gm 4, ca 7, cb 8 at tt, gm 6, ca 7,
+cb 7 at ss_1v7_m20 and gm 1, ca 2, cb 1 at ff_1v9_85.
+
+The second table gives the figures of `make typ` (typ_ac) at tt and the
+nominal codes (gm 4, ca 7, cb 7), from `signoff sim signoff/arita.toml
+typ_ac --corner tt` on 2026-12-23.
+
+| Figure | Value |
+|---|---|
+| Midband gain (dB) | 29.92 |
+| Centre, mean of the -3 dB edges (MHz) | 202.41 |
+| -3 dB bandwidth (MHz) | 28.90 |
+| Stage 1 alone, centre and bandwidth (MHz) | 212.29, 22.05 |
+| Stage 2 alone, centre and bandwidth (MHz) | 191.79, 20.41 |
+| Rejection at 100 and 400 MHz (dB) | 40.70, 40.29 |
+| Reverse transmission, tank 2 to tank 1, below forward (dB) | 70.75 |
+| Input noise at 200 MHz (nV/rtHz) | 11.94 |
+
+`make trim CORNER=ss_1v7_m20` (`signoff sim signoff/arita.toml trim
+--corner ss_1v7_m20`, 2026-12-23) printed an untrimmed centre of 150.48 MHz
+(-24.76%), found gm 6, ca 7 and cb 7, and gave 200.46 MHz, 29.42 MHz of
+bandwidth, 24.76 dB of gain and 13.86 nV/rtHz at those codes.
+
+The project's own row on the reverse transmission (at least 30 dB) read
+67.82 dB at ss_1v7_m20 and 70.48 dB at ff_1v9_85 in `signoff sim
+signoff/arita.toml typ_ac` at those corners on 2026-12-23, at the nominal
+codes.
+
+Nothing here is yet from an extracted layout, and the model does not exist
+yet. Every open item is listed in `signoff/pending`.
 
 ## 3 Set-up
 
