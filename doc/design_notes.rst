@@ -49,3 +49,34 @@ low. That state is self-consistent, and the solver found it.
 Fix: the vq nodes are no longer fed from vcm. Each Q resistor returns to its
 own MIM, whose DC level follows the tank through the resistor, so no DC path
 joins the tanks to vcm and the reference gates carry no signal current.
+
+3 Noise margin at the slow corner
+=================================
+
+With the input transconductor at 3 mS, the trim run at ss_1v7_m20
+(``signoff sim signoff/arita.toml trim --corner ss_1v7_m20``) gave
+19.98 nV/rtHz against the limit of 20, with 20.6 dB of gain.
+
+Cause: the input noise is mostly tank 1's active-inductor noise current
+referred through gm_in. The constant-gm reference falls from 10.6 uA at tt
+to 7.2 uA at ss_1v7_m20, and the transconductors, which do not sit at the
+reference's inversion level, lose more gm than the reference devices.
+
+Fix: arita_gm_in was widened from 24 to 36 units (gm near 4.5 mS at tt,
+360 uA). The same run then gave 13.86 nV/rtHz and 24.76 dB, and the stagger
+was retuned for the added output capacitance on tank 1.
+
+4 Slow operating points in the code loops
+=========================================
+
+The first ai_re run took about 10 s a code point at ss_1v7_m20, near
+21 minutes a corner. An operating point after a gm code change converged at
+once, while one after a bank code change needed gmin stepping (seen by
+timing three operating points in one session).
+
+Cause: a bank switch that opens leaves its node on a weak pfet pull-up, and
+Newton's steps from the old solution crawl along that node.
+
+Fix: ai_re steps the bank code in its outer loop and all 8 gm codes inside
+it, so only 16 of its 128 points pay for the slow operating point. The trim
+search keeps one ngspice session a phase.
