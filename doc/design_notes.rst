@@ -57,10 +57,11 @@ With the input transconductor at 3 mS, the trim run at ss_1v7_m20
 (``signoff sim signoff/arita.toml trim --corner ss_1v7_m20``) gave
 19.98 nV/rtHz against the limit of 20, with 20.6 dB of gain.
 
-Cause: the input noise is mostly tank 1's active-inductor noise current
-referred through gm_in. The constant-gm reference falls from 10.6 uA at tt
-to 7.2 uA at ss_1v7_m20, and the transconductors, which do not sit at the
-reference's inversion level, lose more gm than the reference devices.
+Cause: the input noise is mostly the noise current of tank 1 referred
+through gm_in, so it rises as gm_in falls. The constant-gm reference falls
+from 10.6 uA at tt to 7.2 uA at ss_1v7_m20, and the midband gain fell from
+26.8 dB at tt to 20.6 dB there, so the transconductors lost more than the
+1/R tracking would give. Which devices lose most was not traced.
 
 Fix: arita_gm_in was widened from 24 to 36 units (gm near 4.5 mS at tt,
 360 uA). The same run then gave 13.86 nV/rtHz and 24.76 dB, and the stagger
