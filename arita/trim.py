@@ -45,19 +45,23 @@ class Setting:
 # Deck
 # ------------------------------------------------------------------------------
 
-def code_sources(vdd):
-    lines = []
-    for pin in ["gm2", "gm1", "gm0", "ca3", "ca2", "ca1", "ca0", "cb3", "cb2", "cb1", "cb0"]:
-        lines.append(f"v{pin} {pin} 0 dc 0")
-    return "\n".join(lines)
+CODE_WIDTHS = (("gm", 3), ("ca", 4), ("cb", 4))
+
+
+def code_pins(name, width):
+    return [f"{name}{bit}" for bit in reversed(range(width))]
+
+
+def code_sources():
+    return "\n".join(f"v{pin} {pin} 0 dc 0"
+                     for name, width in CODE_WIDTHS for pin in code_pins(name, width))
 
 
 def alter_codes(codes, vdd):
     lines = []
-    for name, width in (("gm", 3), ("ca", 4), ("cb", 4)):
+    for name, width in CODE_WIDTHS:
         bits = search.code_bits(codes[name], width)
-        for index, bit in enumerate(bits):
-            pin = f"{name}{width - 1 - index}"
+        for pin, bit in zip(code_pins(name, width), bits):
             lines.append(f"alter v{pin} dc = {vdd if bit else 0}")
     return lines
 
@@ -75,7 +79,7 @@ vsrc src 0 dc 0 ac 1 pulse({-half} {half} 0 100p 100p {period / 2 - 100e-12} {pe
 rsrc src in 200 noisy=0
 xdut in out vdd 0 gm2 gm1 gm0 ca3 ca2 ca1 ca0 cb3 cb2 cb1 cb0 arita
 cload out 0 200f
-{code_sources(setting.vdd)}
+{code_sources()}
 
 .control
 set num_threads=1

@@ -49,3 +49,14 @@ def test_code_bits():
 def test_error_pct_sign():
     assert search.error_pct(164.0) == pytest.approx(-18.0)
     assert search.error_pct(250.0) == pytest.approx(25.0)
+
+
+def test_alter_lines_follow_code_bits():
+    from arita.trim import alter_codes, code_sources
+
+    lines = alter_codes({"gm": 4, "ca": 7, "cb": 8}, 1.8)
+    assert "alter vgm2 dc = 1.8" in lines and "alter vgm0 dc = 0" in lines
+    assert "alter vca3 dc = 0" in lines and "alter vca0 dc = 1.8" in lines
+    assert "alter vcb3 dc = 1.8" in lines and "alter vcb0 dc = 0" in lines
+    assert len(lines) == 11
+    assert code_sources().count("\n") == 10
