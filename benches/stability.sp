@@ -69,7 +69,7 @@ while bank < 4
     alter vgm1 dc = $&b1
     alter vgm0 dc = $&b0
     save v(out)
-    tran 50p 200n 0 50p
+    tran 100p 200n 0 100p
     linearize v(out)
     wrdata stability_g{$&gm}_a{$&ca_code}_b{$&cb_code}.txt v(out)
     destroy all

@@ -81,3 +81,18 @@ Newton's steps from the old solution crawl along that node.
 Fix: ai_re steps the bank code in its outer loop and all 8 gm codes inside
 it, so only 16 of its 128 points pay for the slow operating point. The trim
 search keeps one ngspice session a phase.
+
+5 Stability bench time-out
+==========================
+
+A clean-clone run of ``.ci/run`` with other simulations loading the machine
+stopped the stability bench at tt and ss_1v7_m20 after its 20-minute
+time-out, with 29 and 28 of 32 step responses written, so ring_decay_db had
+no value there.
+
+Cause: 32 transients of 200 ns with a 50 ps step ceiling took 30 to 60 s
+each on a loaded machine.
+
+Fix: the step ceiling is 100 ps (50 points a cycle, enough for the ringing
+envelope), and the bench's time-out is 60 minutes. The trim, ai_re,
+typ_tran and p1db benches got 40 minutes for the same reason.
