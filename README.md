@@ -34,9 +34,11 @@ The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification. Its figures come from
-one run of `signoff run signoff/arita.toml` on 2026-12-23 (25.6 minutes on
-8 cores, 169 CPU minutes), which judged the schematic of every block with
-estimated wire loads. Centre, bandwidth, gain, rejection, noise and clock
+the run of `.ci/run` (which calls `make test` and so `signoff run
+signoff/arita.toml`) on a clean clone on 2026-12-23. That run took 25.0
+minutes on 8 cores and 156 CPU minutes, so about 80 minutes can be expected
+on 2 cores. It judged the schematic of every block with estimated wire
+loads and ended with SIGNOFF OPEN. Centre, bandwidth, gain, rejection, noise and clock
 gain are taken at the codes that the trim search found at each corner.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
@@ -52,7 +54,8 @@ gain are taken at the codes that the trim search found at each corner.
 | Supply power (mW) | at most 7 | 3.37 | | |
 | Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 27.48 | | |
 | Clock gain, transient at the trimmed codes (dB) | at least 20 | 26.86 | 23.90 | 31.14 |
-| Ringing decay after a step, every gm code (dB) | at least 20 | 45.78 | 32.22 | 77.36 |
+| Ringing decay after a step, every gm code (dB) | at least 20 | 45.83 | 32.13 | 77.24 |
+| Reverse transmission below forward, own row (dB) | at least 30 | 70.75 | 67.82 | 70.48 |
 | Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 0.00 | 0.94 | 0.00 |
 | Model against transistors, midband gain (dB) | at most 1 | not built | | |
 | Centre error before trim, stretch (%) | none | 1.26 | -24.76 | 39.97 |
@@ -82,10 +85,8 @@ typ_ac --corner tt` on 2026-12-23.
 (-24.76%), found gm 6, ca 7 and cb 7, and gave 200.46 MHz, 29.42 MHz of
 bandwidth, 24.76 dB of gain and 13.86 nV/rtHz at those codes.
 
-The project's own row on the reverse transmission (at least 30 dB) read
-67.82 dB at ss_1v7_m20 and 70.48 dB at ff_1v9_85 in `signoff sim
-signoff/arita.toml typ_ac` at those corners on 2026-12-23, at the nominal
-codes.
+The reverse transmission row is the project's own, taken from typ_ac at
+the nominal codes.
 
 Nothing here is yet from an extracted layout, and the model does not exist
 yet. Every open item is listed in `signoff/pending`.
