@@ -23,7 +23,8 @@ vdd  vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 
 xbias_a vdd 0 gm2 gm1 gm0 vcm_a ib_in_a ib_mid_a ib_buf_a ibn_a ibp_a ica_a icb_a ibn_ax ibp_ax ica_ax icb_ax arita_bias
-xtank_a ta vcm_a ibn_a ibp_a ica_a icb_a c3 c2 c1 c0 vdd 0 arita_tank
+xtb_a vcm_a ibn_a ibp_a ica_a icb_a vref_a vdd 0 arita_tank_bias
+xtank_a ta vref_a ibn_a ibp_a ica_a icb_a c3 c2 c1 c0 vdd 0 arita_tank
 xe_a1 ib_in_a 0 source_leg_end
 xe_a2 ib_mid_a 0 source_leg_end
 xe_a3 ib_buf_a 0 source_leg_end
@@ -38,7 +39,8 @@ ia 0 ta dc 0 ac 1
 * ------------------------------------------------------------------------------
 
 xbias_b vdd 0 gm2 gm1 gm0 vcm_b ib_in_b ib_mid_b ib_buf_b ibn_b ibp_b ica_b icb_b ibn_bx ibp_bx ica_bx icb_bx arita_bias
-xtank_b tb vcm_b ibn_b ibp_b ica_b icb_b c3 c2 c1 c0 vdd 0 arita_tank
+xtb_b vcm_b ibn_b ibp_b ica_b icb_b vref_b vdd 0 arita_tank_bias
+xtank_b tb vref_b ibn_b ibp_b ica_b icb_b c3 c2 c1 c0 vdd 0 arita_tank
 xgmin_b in_b tb ib_in_b vdd 0 arita_gm_in
 rsrc_b in_b 0 200
 xe_b2 ib_mid_b 0 source_leg_end
@@ -54,7 +56,8 @@ ib 0 tb dc 0 ac 1
 * ------------------------------------------------------------------------------
 
 xbias_c vdd 0 gm2 gm1 gm0 vcm_c ib_in_c ib_mid_c ib_buf_c ibn_cx ibp_cx ica_cx icb_cx ibn_c ibp_c ica_c icb_c arita_bias
-xtank_c tc vcm_c ibn_c ibp_c ica_c icb_c c3 c2 c1 c0 vdd 0 arita_tank
+xtb_c vcm_c ibn_c ibp_c ica_c icb_c vref_c vdd 0 arita_tank_bias
+xtank_c tc vref_c ibn_c ibp_c ica_c icb_c c3 c2 c1 c0 vdd 0 arita_tank
 xgmmid_c in_c tc ib_mid_c vdd 0 arita_gm_mid
 rsrc_c in_c 0 200
 xe_c1 ib_in_c 0 source_leg_end

@@ -10,9 +10,11 @@
 
 xbias  vdd vss gm2 gm1 gm0 vcm ib_in ib_mid ib_buf ibn1 ibp1 ica1 icb1 ibn2 ibp2 ica2 icb2  arita_bias
 xgmin  in  t1  ib_in  vdd vss                                  arita_gm_in
-xtank1 t1  vcm ibn1 ibp1 ica1 icb1 ca3 ca2 ca1 ca0 vdd vss     arita_tank
+xtb1   vcm ibn1 ibp1 ica1 icb1 vref1 vdd vss                   arita_tank_bias
+xtank1 t1  vref1 ibn1 ibp1 ica1 icb1 ca3 ca2 ca1 ca0 vdd vss   arita_tank
 xgmmid t1  t2  ib_mid vdd vss                                  arita_gm_mid
-xtank2 t2  vcm ibn2 ibp2 ica2 icb2 cb3 cb2 cb1 cb0 vdd vss     arita_tank
+xtb2   vcm ibn2 ibp2 ica2 icb2 vref2 vdd vss                   arita_tank_bias
+xtank2 t2  vref2 ibn2 ibp2 ica2 icb2 cb3 cb2 cb1 cb0 vdd vss   arita_tank
 xbuf   t2  out ib_buf vdd vss                                  arita_buffer
 xloads t1  t2  vss                                             arita_loads
 

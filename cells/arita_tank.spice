@@ -2,36 +2,7 @@
 * arita_tank.spice   Active-inductor tank with 4-bit capacitor bank
 * ==============================================================================
 
-.subckt arita_tank tank vcm ibn ibp ica icb c3 c2 c1 c0 vdd vss
-
-* ------------------------------------------------------------------------------
-* Local bias
-* ------------------------------------------------------------------------------
-
-* tail mirror input
-Xn_td   ibn     ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 1:10 of the tail
-Xc_ibn  ibn     vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-
-* pfet source gate, coded current
-Xp_sd   ibp_s   ibp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.35 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one unit, 0.25 uA/um keeps the ibp pin high
-Xp_sdc  ibp     icb     ibp_s   vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.18 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ gives the diode the drain voltage of the sources
-Xc_ibp  ibp     vdd     sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-
-* The cascode gate sits one resistor drop below a diode at the density of the
-* cascodes, so the drop is the drain voltage of the pfet sources. L=0.18 is the
-* longest cascode that keeps the icb pin above 0.5 V at 1.7 V and -20 C.
-Xp_cd   icb_d   icb_d   vdd     vdd  sky130_fd_pr__pfet_01v8 w=20   l=0.18 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ 0.5 uA/um like the cascodes
-Xr_cd   icb_d   icb     vss     sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 kohm, 0.2 V
-Xc_icb  icb     vdd     sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-
-* nfet cascode gate, diode on a resistor
-Xn_cd   ica     ica     ica_s   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 5 uA/um, Vgs a little under the cascode's
-Xr_ca   ica_s   vss     vss     sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, cascode node near 0.3 V
-Xc_ica  ica     vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-
-* reference gate, filtered from the shared vcm
-Xr_ref  vcm     vref    vss     sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm
-Xc_ref  vref    vss     sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+.subckt arita_tank tank vref ngate pgate ncas pcas c3 c2 c1 c0 vdd vss
 
 * ------------------------------------------------------------------------------
 * Positive transconductor
@@ -45,14 +16,14 @@ Xn_m2b  n1      vref    tail    vss  sky130_fd_pr__nfet_01v8 w=10   l=1    ad=1.
 Xn_m1b  vdd     tank    tail    vss  sky130_fd_pr__nfet_01v8 w=10   l=1    ad=2.9    as=1.45   pd=20.58  ps=10.29
 
 * tail, fingers paired on shared drains, about 0.1 V of margin at 0.2 V
-Xn_t1   tail    ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=5.8    pd=20.29  ps=40.58  $ W=80 in all
-Xn_t2   tail    ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=2.9    pd=20.29  ps=20.29
-Xn_t3   tail    ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=2.9    pd=20.29  ps=20.29
-Xn_t4   tail    ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=5.8    pd=20.29  ps=40.58
+Xn_t1   tail    ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=5.8    pd=20.29  ps=40.58  $ W=80 in all
+Xn_t2   tail    ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=2.9    pd=20.29  ps=20.29
+Xn_t3   tail    ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=2.9    pd=20.29  ps=20.29
+Xn_t4   tail    ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=5.8    pd=20.29  ps=40.58
 
 * node 1 load, half the tail
-Xp_l    n1_p    ibp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=200  l=0.35 ad=29     as=29     pd=200.58 ps=200.58 $ 5 units, 50 uA
-Xp_lc   n1      icb     n1_p    vdd  sky130_fd_pr__pfet_01v8 w=100  l=0.18 ad=14.5   as=14.5   pd=100.29 ps=100.29 $ 0.5 uA/um
+Xp_l    n1_p    pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=200  l=0.35 ad=29     as=29     pd=200.58 ps=200.58 $ 5 units, 50 uA
+Xp_lc   n1      pcas    n1_p    vdd  sky130_fd_pr__pfet_01v8 w=100  l=0.18 ad=14.5   as=14.5   pd=100.29 ps=100.29 $ 0.5 uA/um
 
 * C1 sets L near 400 nH at gm code 4 with the node's own 0.15 pF of devices.
 Xc_1    n1      vss     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.21 pF
@@ -69,10 +40,10 @@ Xc_ff   tank    n1      sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 28 fF
 
 * M4 and M3 share one uncontacted diffusion, the cascode node.
 Xn_m4   casc    n1      vss     vss  sky130_fd_pr__nfet_01v8 w=40   l=0.15 ad=4      as=11.6   pd=40.2   ps=80.58  $ 3.5 mS at 240 uA
-Xn_m3   tank    ica     casc    vss  sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=2.9    as=2      pd=20.29  ps=20.2   $ narrow, small cascode node
+Xn_m3   tank    ncas    casc    vss  sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=2.9    as=2      pd=20.29  ps=20.2   $ narrow, small cascode node
 
-Xp_s    tank_p  ibp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=960  l=0.35 ad=139    as=139    pd=960.58 ps=960.58 $ 24 units, 240 uA
-Xp_sc   tank    icb     tank_p  vdd  sky130_fd_pr__pfet_01v8 w=480  l=0.18 ad=69.6   as=69.6   pd=480.58 ps=480.58 $ 0.5 uA/um
+Xp_s    tank_p  pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=960  l=0.35 ad=139    as=139    pd=960.58 ps=960.58 $ 24 units, 240 uA
+Xp_sc   tank    pcas    tank_p  vdd  sky130_fd_pr__pfet_01v8 w=480  l=0.18 ad=69.6   as=69.6   pd=480.58 ps=480.58 $ 0.5 uA/um
 
 * ------------------------------------------------------------------------------
 * Tank capacitance

@@ -34,7 +34,8 @@ vc2     c2      0       0
 vc1     c1      0       0
 vc0     c0      0       0
 
-xtank   tank    vcm     ibn     ibp     ica     icb     c3 c2 c1 c0 vdd_t 0 arita_tank
+xtb     vcm     ibn     ibp     ica     icb     vref    vdd_t   0 arita_tank_bias
+xtank   tank    vref    ibn     ibp     ica     icb     c3 c2 c1 c0 vdd_t 0 arita_tank
 cload   tank    0       50f
 iprobe  0       tank    dc 0 ac 1
 
