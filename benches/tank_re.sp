@@ -1,0 +1,118 @@
+* ARITA drawn tank inductor real part, every gm and bank code
+
+* ==============================================================================
+* tank_re.sp   Inductor impedance of the tank on its real bias
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Leg terminations for bias outputs that the bench leaves unused
+* ------------------------------------------------------------------------------
+
+.subckt source_leg_end leg vss
+xn leg leg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends source_leg_end
+
+.subckt sink_leg_end leg vdd
+xp leg leg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends sink_leg_end
+
+vdd  vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Tank on arita_bias and arita_tank_bias
+* ------------------------------------------------------------------------------
+
+xbias vdd 0 gm2 gm1 gm0 vcm ib_in ib_mid ib_buf ibn ibp ica icb ibn_x ibp_x ica_x icb_x arita_bias
+xtb   vcm ibn ibp ica icb vref vdd 0 arita_tank_bias
+xdut  tank vref ibn ibp ica icb c3 c2 c1 c0 vdd 0 arita_tank
+xe1 ib_in  0 source_leg_end
+xe2 ib_mid 0 source_leg_end
+xe3 ib_buf 0 source_leg_end
+xe4 ibn_x  0 source_leg_end
+xe5 ica_x  0 source_leg_end
+xe6 ibp_x  vdd sink_leg_end
+xe7 icb_x  vdd sink_leg_end
+itank 0 tank dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* Unbiased twin, for the bank and the devices' own loss
+* ------------------------------------------------------------------------------
+
+* With every leg off the twin holds the same bank and switches, so its
+* admittance is taken from the tank's to leave the gyrator's own. Its node is
+* held at vcm by 10 Mohm, which cancels in the difference.
+xtwin twin vcm 0 vdd 0 vdd c3 c2 c1 c0 vdd 0 arita_tank
+rhold twin vcm 10meg
+itwin 0 twin dc 0 ac 1
+
+* ------------------------------------------------------------------------------
+* Codes
+* ------------------------------------------------------------------------------
+
+vgm2 gm2 0 0
+vgm1 gm1 0 0
+vgm0 gm0 0 0
+vc3  c3  0 0
+vc2  c2  0 0
+vc1  c1  0 0
+vc0  c0  0 0
+
+.control
+set num_threads=1
+
+* loop vectors live in the const plot, which destroy leaves alone
+let high = @vdd[dc]
+let worst = 1e9
+let worst_gm = -1
+let worst_cap = -1
+let gm = 0
+let cap = 0
+
+op
+let iref = v(xbias.rtop) / 11.4k
+let iref_ua = iref * 1e6
+echo "iref_ua = $&iref_ua"
+if iref < 5u
+  echo "bias reference below half its design value, figures withheld"
+  quit 1
+end
+destroy all
+
+* bank codes outside, so only 16 operating points start from an opened switch
+while cap < 16
+  let b3 = high * floor(cap / 8)
+  let b2 = high * (floor(cap / 4) - 2 * floor(cap / 8))
+  let b1 = high * (floor(cap / 2) - 2 * floor(cap / 4))
+  let b0 = high * (cap - 2 * floor(cap / 2))
+  alter vc3 dc = $&b3
+  alter vc2 dc = $&b2
+  alter vc1 dc = $&b1
+  alter vc0 dc = $&b0
+  let gm = 0
+  while gm < 8
+    let g2 = high * floor(gm / 4)
+    let g1 = high * (floor(gm / 2) - 2 * floor(gm / 4))
+    let g0 = high * (gm - 2 * floor(gm / 2))
+    alter vgm2 dc = $&g2
+    alter vgm1 dc = $&g1
+    alter vgm0 dc = $&g0
+    ac dec 50 10e6 2e9
+    let re = vecmin(real(1 / (1 / v(tank) - 1 / v(twin))))
+    set re_text = "$&re"
+    destroy all
+    let re = $re_text
+    if re < worst
+      let worst = re
+      let worst_gm = gm
+      let worst_cap = cap
+    end
+    let gm = gm + 1
+  end
+  let cap = cap + 1
+end
+
+echo "worst_gm_code = $&worst_gm"
+echo "worst_cap_code = $&worst_cap"
+echo "re_min_ohm = $&worst"
+.endc
+.end
