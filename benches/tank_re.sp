@@ -40,10 +40,25 @@ itank 0 tank dc 0 ac 1
 
 * With every leg off the twin holds the same bank and switches, so its
 * admittance is taken from the tank's to leave the gyrator's own. Its node is
-* held at vcm by 10 Mohm, which cancels in the difference.
-xtwin twin vcm 0 vdd 0 vdd c3 c2 c1 c0 vdd 0 arita_tank
-rhold twin vcm 10meg
+* held at vcm by 10 Mohm, which cancels in the difference. The twin has bias
+* cells of its own because its probe current, through the off pair, would
+* otherwise reach the tank's vcm and so its reference gate.
+xbias_z vdd 0 gm2 gm1 gm0 vcm_z ib_in_z ib_mid_z ib_buf_z ibn_z ibp_z ica_z icb_z ibn_zx ibp_zx ica_zx icb_zx arita_bias
+xtb_z vcm_z 0 vdd 0 vdd vref_z vdd 0 arita_tank_bias
+xtwin twin vref_z 0 vdd 0 vdd c3 c2 c1 c0 vdd 0 arita_tank
+rhold twin vcm_z 10meg
 itwin 0 twin dc 0 ac 1
+xe_z1 ib_in_z 0 source_leg_end
+xe_z2 ib_mid_z 0 source_leg_end
+xe_z3 ib_buf_z 0 source_leg_end
+xe_z4 ibn_z 0 source_leg_end
+xe_z5 ibn_zx 0 source_leg_end
+xe_z6 ica_z 0 source_leg_end
+xe_z7 ica_zx 0 source_leg_end
+xe_z8 ibp_z vdd sink_leg_end
+xe_z9 ibp_zx vdd sink_leg_end
+xe_z10 icb_z vdd sink_leg_end
+xe_z11 icb_zx vdd sink_leg_end
 
 * ------------------------------------------------------------------------------
 * Codes
