@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # Whole amplifier at typical
 # ------------------------------------------------------------------------------
 
-typ:
+typ: $(VENV)/stamp
 	signoff sim $(CONFIG) typ_ac --corner tt
 	signoff sim $(CONFIG) typ_tran --corner tt
 

@@ -8,9 +8,10 @@ CAP_CODES = range(16)
 GM_CODES = range(8)
 NOMINAL = {"gm": 4, "ca": 7, "cb": 7}
 
-# Centre error is weighed in MHz and bandwidth error in units of 3 MHz, so a
-# 1 MHz centre error costs as much as a 3 MHz bandwidth error.
-BW_WEIGHT_MHZ = 3.0
+# Half-widths of the specification's windows about each target. A pick is
+# judged by the smaller of its two margins, each as a share of its window.
+CENTRE_WINDOW_MHZ = 4.0
+BW_WINDOW_MHZ = 6.0
 
 
 class SearchError(ValueError):
@@ -54,14 +55,29 @@ def local_cap_points(start, reach=3, span=CAP_CODES):
     ]
 
 
-def cost(centre, bandwidth, target=TARGET_MHZ, target_bw=TARGET_BW_MHZ):
-    return (centre - target) ** 2 + ((bandwidth - target_bw) / BW_WEIGHT_MHZ) ** 2
+def margins(centre, bandwidth, target=TARGET_MHZ, target_bw=TARGET_BW_MHZ):
+    """Centre and bandwidth margins, each a share of its window (1 on target, 0 at the edge)."""
+    return (1.0 - abs(centre - target) / CENTRE_WINDOW_MHZ,
+            1.0 - abs(bandwidth - target_bw) / BW_WINDOW_MHZ)
+
+
+def score(centre, bandwidth):
+    """The smaller margin first, then the larger, so a higher score is a safer pick."""
+    centre_margin, bandwidth_margin = margins(centre, bandwidth)
+    return (min(centre_margin, bandwidth_margin), max(centre_margin, bandwidth_margin))
 
 
 def pick_cap_pair(band_by_point):
-    """Bank pair with the least cost; band_by_point maps (ca, cb) to (centre, bandwidth)."""
+    """Bank pair whose smaller margin is largest; band_by_point maps (ca, cb) to (centre, bandwidth)."""
     band_by_point = _checked(band_by_point)
-    return min(sorted(band_by_point), key=lambda point: cost(*band_by_point[point]))
+    return max(sorted(band_by_point), key=lambda point: score(*band_by_point[point]))
+
+
+def steps_to_end(code, span=CAP_CODES):
+    """Codes left before the nearer end stop of a bank."""
+    if code not in span:
+        raise SearchError(f"code {code} lies outside {span.start} to {span.stop - 1}")
+    return min(code - span.start, span.stop - 1 - code)
 
 
 def error_pct(centre, target=TARGET_MHZ):

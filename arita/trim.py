@@ -145,6 +145,8 @@ def run_search(setting):
     print(f"gm_code = {gm}")
     print(f"ca_code = {ca}")
     print(f"cb_code = {cb}")
+    print(f"ca_end_steps = {search.steps_to_end(ca)}")
+    print(f"cb_end_steps = {search.steps_to_end(cb)}")
     return codes, dict(zip(local, local_bands))[(ca, cb)]
 
 
