@@ -30,9 +30,10 @@ Xc_1    n1      vss     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.21 pF
 
 * Xc_ff feeds the tank forward into node 1, a lead of Cff/gm1 that cancels the
 * lag of the source and cascode nodes. Both scale as 1/gm, so one fixed value
-* holds at every gm code. Smaller lets Re(Z) go negative near 100 MHz at tt,
-* larger costs Q at low codes.
-Xc_ff   tank    n1      sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 28 fF
+* holds at every gm code. It is sized for a small net lead with about 5 fF of
+* drawn wiring on the source node. Below 3.8 um the dip under self-resonance
+* falls steeply with that wiring, and each step larger costs Q at 200 MHz.
+Xc_ff   tank    n1      sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ 35 fF
 
 * ------------------------------------------------------------------------------
 * Negative transconductor

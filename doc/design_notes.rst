@@ -96,3 +96,52 @@ each on a loaded machine.
 Fix: the step ceiling is 100 ps (50 points a cycle, enough for the ringing
 envelope), and the bench's time-out is 60 minutes. The trim, ai_re,
 typ_tran and p1db benches got 40 minutes for the same reason.
+
+6 Inductor bench read through its own twin
+==========================================
+
+After each tank's local bias moved into arita_tank_bias, ai_re's set-up A at
+ff_1v9_85 fell from 2.93 to 0.37 ohm (``signoff sim signoff/arita.toml ai_re
+--corner ff_1v9_85``, 2026-12-24), while the two set-ups with a
+transconductor attached did not move.
+
+Cause: the unbiased twin, whose admittance is taken from the tank's, lost its
+own reference filter in the split and had its reference gate on set-up A's
+vcm. Both probe currents run in one AC analysis, so the twin's probe reached
+vcm through the off pair's gate capacitance and from there the tank's
+reference gate. Run as two separate analyses, the same circuit gave
+2.95 ohm.
+
+Fix: the twin in ai_re and tank_re has its own arita_bias and
+arita_tank_bias, so it shares no net with a tank under test. ai_re's set-up A
+at ff_1v9_85 then reads 3.13 ohm. Direct ngspice runs of a signoff deck must
+also use the run's .spiceinit (``ngbehavior=hsa``), because without it the
+same deck gave 2.40 ohm at that corner.
+
+7 Inductor margin against drawn wiring
+======================================
+
+With estimated wiring of 5 fF on the pair's common-source node, 3 fF on the
+cascode node and 15 fF on node 1, the least Re(Z) of the tank on its real
+bias fell from 1.25 to -0.48 ohm at tt with the 28 fF Cff (tank_re deck with
+the estimates added to a scratch copy of the tank, gm codes 0 to 7, run on
+2026-12-24 with signoff's .spiceinit).
+
+Cause: the minimum lies in the dip below the inductor's self-resonance,
+where the loop is still net lagging, and the common-source node's
+capacitance adds lag as 1/gm at every code.
+
+Fix: Cff was raised to a 4.0 um square (35 fF). With the same estimates the
+least Re(Z) is 2.81, 3.38 and 4.52 ohm at tt, ss_1v7_m20 and ff_1v9_85, and
+with twice the estimates it stays above 2.5 ohm for Cff of 4.2 um. The
+minimum moves from the dip towards the series loss at 10 MHz, so it no
+longer falls steeply with wiring. The price is Q at 200 MHz, because the net
+lead raises Rs there. At tt typ_ac gave 27.85 dB of gain against 29.92 dB,
+stage bandwidths of 27.6 and 25.0 MHz against 22.1 and 20.4 MHz, and
+38.2 dB of rejection at 100 MHz against 40.7 dB.
+The Q resistors were raised by 20% (R1 about 9.5 kohm, R2 about 7.7 kohm) to
+win back part of that Q. typ_ac at tt then gave 29.08 dB, stage bandwidths
+of 24.7 and 22.2 MHz and 39.5 dB of rejection at 100 MHz, and the trim at
+ss_1v7_m20 (``signoff sim signoff/arita.toml trim --corner ss_1v7_m20``,
+2026-12-24) gave 23.55 dB of gain and 30.2 MHz of bandwidth at gm 6, ca 6
+and cb 6, against 22.57 dB before the resistors were raised.
