@@ -9,7 +9,7 @@ VENV   := build/venv
 # Command benches run python3 from PATH, so the private environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ trim test layout model datasheet
+.PHONY: typ trim test layout layout-draw model datasheet
 
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -21,6 +21,27 @@ typ:
 
 trim: $(VENV)/stamp
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tank layout
+# ------------------------------------------------------------------------------
+
+TANK_CONFIG := signoff/arita_tank.toml
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY  ?= $(PYTHON_EXE)
+
+# Magic returns 0 even when the script stops on an error, so the GDS is
+# removed first and must exist afterwards.
+layout-draw:
+	mkdir -p build/layout
+	rm -f build/layout/arita_tank.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/arita_tank.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/arita_tank.gds
+
+layout: layout-draw
+	$(KLAYOUT_PY) layout/plot.py build/layout/arita_tank.gds doc/arita_tank_layout.png
+	signoff run $(TANK_CONFIG) --only drc,lvs,pex
+	signoff extract $(TANK_CONFIG) arita_tank
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -39,6 +60,6 @@ $(VENV)/stamp: requirements.txt
 # Not built yet
 # ------------------------------------------------------------------------------
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1

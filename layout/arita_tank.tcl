@@ -599,10 +599,6 @@ hbar m3 $sw_top $vss_x [expr {$sw_x(3) - $r + 0.4}] 0.42
 # Write
 # ------------------------------------------------------------------------------
 
-select top cell
-drc check
-drc catchup
-puts "DRC errors: [drc listall count total]"
 file mkdir build/layout
 gds write build/layout/arita_tank.gds
 quit -noprompt
