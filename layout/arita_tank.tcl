@@ -116,7 +116,7 @@ proc place_mim {cell side x y {orient ""}} {
     place $cell [expr {$x - $dx}] [expr {$y - $dy}] $orient
 }
 
-# li from a diffusion strip to the guard ring beside it
+# li from a diffusion strip to the guard ring or strip beside it
 proc tie {x xring y1 y2} {
     rect li [expr {min($x, $xring) - 0.085}] $y1 [expr {max($x, $xring) + 0.085}] $y2
 }
@@ -129,17 +129,23 @@ set half_source [expr {[nf source] / 2}]
 set half_cas    [expr {[nf source_cas] / 2}]
 set row_nf      [expr {[nf source] + [nf load]}]
 
-nmos tank_pair   pair   6
-nmos tank_tail   tail   [nf tail]
-nmos tank_m3     m3     [nf m3]
-nmos tank_m4     m4     [nf m4]
-pmos tank_source source $row_nf
-pmos tank_cas    source_cas $half_cas
-pmos tank_lcas   load_cas   [nf load_cas]
+# Metal covers each source or drain only where its strap lands, which keeps
+# the sensitive nets' strips from facing their neighbours over the whole
+# finger. The generator's "drain" is every even diffusion, its "source" every
+# odd one; + keeps the lower part, - the upper part.
+nmos tank_pair   pair   6                viadrn +30 viasrc -30
+nmos tank_tail   tail   [nf tail]        viadrn -30 viasrc +30
+nmos tank_m3     m3     [nf m3]          viadrn -30 viasrc 30
+nmos tank_m4     m4     [nf m4]          viadrn 0   viasrc 30
+pmos tank_source source $row_nf          viadrn -40 viasrc +40
+pmos tank_cas    source_cas $half_cas    viadrn -40 viasrc +40
+pmos tank_lcas   load_cas   [nf load_cas] viadrn +40 viasrc -40
 pmos tank_pullup pullup 1
+# Switch fingers are drawn at the pitch of L=0.35 so that every finger takes
+# both gate contacts.
+set sw_eff 0.35
 foreach g {0 1 2 3} {
-    # wider pitch so every finger takes both gate contacts
-    nmos tank_switch$g switch [expr {1 << $g}] min_effl 0.35 min_allc 0
+    nmos tank_switch$g switch [expr {1 << $g}] min_effl $sw_eff min_allc 0
 }
 foreach {cell side} [list tank_c1 $mim(c1) tank_cff $mim(cff) tank_fixed $mim(fixed) \
                          tank_unit $mim(unit) tank_dummy $mim(unit)] {
@@ -188,9 +194,12 @@ place tank_m3 $m3_x 0
 place tank_m4 $m4_x 0
 
 # pair diffusions: dummy, vdd, tail, n1, tail, vdd, dummy
-foreach j {0 1 5 6} {via [sd 0 $pair_nf $pair_l $j] 3.5 1 2}
-hbar m2 3.5 [sd 0 $pair_nf $pair_l 0] [sd 0 $pair_nf $pair_l 6]
+foreach j {1 5} {via [sd 0 $pair_nf $pair_l $j] 3.5 1 2}
+hbar m2 3.5 [sd 0 $pair_nf $pair_l 1] [sd 0 $pair_nf $pair_l 5] 0.26
 foreach j {2 4} {via [sd 0 $pair_nf $pair_l $j] -3.5 1 2}
+foreach {j k} {0 1 6 5} {
+    tie [sd 0 $pair_nf $pair_l $j] [sd 0 $pair_nf $pair_l $k] -0.5 0.5
+}
 via 0 4.5 1 3
 
 # pair gates ABBA
@@ -220,26 +229,28 @@ hbar m2 3.5 [sd $tail_x $tail_nf $tail_l 2] [sd $tail_x $tail_nf $tail_l [expr {
 via [sd $tail_x $tail_nf $tail_l 2] $n_ring 1 2
 vbar m2 [sd $tail_x $tail_nf $tail_l 2] 3.5 $n_ring 0.28
 for {set j 1} {$j < $tail_nf} {incr j 2} {via [sd $tail_x $tail_nf $tail_l $j] -3.5 1 2}
-hbar m2 -3.5 [sd 0 $pair_nf $pair_l 2] [sd $tail_x $tail_nf $tail_l [expr {$tail_nf - 1}]]
+hbar m2 -3.5 [sd 0 $pair_nf $pair_l 2] [sd $tail_x $tail_nf $tail_l [expr {$tail_nf - 1}]] 0.26
 hbar m1 $pair_pad [expr {[gate $tail_x $tail_nf $tail_l 0] - $tail_l / 2.0 + 0.02}] \
     [expr {[gate $tail_x $tail_nf $tail_l [expr {$tail_nf - 1}]] + $tail_l / 2.0 - 0.02}] 0.23
 label_at ngate m1 $tail_x $pair_pad
 
 # M3 and M4: the kit's generator contacts every diffusion and cannot mix two
 # widths in one row, so the cascode node is the middle diffusion of each
-# device, joined by 2 um of m2 across their shared guard ring side.
+# device, joined by 3 um of m2 over both guard rings. M4's sources need no
+# metal, as li ties them to its ring.
 set c3 [sd $m3_x [nf m3] [l m3] 1]
 set c4 [sd $m4_x [nf m4] [l m4] 1]
 via $c3 0 1 2
 via $c4 0 1 2
-hbar m2 0 $c4 $c3
+hbar m2 0 $c4 $c3 0.26
 tie [sd $m4_x [nf m4] [l m4] 0] [expr {$m4_x - $m4_r}] -9 9
 tie [sd $m4_x [nf m4] [l m4] 2] [expr {$m4_x + $m4_r}] -9 9
 
 # M3 drains to the tank
+set m3_drop [expr {-$pair_r + 0.24}]
 foreach j {0 2} {via [sd $m3_x [nf m3] [l m3] $j] 2.5 1 2}
-hbar m2 2.5 [sd $m3_x [nf m3] [l m3] 0] -4.2
-via -4.2 2.5 2 3
+hbar m2 2.5 [sd $m3_x [nf m3] [l m3] 0] $m3_drop
+via $m3_drop 2.5 2 3
 
 # M3 gates (ncas), contacted on alternate ends
 set g30 [gate $m3_x [nf m3] [l m3] 0]
@@ -309,7 +320,7 @@ for {set j 0} {$j <= $lcas_nf} {incr j} {
     set x [sd 0 $lcas_nf $cas_l $j]
     if {$j % 2 == 0} {via $x $n1_y 1 2} else {via $x $np2_y 1 2}
 }
-hbar m2 $n1_y [sd 0 $lcas_nf $cas_l 0] [sd 0 $lcas_nf $cas_l [expr {$lcas_nf - $lcas_nf % 2}]]
+hbar m2 $n1_y [sd 0 $lcas_nf $cas_l 0] [sd 0 $lcas_nf $cas_l [expr {$lcas_nf - $lcas_nf % 2}]] 0.26
 hbar m2 $np2_y [sd 0 $lcas_nf $cas_l 1] [sd 0 $lcas_nf $cas_l [expr {$lcas_nf - 1 + $lcas_nf % 2}]]
 set np_x 0.5
 via $np_x $np2_y 2 3
@@ -358,8 +369,8 @@ set g40 [gate $m4_x [nf m4] [l m4] 0]
 set g41 [gate $m4_x [nf m4] [l m4] 1]
 via $g41 $m4_pad 1 2
 via $g40 -$m4_pad 1 2
-hbar m2 $m4_pad $n1_x 0
-hbar m2 -$m4_pad $n1_x $g40
+hbar m2 $m4_pad $n1_x 0 0.26
+hbar m2 -$m4_pad $n1_x $g40 0.26
 via 0 $m4_pad 2 3
 via $n1_x $m4_pad 2 3
 via $n1_x -$m4_pad 2 3
@@ -392,17 +403,16 @@ foreach x [list -$cas_x $tank_right] {
     vbar m3 $x $tank_y $tk_y
     via $x $tk_y 2 3
 }
-via -4.2 $tank_y 3 4
-vbar m3 -4.2 2.5 $tank_y
+via $m3_drop $tank_y 3 4
+vbar m3 $m3_drop 2.5 $tank_y
 via $a2 $tank_y 3 4
 vbar m3 $a2 $pair_pad $tank_y
-hbar m2 $tk_y $tank_right [expr {$cas_x + [sd 0 $half_cas $cas_l [expr {$half_cas - 1}]]}]
-
 
 # ------------------------------------------------------------------------------
 # Supplies
 # ------------------------------------------------------------------------------
 
+# bank grid, tank spine and the supply trunks left of the bank
 set pitch_x 8.0
 set pitch_y 6.6
 set spine_x 2.9
@@ -425,7 +435,7 @@ foreach x [list -$cas_x $cas_x] {
     via $x [expr {$src_y - $src_ring}] 1 2
     vbar m2 $x $vdd_y [expr {$src_y - $src_ring}] 0.28
 }
-set pair_vdd -3.0
+set pair_vdd [sd 0 $pair_nf $pair_l 1]
 via $pair_vdd 3.5 2 3
 vbar m3 $pair_vdd 3.5 [expr {$cas_y - $cas_ring}]
 via $pair_vdd [expr {$cas_y - $cas_ring}] 1 3
@@ -512,22 +522,21 @@ hbar m3 $rail_y $vss_x $fixed_x 0.42
 # Switches and pull-ups under the bank
 # ------------------------------------------------------------------------------
 
-set sw_l   [l switch]
 set sw_w   [fw switch]
 set sw_y   [expr {[bus_y 3] - 1.2 - $sw_w / 2.0 - 0.9}]
 set sw_pad [expr {$sw_w / 2.0 + 0.275}]
 set sw_ring [expr {$sw_w / 2.0 + 0.785}]
 set pu_y   [expr {$sw_y - $sw_ring - 4.5}]
-set pu_r   [ring 1 [l pullup]]
+
 # one switch under each inner column, clear of the bottom-plate wires
 foreach g {0 1 2 3} {
     set n [expr {1 << $g}]
-    set r [expr {$n * 0.32 + 0.57}]
+    set r [ring $n $sw_eff]
     set x [expr {$bank_x + ($g + 1) * $pitch_x - 0.5}]
     set sw_x($g) $x
     place tank_switch$g $x $sw_y
     set sd_x {}
-    for {set j 0} {$j <= $n} {incr j} {lappend sd_x [expr {$x + ($j - $n / 2.0) * 0.64}]}
+    for {set j 0} {$j <= $n} {incr j} {lappend sd_x [sd $x $n $sw_eff $j]}
     tie [lindex $sd_x 0] [expr {$x - $r}] [expr {$sw_y - 3.5}] [expr {$sw_y + 3.5}]
     if {$n % 2 == 0} {
         tie [lindex $sd_x end] [expr {$x + $r}] [expr {$sw_y - 3.5}] [expr {$sw_y + 3.5}]
@@ -544,21 +553,21 @@ foreach g {0 1 2 3} {
         via [lindex $sd_x 2] [expr {$sw_y - $sw_ring}] 1 2
         vbar m2 [lindex $sd_x 2] [expr {$sw_y - 2}] [expr {$sw_y - $sw_ring}] 0.28
     }
-    set g0 [expr {$x - ($n - 1) * 0.32}]
-    set g1 [expr {$x + ($n - 1) * 0.32}]
-    foreach y [list [expr {$sw_y + $sw_pad}] [expr {$sw_y - $sw_pad}]] {hbar m1 $y [expr {$g0 - 0.2}] [expr {$g1 + 0.2}] 0.23}
+    set g0 [gate $x $n $sw_eff 0]
+    set g1 [gate $x $n $sw_eff [expr {$n - 1}]]
+    foreach y [list [expr {$sw_y + $sw_pad}] [expr {$sw_y - $sw_pad}]] {
+        hbar m1 $y [expr {$g0 - 0.2}] [expr {$g1 + 0.2}] 0.23
+    }
     label_at c$g m1 [expr {$g0 - 0.25}] [expr {$sw_y - $sw_pad}]
     set gate_x($g) $g1
 }
-set x [expr {$x + $r + $gap}]
-
 
 # pull-ups right of the switches, each gate on a track of its own
 set pu_r [ring 1 [l pullup]]
 set pu_s [expr {[l pullup] / 2.0 + 0.145}]
 set pu_pad [expr {[fw pullup] / 2.0 + 0.32}]
 set pu_ring [expr {[fw pullup] / 2.0 + 0.83}]
-set pu_x0 [expr {$x + $pu_r}]
+set pu_x0 [expr {$sw_x(3) + $r + $gap + $pu_r}]
 foreach g {0 1 2 3} {
     set px [expr {$pu_x0 + $g * (2 * $pu_r + $gap)}]
     place tank_pullup $px $pu_y
@@ -590,7 +599,7 @@ vbar m3 $vdd_x [expr {$pu_y - $pu_ring}] $vdd_y
 set sw_top [expr {$sw_y + $sw_ring}]
 vbar m3 $vss_x $sw_top $rail_y
 foreach g {0 1 2 3} {
-    set r [expr {(1 << $g) * 0.32 + 0.57}]
+    set r [ring [expr {1 << $g}] $sw_eff]
     via [expr {$sw_x($g) - $r + 0.4}] $sw_top 1 3
 }
 hbar m3 $sw_top $vss_x [expr {$sw_x(3) - $r + 0.4}] 0.42
