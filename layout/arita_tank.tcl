@@ -505,6 +505,17 @@ for {set i 0} {$i < 6} {incr i} {
         lappend bus_x($group) $slot
     }
 }
+# ring dummies joined on m3 and taken to the vss rail
+foreach k {0 5} {
+    lassign [unit_xy 0 $k] x y
+    rect m3 $x [expr {$y - 0.5}] [expr {$x + 5 * $pitch_x}] [expr {$y + 0.5}]
+}
+foreach i {0 5} {
+    lassign [unit_xy $i 0] x y
+    rect m3 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$y + 5 * $pitch_y}]
+}
+vbar m3 $bank_x [expr {$bank_y + 5 * $pitch_y}] $rail_y 1.0
+
 foreach k {1 3} {hbar m4 $bar_y($k) [expr {$bank_x + $pitch_x - 1}] $spine_x 0.6}
 vbar m4 $spine_x $bar_y(1) $tank_y 1.0
 label_at tank m4 $spine_x [expr {$rail_y + 1}]
