@@ -129,17 +129,17 @@ set half_source [expr {[nf source] / 2}]
 set half_cas    [expr {[nf source_cas] / 2}]
 set row_nf      [expr {[nf source] + [nf load]}]
 
-# Metal covers each source or drain only where its strap lands, which keeps
-# the sensitive nets' strips from facing their neighbours over the whole
-# finger. The generator's "drain" is every even diffusion, its "source" every
-# odd one; + keeps the lower part, - the upper part.
-nmos tank_pair   pair   6                viadrn +30 viasrc -30
-nmos tank_tail   tail   [nf tail]        viadrn -30 viasrc +30
-nmos tank_m3     m3     [nf m3]          viadrn -30 viasrc 30
-nmos tank_m4     m4     [nf m4]          viadrn 0   viasrc 30
+# Contacts and metal cover each source or drain only where its strap lands,
+# which keeps the sensitive nets' strips from facing their neighbours over the
+# whole finger. The generator's "drain" is every even diffusion, its "source"
+# every odd one; + keeps the lower part, - the upper part.
+nmos tank_pair   pair   6                diffcov 40 viadrn 30 viasrc 30
+nmos tank_tail   tail   [nf tail]        diffcov 40 viadrn 30 viasrc 30
+nmos tank_m3     m3     [nf m3]          diffcov 40 viadrn 30 viasrc 30
+nmos tank_m4     m4     [nf m4]          diffcov 30 viadrn 0  viasrc 20
 pmos tank_source source $row_nf          viadrn -40 viasrc +40
-pmos tank_cas    source_cas $half_cas    viadrn -40 viasrc +40
-pmos tank_lcas   load_cas   [nf load_cas] viadrn +40 viasrc -40
+pmos tank_cas    source_cas $half_cas    diffcov 40 viadrn 30 viasrc 30
+pmos tank_lcas   load_cas   [nf load_cas] diffcov 40 viadrn 30 viasrc 30
 pmos tank_pullup pullup 1
 # Switch fingers are drawn at the pitch of L=0.35 so that every finger takes
 # both gate contacts.
@@ -194,13 +194,13 @@ place tank_m3 $m3_x 0
 place tank_m4 $m4_x 0
 
 # pair diffusions: dummy, vdd, tail, n1, tail, vdd, dummy
-foreach j {1 5} {via [sd 0 $pair_nf $pair_l $j] 3.5 1 2}
-hbar m2 3.5 [sd 0 $pair_nf $pair_l 1] [sd 0 $pair_nf $pair_l 5] 0.26
-foreach j {2 4} {via [sd 0 $pair_nf $pair_l $j] -3.5 1 2}
+foreach j {1 5} {via [sd 0 $pair_nf $pair_l $j] 1 1 2}
+hbar m2 1 [sd 0 $pair_nf $pair_l 1] [sd 0 $pair_nf $pair_l 5] 0.26
+foreach j {2 4} {via [sd 0 $pair_nf $pair_l $j] -1 1 2}
 foreach {j k} {0 1 6 5} {
     tie [sd 0 $pair_nf $pair_l $j] [sd 0 $pair_nf $pair_l $k] -0.5 0.5
 }
-via 0 4.5 1 3
+via 0 0 1 3
 
 # pair gates ABBA
 set a1 [gate 0 $pair_nf $pair_l 1]
@@ -218,18 +218,18 @@ foreach k {0 5} j {0 6} {
     set x [sd 0 $pair_nf $pair_l $j]
     set edge [expr {$x + ($j == 0 ? 0.4 : -0.4)}]
     rect li [expr {min($x, $edge) - 0.085}] [expr {-$pair_pad - 0.085}] \
-        [expr {max($x, $edge) + 0.085}] [expr {-[fw pair] / 2.0}]
+        [expr {max($x, $edge) + 0.085}] -1.5
 }
 
 # tail: vss on even diffusions, tail net on odd ones
-tie [sd $tail_x $tail_nf $tail_l 0] [expr {$tail_x - $tail_r}] -4.5 4.5
-tie [sd $tail_x $tail_nf $tail_l $tail_nf] [expr {$tail_x + $tail_r}] -4.5 4.5
-for {set j 2} {$j < $tail_nf} {incr j 2} {via [sd $tail_x $tail_nf $tail_l $j] 3.5 1 2}
-hbar m2 3.5 [sd $tail_x $tail_nf $tail_l 2] [sd $tail_x $tail_nf $tail_l [expr {$tail_nf - 2}]]
+tie [sd $tail_x $tail_nf $tail_l 0] [expr {$tail_x - $tail_r}] -1.5 1.5
+tie [sd $tail_x $tail_nf $tail_l $tail_nf] [expr {$tail_x + $tail_r}] -1.5 1.5
+for {set j 2} {$j < $tail_nf} {incr j 2} {via [sd $tail_x $tail_nf $tail_l $j] 1 1 2}
+hbar m2 1 [sd $tail_x $tail_nf $tail_l 2] [sd $tail_x $tail_nf $tail_l [expr {$tail_nf - 2}]]
 via [sd $tail_x $tail_nf $tail_l 2] $n_ring 1 2
-vbar m2 [sd $tail_x $tail_nf $tail_l 2] 3.5 $n_ring 0.28
-for {set j 1} {$j < $tail_nf} {incr j 2} {via [sd $tail_x $tail_nf $tail_l $j] -3.5 1 2}
-hbar m2 -3.5 [sd 0 $pair_nf $pair_l 2] [sd $tail_x $tail_nf $tail_l [expr {$tail_nf - 1}]] 0.26
+vbar m2 [sd $tail_x $tail_nf $tail_l 2] 1 $n_ring 0.28
+for {set j 1} {$j < $tail_nf} {incr j 2} {via [sd $tail_x $tail_nf $tail_l $j] -1 1 2}
+hbar m2 -1 [sd 0 $pair_nf $pair_l 2] [sd $tail_x $tail_nf $tail_l [expr {$tail_nf - 1}]] 0.26
 hbar m1 $pair_pad [expr {[gate $tail_x $tail_nf $tail_l 0] - $tail_l / 2.0 + 0.02}] \
     [expr {[gate $tail_x $tail_nf $tail_l [expr {$tail_nf - 1}]] + $tail_l / 2.0 - 0.02}] 0.23
 label_at ngate m1 $tail_x $pair_pad
@@ -240,17 +240,17 @@ label_at ngate m1 $tail_x $pair_pad
 # metal, as li ties them to its ring.
 set c3 [sd $m3_x [nf m3] [l m3] 1]
 set c4 [sd $m4_x [nf m4] [l m4] 1]
-via $c3 0 1 2
-via $c4 0 1 2
-hbar m2 0 $c4 $c3 0.26
-tie [sd $m4_x [nf m4] [l m4] 0] [expr {$m4_x - $m4_r}] -9 9
-tie [sd $m4_x [nf m4] [l m4] 2] [expr {$m4_x + $m4_r}] -9 9
+via $c3 -1 1 2
+via $c4 -1 1 2
+hbar m2 -1 $c4 $c3 0.26
+tie [sd $m4_x [nf m4] [l m4] 0] [expr {$m4_x - $m4_r}] -2.5 2.5
+tie [sd $m4_x [nf m4] [l m4] 2] [expr {$m4_x + $m4_r}] -2.5 2.5
 
 # M3 drains to the tank
 set m3_drop [expr {-$pair_r + 0.24}]
-foreach j {0 2} {via [sd $m3_x [nf m3] [l m3] $j] 2.5 1 2}
-hbar m2 2.5 [sd $m3_x [nf m3] [l m3] 0] $m3_drop
-via $m3_drop 2.5 2 3
+foreach j {0 2} {via [sd $m3_x [nf m3] [l m3] $j] 1 1 2}
+hbar m2 1 [sd $m3_x [nf m3] [l m3] 0] $m3_drop
+via $m3_drop 1 2 3
 
 # M3 gates (ncas), contacted on alternate ends
 set g30 [gate $m3_x [nf m3] [l m3] 0]
@@ -314,8 +314,8 @@ label_at pgate m1 0 [expr {$src_y + $src_pad}]
 
 # cascode row: load cascode in the middle (n1 on even diffusions), source
 # cascode halves either side (tank on odd diffusions)
-set n1_y [expr {$cas_y - 6}]
-set np2_y [expr {$cas_y + 7}]
+set n1_y [expr {$cas_y - 1.5}]
+set np2_y [expr {$cas_y + 0.8}]
 for {set j 0} {$j <= $lcas_nf} {incr j} {
     set x [sd 0 $lcas_nf $cas_l $j]
     if {$j % 2 == 0} {via $x $n1_y 1 2} else {via $x $np2_y 1 2}
@@ -327,8 +327,8 @@ via $np_x $np2_y 2 3
 via $np_x $np_y 2 3
 vbar m3 $np_x $np2_y $np_y
 
-set tk_y [expr {$cas_y - 4}]
-set tp2_y [expr {$cas_y + 4}]
+set tk_y [expr {$cas_y - 1.5}]
+set tp2_y [expr {$cas_y + 2.2}]
 foreach side {-1 1} {
     set x0 [expr {$side * $cas_x}]
     for {set j 0} {$j <= $half_cas} {incr j} {
@@ -360,7 +360,7 @@ label_at pcas m3 $pc_x $cas_y
 # ------------------------------------------------------------------------------
 
 # n1 rises from the pair's middle drain to the load cascode
-vbar m3 0 4.5 $n1_y
+vbar m3 0 0 $n1_y
 via 0 $n1_y 2 3
 
 # M4 gates: top contact from the n1 line, bottom one round M4's outer side
@@ -404,7 +404,7 @@ foreach x [list -$cas_x $tank_right] {
     via $x $tk_y 2 3
 }
 via $m3_drop $tank_y 3 4
-vbar m3 $m3_drop 2.5 $tank_y
+vbar m3 $m3_drop 1 $tank_y
 via $a2 $tank_y 3 4
 vbar m3 $a2 $pair_pad $tank_y
 
@@ -436,8 +436,8 @@ foreach x [list -$cas_x $cas_x] {
     vbar m2 $x $vdd_y [expr {$src_y - $src_ring}] 0.28
 }
 set pair_vdd [sd 0 $pair_nf $pair_l 1]
-via $pair_vdd 3.5 2 3
-vbar m3 $pair_vdd 3.5 [expr {$cas_y - $cas_ring}]
+via $pair_vdd 1 2 3
+vbar m3 $pair_vdd 1 [expr {$cas_y - $cas_ring}]
 via $pair_vdd [expr {$cas_y - $cas_ring}] 1 3
 
 # vss: nfet ring bottoms
