@@ -129,18 +129,19 @@ set half_source [expr {[nf source] / 2}]
 set half_cas    [expr {[nf source_cas] / 2}]
 set row_nf      [expr {[nf source] + [nf load]}]
 
-# Contacts and metal cover each source or drain only where its strap lands,
-# which keeps the sensitive nets' strips from facing their neighbours over the
-# whole finger. The generator's "drain" is every even diffusion, its "source"
-# every odd one; + keeps the lower part, - the upper part.
-nmos tank_pair   pair   6                diffcov 40 viadrn 30 viasrc 30
-nmos tank_tail   tail   [nf tail]        diffcov 40 viadrn 30 viasrc 30
-nmos tank_m3     m3     [nf m3]          diffcov 40 viadrn 30 viasrc 30
-nmos tank_m4     m4     [nf m4]          diffcov 30 viadrn 0  viasrc 20
-pmos tank_source source $row_nf          viadrn -40 viasrc +40
-pmos tank_cas    source_cas $half_cas    diffcov 40 viadrn 30 viasrc 30
+# Contacts and metal cover only part of each source and drain, around the
+# height where its strap lands, so that the sensitive nets' strips face their
+# neighbours over a few um rather than the whole finger. In the source row the
+# odd diffusions keep their metal low (+) and the even ones high (-).
+nmos tank_pair   pair       6             diffcov 40 viadrn 30 viasrc 30
+nmos tank_tail   tail       [nf tail]     diffcov 40 viadrn 30 viasrc 30
+nmos tank_m3     m3         [nf m3]       diffcov 40 viadrn 30 viasrc 30
+nmos tank_m4     m4         [nf m4]       diffcov 30 viadrn 0  viasrc 20
+pmos tank_source source     $row_nf                  viadrn -40 viasrc +40
+pmos tank_cas    source_cas $half_cas     diffcov 40 viadrn 30 viasrc 30
 pmos tank_lcas   load_cas   [nf load_cas] diffcov 40 viadrn 30 viasrc 30
-pmos tank_pullup pullup 1
+pmos tank_pullup pullup     1
+
 # Switch fingers are drawn at the pitch of L=0.35 so that every finger takes
 # both gate contacts.
 set sw_eff 0.35
