@@ -42,14 +42,21 @@ layout: layout-draw
 	$(KLAYOUT_PY) layout/plot.py build/layout/arita_tank.gds doc/arita_tank_layout.png
 	signoff run $(TANK_CONFIG) --only drc,lvs,pex
 	signoff extract $(TANK_CONFIG) arita_tank
+	signoff sim $(TANK_CONFIG) tank_re --corner $(CORNER)
+	signoff sim $(CONFIG) ai_re --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: $(VENV)/stamp
+# Both configurations are signed off even when the first fails, so that CI
+# shows every open item.
+test: $(VENV)/stamp layout-draw
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(TANK_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 $(VENV)/stamp: requirements.txt
 	python3 -m venv $(VENV)

@@ -22,10 +22,8 @@ xloads t1  t2  vss                                             arita_loads
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* Tank nets run about 150 um of met2 between the transconductor, the tank,
-* the loads and the next stage, at about 0.1 fF/um to the substrate.
-cw_t1   t1   vss 15f
-cw_t2   t2   vss 15f
+* The tank nets carry the drawn tank's extracted wiring, so they have no
+* estimate here.
 * Bias legs and vcm cross the block, about 300 um each.
 cw_vcm  vcm  vss 30f
 cw_ibn1 ibn1 vss 30f

@@ -25,7 +25,7 @@ array set size {
 # MIM sides in um
 array set mim {
     c1     10.2
-    cff     3.6
+    cff     4.0
     fixed  17
     unit    4.93
 }
