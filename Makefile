@@ -4,12 +4,13 @@
 
 CONFIG := signoff/arita.toml
 CORNER ?= tt
+JOBS   ?= 4
 VENV   := build/venv
 
 # Command benches run python3 from PATH, so the private environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ trim test layout model datasheet
+.PHONY: typ trim crossings retrim test layout model datasheet
 
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -21,6 +22,18 @@ typ:
 
 trim: $(VENV)/stamp
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+
+# One signoff sim a core, JOBS at once; writes doc/crossings.rst
+crossings: $(VENV)/stamp
+	python3 -m arita.crossings --jobs $(JOBS)
+
+# Trim at 27 C, codes held at -20 C and 85 C; writes doc/retrim.rst
+retrim: $(VENV)/stamp
+	python3 -m arita.retrim
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -186,9 +186,37 @@ def run_final(setting, codes):
     print(f"tran_gain_db = {tran_gain:.4f}")
 
 
+def held_codes(environ):
+    """Codes handed over as corner or --at parameters, or None for a search."""
+    names = {name: f"SIGNOFF_{name.upper()}_CODE" for name, _ in CODE_WIDTHS}
+    given = [key for key in names.values() if key in environ]
+    if not given:
+        return None
+    if len(given) != len(names):
+        raise search.SearchError(f"held codes need all of {', '.join(names.values())}")
+    codes = {}
+    for name, width in CODE_WIDTHS:
+        text = environ[names[name]].strip()
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise search.SearchError(f"{names[name]} = {text!r} is not a code") from error
+        if value != int(value):
+            raise search.SearchError(f"{names[name]} = {text!r} is not a whole code")
+        codes[name] = int(value)
+        search.code_bits(codes[name], width)
+    return codes
+
+
 def main():
     setting = Setting(os.environ)
     try:
+        held = held_codes(os.environ)
+        if held is not None:
+            for name, _ in CODE_WIDTHS:
+                print(f"{name}_code = {held[name]}")
+            run_final(setting, held)
+            return 0
         codes, band = run_search(setting)
         if setting.seeded:
             print(f"fc_mhz = {band[0]:.4f}")

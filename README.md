@@ -101,7 +101,14 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make test` | Installs the Python packages in `build/venv`, runs pytest, then `signoff run signoff/arita.toml` |
 
 `make trim CORNER=ss_1v7_m20` runs the trim search at one corner and prints
-the codes that centre the band, with the untrimmed error. `make layout`,
+the codes that centre the band, with the untrimmed error.
+
+Two recorded runs stay outside CI. `make crossings JOBS=4` runs the trim
+search, ai_re and the start-up bench at the seven crossings of the supply,
+temperature and process ranges (corners in `runs/crossings.toml`), takes the
+saturation margins at the codes found, and writes `doc/crossings.rst`.
+`make retrim` trims at tt and 27 C, holds the codes at -20 C and 85 C and
+writes `doc/retrim.rst`. `make layout`,
 `make model` and `make datasheet` are not built yet and exit with an error.
 
 The project needs ngspice 45, Python 3 with the packages in
@@ -119,5 +126,6 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 | `benches/` | ngspice decks; `benches/blocks/` holds the block benches |
 | `arita/` | ngspice runner, measurements, trim search, post-processing |
 | `signoff/` | Locked limits, configuration, open items |
+| `runs/` | Configurations of the recorded runs outside CI |
 | `tests/` | pytest, with its inputs in `tests/cases/` |
 | `doc/` | Design review table and design notes |
