@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from arita import recorded
-from arita.recorded import ROOT, RecordError, number, rst_table
+from arita.recorded import ROOT, RecordError, number, paragraph, rst_table
 
 CONFIG = "runs/crossings.toml"
 RECORDS = Path("build/crossings")
@@ -131,13 +131,12 @@ def render(corners, records):
         "ARITA corner crossings",
         "======================",
         "",
-        "The trim search, the inductor real part (ai_re) and the start-up bench were",
-        "run once at each crossing of the specification's supply, temperature and",
-        "process ranges, and the saturation margins were taken at the codes that the",
-        f"search found. The runs were made from {span}, each as",
-        f"``signoff sim {CONFIG} BENCH --corner CROSSING``, and section 6 lists",
-        "them in full. A failed run stays in every table as a row that says what",
-        "failed.",
+        paragraph("The trim search, the inductor real part (ai_re) and the start-up bench were "
+                  "run once at each crossing of the specification's supply, temperature and "
+                  "process ranges, and the saturation margins were taken at the codes that the "
+                  f"search found. The runs were made from {span}, each as "
+                  f"``signoff sim {CONFIG} BENCH --corner CROSSING``, and section 6 lists "
+                  "them in full. A failed run stays in every table as a row that says what failed."),
         "",
         "1 Crossings",
         "===========",

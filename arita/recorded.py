@@ -6,6 +6,7 @@ import json
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
@@ -184,6 +185,10 @@ def rst_table(header, rows):
     for row in cells[1:]:
         lines += [line(row), rule]
     return "\n".join(lines)
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=78, break_on_hyphens=False, break_long_words=False)
 
 
 def number(record, key, digits=2):

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from arita import recorded
-from arita.recorded import ROOT, RecordError, number, rst_table
+from arita.recorded import ROOT, RecordError, number, paragraph, rst_table
 
 CONFIG = "signoff/arita.toml"
 CORNER = "tt"
@@ -105,10 +105,11 @@ def render(records):
         "1 Run",
         "=====",
         "",
-        f"The trim search ran at {CORNER} ({TRIM_TEMP} C, 1.8 V) and found {codes}. The same",
-        f"codes were then held at {' C and '.join(str(temp) for temp in HELD_TEMPS)} C, still at {CORNER} and",
-        f"1.8 V, and the trim bench's figures were taken there ({span}).",
-        f"Every figure is from the {trimmed['netlist']} netlist, as signoff reported it.",
+        paragraph(f"The trim search ran at {CORNER} ({TRIM_TEMP} C, 1.8 V) and found {codes}. The same "
+                  f"codes were then held at {' C and '.join(str(temp) for temp in HELD_TEMPS)} C, still at "
+                  f"{CORNER} and 1.8 V, and the trim bench's figures were taken there. The runs were made "
+                  f"from {span}. Every figure is from the {trimmed['netlist']} netlist, as signoff "
+                  "reported it."),
         "",
         "2 Figures",
         "=========",
@@ -175,7 +176,7 @@ def load_all(folder):
 
 def write_table(folder=RECORDS, table=TABLE):
     Path(table).write_text(render(load_all(ROOT / folder)))
-    print(f"wrote {table}")
+    print(f"wrote {Path(table).relative_to(ROOT) if Path(table).is_relative_to(ROOT) else table}")
 
 
 # ------------------------------------------------------------------------------
