@@ -112,6 +112,11 @@ def _window(time, signal, start, stop):
 
 def fundamental(time, signal, frequency, cycles):
     """Amplitude of one tone over the last whole cycles of a record."""
+    return float(abs(phasor(time, signal, frequency, cycles)))
+
+
+def phasor(time, signal, frequency, cycles):
+    """Complex amplitude of one tone over the last whole cycles, as a cosine phasor."""
     time, signal = _arrays(time, signal)
     stop = time[-1]
     start = stop - cycles / frequency
@@ -122,7 +127,7 @@ def fundamental(time, signal, frequency, cycles):
     phase = 2 * np.pi * frequency * grid
     real = 2 * np.mean(samples * np.cos(phase))
     imag = 2 * np.mean(samples * np.sin(phase))
-    return float(np.hypot(real, imag))
+    return complex(real, -imag)
 
 
 def fourier_gain_db(time, source, output, frequency, cycles):
@@ -195,6 +200,24 @@ def settle_time(time, signal, start, tolerance=0.02, hold=0.2):
 
 def compression_point(amplitude_in, amplitude_out, drop_db=1.0):
     """Output amplitude where the gain has fallen by drop_db from its small-signal value."""
+    point_in, small = _compression(amplitude_in, amplitude_out, drop_db)
+    return float(point_in * 10 ** ((small - drop_db) / 20))
+
+
+def compression_input(amplitude_in, amplitude_out, drop_db=1.0):
+    """Input amplitude where the gain has fallen by drop_db from its small-signal value."""
+    return float(_compression(amplitude_in, amplitude_out, drop_db)[0])
+
+
+def at_level(amplitude_in, values, level):
+    """A figure interpolated in log amplitude at one input level."""
+    amplitude_in, values = _arrays(amplitude_in, values)
+    if not amplitude_in[0] <= level <= amplitude_in[-1]:
+        raise MeasurementError("level lies outside the sweep")
+    return float(np.interp(np.log(level), np.log(amplitude_in), values))
+
+
+def _compression(amplitude_in, amplitude_out, drop_db):
     amplitude_in, amplitude_out = _arrays(amplitude_in, amplitude_out)
     if np.any(np.diff(amplitude_in) <= 0) or amplitude_in[0] <= 0:
         raise MeasurementError("input amplitudes must rise and be positive")
@@ -206,5 +229,4 @@ def compression_point(amplitude_in, amplitude_out, drop_db=1.0):
     k = below[0]
     fraction = (small - drop_db - gain[k - 1]) / (gain[k] - gain[k - 1])
     log_in = np.log(amplitude_in[k - 1]) + fraction * (np.log(amplitude_in[k]) - np.log(amplitude_in[k - 1]))
-    point_in = np.exp(log_in)
-    return float(point_in * 10 ** ((small - drop_db) / 20))
+    return float(np.exp(log_in)), float(small)

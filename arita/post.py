@@ -81,16 +81,57 @@ def p1db(folder):
         raise SimulationError(f"expected at least 6 compression records, found {len(records)}")
     points = []
     for record in records:
-        time, waves = read_wrdata(record, 2)
-        points.append((measure.fundamental(time, waves[:, 0], CLOCK_HZ, 30),
-                       measure.fundamental(time, waves[:, 1], CLOCK_HZ, 30)))
+        time, waves = read_wrdata(record, 3)
+        points.append(tuple(measure.fundamental(time, waves[:, column], CLOCK_HZ, 30) for column in range(3)))
     points.sort()
-    amplitude_in = np.array([point[0] for point in points])
-    amplitude_out = np.array([point[1] for point in points])
+    amplitude_in, amplitude_out, swing_t2 = (np.array(column) for column in zip(*points))
+    point_in = measure.compression_input(amplitude_in, amplitude_out)
     print(f"op1db_mv = {measure.compression_point(amplitude_in, amplitude_out) * 1e3:.4f}")
+    print(f"in_p1db_mv = {point_in * 1e3:.4f}")
+    print(f"t2_p1db_mv = {measure.at_level(amplitude_in, swing_t2, point_in) * 1e3:.4f}")
 
 
-BENCHES = {"typ_tran": typ_tran, "stability": stability, "startup": startup, "p1db": p1db}
+def compression(folder):
+    """Stage gains, tank 2's phase and its M4 and pair currents at each level."""
+    records = sorted(folder.glob("compression_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
+    if len(records) < 2:
+        raise SimulationError(f"expected compression records, found {len(records)}")
+    first = None
+    for index, record in enumerate(records):
+        time, waves = read_wrdata(record, 8)
+        tones = [measure.phasor(time, waves[:, column], CLOCK_HZ, 30) for column in range(8)]
+        source, t1, t2, out, node1, m4, pair, tail = tones
+        if min(abs(tone) for tone in (source, t1, t2, out, node1, m4, pair)) <= 0:
+            raise SimulationError(f"{record.name} holds no fundamental")
+        start = time[-1] - 30 / CLOCK_HZ
+        late = time >= start
+        level = {
+            "src_mv": abs(source) * 1e3,
+            "t1_mv": abs(t1) * 1e3,
+            "t2_mv": abs(t2) * 1e3,
+            "out_mv": abs(out) * 1e3,
+            "stage1_db": 20 * np.log10(abs(t1 / source)),
+            "stage2_db": 20 * np.log10(abs(t2 / t1)),
+            "buffer_db": 20 * np.log10(abs(out / t2)),
+            "stage2_deg": np.degrees(np.angle(t2 / t1)),
+            "n1_mv": abs(node1) * 1e3,
+            "m4_ua": abs(m4) * 1e6,
+            "m4_min_ua": float(np.min(waves[late, 5])) * 1e6,
+            "m4_mean_ua": measure.average(time, waves[:, 5], start, time[-1]) * 1e6,
+            "gm1_ms": abs(pair / t2) * 1e3,
+            "gm2_ms": abs(m4 / node1) * 1e3,
+            "tail_mean_mv": measure.average(time, waves[:, 7], start, time[-1]) * 1e3,
+        }
+        if first is None:
+            first = level
+        level["gm1_rel_pct"] = 100 * (level["gm1_ms"] / first["gm1_ms"] - 1)
+        level["gm2_rel_pct"] = 100 * (level["gm2_ms"] / first["gm2_ms"] - 1)
+        for key, value in level.items():
+            print(f"l{index}_{key} = {value:.4f}")
+
+
+BENCHES = {"typ_tran": typ_tran, "stability": stability, "startup": startup, "p1db": p1db,
+           "compression": compression}
 
 
 def main(argv):

@@ -30,7 +30,7 @@ vcb0 cb0 0 {vdd}
 set num_threads=1
 
 * source amplitudes in mV, peak; loop vectors live in the const plot
-compose amplitudes values 0.5 1 2 3 4 5 6 7 8 10 13 16
+compose amplitudes values 0.05 0.1 0.2 0.3 0.5 0.7 1 1.5 2 3 5 8 12 16
 let index = 0
 
 op
@@ -43,13 +43,13 @@ if iref < 5u
 end
 destroy all
 
-while index < 12
+while index < 14
   let amplitude = amplitudes[index] * 1m
   alter @vsrc[sin] = [ 0 $&amplitude 200e6 ]
-  save v(src) v(out)
+  save v(src) v(out) v(xdut.t2)
   tran 40p 300n 0 40p
-  linearize v(src) v(out)
-  wrdata p1db_{$&index}.txt v(src) v(out)
+  linearize v(src) v(out) v(xdut.t2)
+  wrdata p1db_{$&index}.txt v(src) v(out) v(xdut.t2)
   destroy all
   let index = index + 1
 end

@@ -96,3 +96,157 @@ each on a loaded machine.
 Fix: the step ceiling is 100 ps (50 points a cycle, enough for the ringing
 envelope), and the bench's time-out is 60 minutes. The trim, ai_re,
 typ_tran and p1db benches got 40 minutes for the same reason.
+
+6 What sets the output compression
+==================================
+
+The stretch row on output compression asks for 100 mV peak at typical. The
+p1db bench (``signoff sim signoff/arita.toml p1db --corner tt``, 2026-12-24)
+gives 34.2 mV at the nominal codes, with tank 2 at 44.1 mV peak at that
+point. The first cut's figure of 36.6 mV was high, because its sweep began
+at 0.5 mV, where stage 2 has already lost 0.19 dB. The sweep now begins at
+0.05 mV, and the bench also prints tank 2's swing at compression from the
+node voltage alone.
+
+The stage-by-stage bench (``signoff sim signoff/arita.toml blk_compression
+--corner tt --schematic``, 2026-12-24) drives the whole amplifier at six
+levels and takes each stage's fundamental, tank 2's M4 current and the
+pair's current. Its figures are listed below.
+
++------------+--------+--------+--------+----------+------------+------------+
+| Source     | t1     | t2     | out/t2 | t2/t1    | gm1 change | gm2 change |
+| (mV peak)  | / src  | (mV)   | (dB)   | (dB)     | (%)        | (%)        |
+|            | (dB)   |        |        |          |            |            |
++============+========+========+========+==========+============+============+
+| 0.2        | 23.01  | 7.9    | -2.09  | 8.94     | 0          | 0          |
++------------+--------+--------+--------+----------+------------+------------+
+| 1.0        | 23.12  | 36.7   | -2.09  | 8.17     | -0.9       | -1.0       |
++------------+--------+--------+--------+----------+------------+------------+
+| 2.0        | 23.52  | 64.0   | -2.09  | 6.60     | -2.9       | -3.0       |
++------------+--------+--------+--------+----------+------------+------------+
+| 3.0        | 24.36  | 86.8   | -2.09  | 4.87     | -5.4       | -5.4       |
++------------+--------+--------+--------+----------+------------+------------+
+
+The buffer stays linear and stage 1 gains a little, so the loss is in stage 2.
+Its cause is the detuning of tank 2's inductance with amplitude, not a limit
+on current. The phase of t2 against t1 moves from -39.7 to -60.8 degrees
+(after the stage's inversion), which with stage 2's Q of 9.4 places tank 2's
+resonance at 191.4, 189.7, 186.1 and 181.9 MHz at the four levels. That
+detuning alone costs 0.72, 2.23 and 3.95 dB at 200 MHz, against a measured
+loss of 0.77, 2.35 and 4.07 dB. L follows C1/(gm1 gm2), and the pair's gm1
+and M4's gm2 fall by about the same share, so each causes half the detuning.
+M4 is not near cut-off. At 36.7 mV on t2 its current swings by 75 uA about
+234 uA, and with wL near 470 ohm the swing reaches the whole bias current
+only near 110 mV. Because tank 2 sits 0.707 of the half-bandwidth below 200 MHz, a
+1% rise in L costs about 0.4 dB. Reaching 100 mV at the output (126 mV on
+t2) therefore needs both gm1 and gm2 to stay about eight times flatter
+against amplitude, since their loss grows as the square of the swing.
+
+7 Compression attempt with more M4 current
+==========================================
+
+Cause: M4 carries the inductor current v/(wL), and its gm2 falls as its
+current swings further from its bias.
+
+Change: the pfet source Xp_s and its cascode were widened by half (a second
+instance of 480 um beside the 960 um one, and 240 um beside the 480 um
+cascode), so M4 runs at 360 uA. C1 went from 10.2 um to 12.2 um a side (0.21
+to 0.31 pF) to bring L and the centre at the nominal codes back to 202.4 MHz.
+
+Figure: 41.3 mV output compression, with 52.9 mV on t2.
+
+Effect at tt and the nominal codes: 28.42 dB of gain, 27.78 MHz of
+bandwidth, 12.94 nV/rtHz of noise, 3.79 mW of power, and a least inductor
+Re(Z) over every code of 0.52 ohm, at gm code 6.
+
+Runs: ``signoff sim signoff/arita.toml typ_ac p1db typ_tran ai_re --corner
+tt`` on a copy of the tree with the change applied, 2026-12-24 (schematic).
+
+8 Compression attempt with a larger inductance
+==============================================
+
+Cause: for a given tank swing, a larger L carries less current in M4, so
+gm2 stays flatter.
+
+Change: C1 went to 14.4 um a side (0.42 pF), which about doubles L. The tank
+capacitance was halved to hold the centre: Xc_fix from 17 to 11 um a side,
+bank units from 4.93 to 3.49 um a side with half the switch width, and the
+stagger MIM from 14.7 to 11.9 um a side. R1 and R2 were doubled (24.3 to
+48.6 um and 19.6 to 39.2 um) to hold each stage's Q.
+
+Figure: 37.4 mV output compression, with 48.3 mV on t2. The stage-by-stage
+bench shows M4's current swing halved for the same t2 and gm2's loss cut by
+about two thirds, while gm1 falls exactly as before (0.280 mS at 52 mV
+on t2 against 0.285 mS at small signal). The pair now sets the detuning.
+
+Effect at tt and the nominal codes: 39.47 dB of gain, 25.51 MHz of
+bandwidth, 8.00 nV/rtHz of noise, and a least Re(Z) of -0.31 ohm at gm code
+6, which misses the specification's limit of a positive real part. Power is
+unchanged, because no current changed, and typ_tran was not run.
+
+Runs: ``signoff sim signoff/arita.toml typ_ac p1db ai_re --corner tt`` and
+``signoff sim signoff/arita.toml blk_compression --corner tt --schematic`` on
+a copy of the tree with the change applied, 2026-12-24 (schematic).
+
+9 Compression attempt with a degenerated pair
+=============================================
+
+Cause: with M4 relieved, the pair's gm1 sets the detuning, and its linear
+range at 2.5 uA/um is fixed by the device, not by its current.
+
+Change: on top of the larger inductance of section 8, each side of the pair
+got its own half of the tail (Xn_t1 and Xn_t2 under M1, Xn_t3 and Xn_t4 under
+M2) and a 4 kohm res_high_po (w 0.35 um, l 4 um) joins the two sources. It
+carries no DC, so it costs no headroom, and it cuts gm1 to 0.092 mS from
+0.285 mS. C1 fell to 5.2 um a side to hold L, and Cff to 2.8 um a side (18
+fF), because its lead grows as 1/gm1 and at 28 fF the stages widened to 60
+MHz. In a second step M4's current was raised to 360 uA as in section 7,
+with C1 at 6.7 um a side.
+
+Figure: 62.8 mV output compression with 80.0 mV on t2 after the first step,
+and 75.4 mV with 96.0 mV on t2 after the second. At 104 mV on t2 the first
+step's gm1 falls by only about 1%, and gm2 (2.9%) sets the detuning again.
+
+Effect at tt and the nominal codes after the second step: 38.50 dB of gain,
+23.33 MHz of bandwidth, 22.0 nV/rtHz of noise, 3.79 mW of power, and a least
+Re(Z) of -34.9 ohm at gm code 0. Both the noise and the real part miss the
+specification's limits. The noise rises because the load's noise current on
+node 1 reaches the port as 1/gm1 squared, and the real part fails because
+the two source nodes now lag through the degeneration resistor, which Cff
+cannot follow at every code. After the first step the noise was already
+19.72 nV/rtHz.
+
+Runs: ``signoff sim signoff/arita.toml typ_ac p1db --corner tt`` for both
+steps, ``signoff sim signoff/arita.toml blk_compression --corner tt
+--schematic`` for the first and ``signoff sim signoff/arita.toml ai_re
+typ_tran --corner tt`` for the second, each on a copy of the tree with the
+change applied, 2026-12-24 (schematic).
+
+The attempts are compared below with the unchanged tree, all at tt and the
+nominal codes. The unchanged tree's gain, bandwidth and noise are from
+typ_ac and its power from typ_tran (both 2026-12-23), and its compression and
+least Re(Z) from p1db and ai_re (2026-12-24).
+
++-----------------------+-------------+-----------+--------+-----------+---------------+-------------+-------+
+| Circuit               | Compression | t2 at     | Gain   | Bandwidth | Noise         | Least Re(Z) | Power |
+|                       | (mV peak)   | it (mV)   | (dB)   | (MHz)     | (nV/rtHz)     | (ohm)       | (mW)  |
++=======================+=============+===========+========+===========+===============+=============+=======+
+| Unchanged             | 34.2        | 44.1      | 29.92  | 28.90     | 11.94         | 1.24        | 3.37  |
++-----------------------+-------------+-----------+--------+-----------+---------------+-------------+-------+
+| More M4 current       | 41.3        | 52.9      | 28.42  | 27.78     | 12.94         | 0.52        | 3.79  |
++-----------------------+-------------+-----------+--------+-----------+---------------+-------------+-------+
+| Larger L              | 37.4        | 48.3      | 39.47  | 25.51     | 8.00          | -0.31       | n/r   |
++-----------------------+-------------+-----------+--------+-----------+---------------+-------------+-------+
+| Degenerated pair      | 62.8        | 80.0      | 40.02  | 25.19     | 19.72         | n/r         | n/r   |
++-----------------------+-------------+-----------+--------+-----------+---------------+-------------+-------+
+| Degenerated pair, M4  | 75.4        | 96.0      | 38.50  | 23.33     | 22.0          | -34.9       | 3.79  |
+| at 360 uA             |             |           |        |           |               |             |       |
++-----------------------+-------------+-----------+--------+-----------+---------------+-------------+-------+
+
+Figures marked n/r were not run. typ_tran was not run for the larger L and the
+first degenerated step because they change no current. No attempt reached 100
+mV, so the cells are unchanged and the row stays missed. The best figure is
+75.4 mV, from a circuit that misses the noise and Re(Z) limits. The best that
+keeps the binding figures measured here at tt is 41.3 mV from section 7. A
+route not tried is to keep the wide linear range only in tank 2, whose noise
+is divided by stage 1's gain, which would need a second tank cell.

@@ -161,3 +161,11 @@ def test_compression_not_reached_fails():
     amplitude_in = np.logspace(-4, -2, 20)
     with pytest.raises(MeasurementError):
         measure.compression_point(amplitude_in, 10 * amplitude_in)
+
+
+def test_phasor_phase_sign():
+    time = np.linspace(0, 40 / 200e6, 40 * 200 + 1)
+    lagging = 0.3 * np.cos(2 * np.pi * 200e6 * time - 0.5)
+    tone = measure.phasor(time, lagging, 200e6, 20)
+    assert abs(tone) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(tone) == pytest.approx(-0.5, abs=1e-3)

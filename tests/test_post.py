@@ -72,3 +72,64 @@ def test_stability_picks_worst_in_both_orders(tmp_path, capsys):
     assert (figures["worst_gm_code"], figures["worst_ca_code"], figures["worst_cb_code"]) == ("5", "15", "0")
     # 160 ns between the windows at tau = 30 ns
     assert float(figures["decay_db"]) == pytest.approx(20 * np.log10(np.exp(160e-9 / 30e-9)), rel=0.05)
+
+
+def compression_records(folder, a, b, t2_ratio):
+    # out = a*in - b*in^3 at each level, t2 a fixed ratio of out
+    time = np.linspace(0, 300e-9, 12001)
+    phase = 2 * np.pi * 200e6 * time
+    for index, level in enumerate([0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 6e-3, 8e-3, 12e-3]):
+        out = a * level - b * level**3
+        write_record(folder / f"p1db_{index}.txt", time, level * np.sin(phase),
+                     out * np.sin(phase - 0.3), t2_ratio * out * np.sin(phase - 0.2))
+
+
+def test_p1db_output_and_tank_swing(tmp_path, capsys):
+    a, b = 30.0, 3.0e5
+    compression_records(tmp_path, a, b, 1.25)
+    post.p1db(tmp_path)
+    figures = {key: float(value) for key, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    point_in = np.sqrt((1 - 10 ** (-1 / 20)) * a / b)
+    expected = point_in * a * 10 ** (-1 / 20)
+    assert figures["op1db_mv"] == pytest.approx(expected * 1e3, rel=0.03)
+    assert figures["in_p1db_mv"] == pytest.approx(point_in * 1e3, rel=0.03)
+    assert figures["t2_p1db_mv"] == pytest.approx(1.25 * expected * 1e3, rel=0.03)
+
+
+def test_p1db_needs_the_tank_column(tmp_path):
+    time = np.linspace(0, 300e-9, 3001)
+    for index in range(6):
+        write_record(tmp_path / f"p1db_{index}.txt", time, np.sin(time), np.sin(time))
+    with pytest.raises(SimulationError):
+        post.p1db(tmp_path)
+
+
+def test_compression_stage_figures(tmp_path, capsys):
+    time = np.linspace(0, 300e-9, 12001)
+    phase = 2 * np.pi * 200e6 * time
+    for index, level in enumerate([1e-3, 2e-3]):
+        t1 = 10 * level
+        t2 = 3 * t1 * (1 - 0.1 * index)
+        node1 = 0.5 * t2
+        write_record(tmp_path / f"compression_{index}.txt", time,
+                     level * np.cos(phase), t1 * np.cos(phase), t2 * np.cos(phase - np.radians(220)),
+                     0.8 * t2 * np.cos(phase), node1 * np.cos(phase),
+                     240e-6 + 3e-3 * node1 * np.cos(phase), 50e-6 + 0.3e-3 * t2 * np.cos(phase),
+                     np.full_like(time, 0.2))
+    post.compression(tmp_path)
+    figures = {key: float(value) for key, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["l0_stage1_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["l0_stage2_db"] == pytest.approx(20 * np.log10(3), abs=0.01)
+    assert figures["l1_stage2_db"] == pytest.approx(20 * np.log10(2.7), abs=0.01)
+    # a lag of 220 degrees reads as a lead of 140
+    assert figures["l0_stage2_deg"] == pytest.approx(140.0, abs=0.2)
+    assert figures["l0_gm2_ms"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["l1_gm1_ms"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["l0_m4_min_ua"] == pytest.approx(240 - 3e-3 * 15e-3 * 1e6, rel=1e-3)
+
+
+def test_compression_needs_records(tmp_path):
+    with pytest.raises(SimulationError):
+        post.compression(tmp_path)
