@@ -4,23 +4,36 @@
 
 CONFIG := signoff/arita.toml
 CORNER ?= tt
+JOBS   ?= 4
 VENV   := build/venv
 
 # Command benches run python3 from PATH, so the private environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ trim test layout layout-draw model datasheet
+.PHONY: typ trim crossings retrim test layout layout-draw model datasheet
 
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical
 # ------------------------------------------------------------------------------
 
-typ: $(VENV)/stamp
+typ: $(VENV)/stamp layout-draw
 	signoff sim $(CONFIG) typ_ac --corner tt
 	signoff sim $(CONFIG) typ_tran --corner tt
 
-trim: $(VENV)/stamp
+trim: $(VENV)/stamp layout-draw
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Recorded runs outside CI
+# ------------------------------------------------------------------------------
+
+# One signoff sim a core, JOBS at once; writes doc/crossings.rst
+crossings: $(VENV)/stamp layout-draw
+	python3 -m arita.crossings --jobs $(JOBS)
+
+# Trim at 27 C, codes held at -20 C and 85 C; writes doc/retrim.rst
+retrim: $(VENV)/stamp layout-draw
+	python3 -m arita.retrim
 
 # ------------------------------------------------------------------------------
 # Tank layout
