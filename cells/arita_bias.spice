@@ -9,22 +9,25 @@
 * Beta multiplier
 * ------------------------------------------------------------------------------
 
-* K = 4, long and narrow for strong inversion so gm tracks 1/R
-Xcore1  ncore   ncore vss     vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcore2a core2_m ncore rtop    vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcore2b core2_m ncore rtop    vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcore2c core2_m ncore rtop    vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcore2d core2_m ncore rtop    vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* K = 4, long and narrow for strong inversion so gm tracks 1/R. An offset
+* between Xcore1 and Xcore2 moves Iref by 2/(I R), about 1.6% per mV, so the
+* devices are 12 by 12 um.
+Xcore1  ncore   ncore vss     vss sky130_fd_pr__nfet_01v8 w=12  l=12   ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xcore2a core2_m ncore rtop    vss sky130_fd_pr__nfet_01v8 w=12  l=12   ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xcore2b core2_m ncore rtop    vss sky130_fd_pr__nfet_01v8 w=12  l=12   ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xcore2c core2_m ncore rtop    vss sky130_fd_pr__nfet_01v8 w=12  l=12   ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xcore2d core2_m ncore rtop    vss sky130_fd_pr__nfet_01v8 w=12  l=12   ad=3.48 as=3.48 pd=24.58 ps=24.58
 * cascode keeps Iref flat against vdd
 Xcore2n pcore   ncas  core2_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
-* about 11.4 kohm, Iref = V(rtop)/R = 10.6 uA so the legs give 10 uA
-Xrcore  rtop vss vss sky130_fd_pr__res_high_po w=1.41 l=48.5
+* about 11.7 kohm, wide and long to keep its own mismatch near 0.15%
+Xrcore  rtop vss vss sky130_fd_pr__res_high_po w=2.82 l=99.8
 
-* wide mirrors leave room for Xcore2n at 1.7 V, cascodes as in the legs
-Xcorep1 core1_p pcore vdd     vdd sky130_fd_pr__pfet_01v8 w=40 l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Wide mirrors leave room for Xcore2n at 1.7 V, cascodes as in the legs. They
+* run in weak inversion, where a 1 mV offset moves Iref by 3%, so L is 12 um.
+Xcorep1 core1_p pcore vdd     vdd sky130_fd_pr__pfet_01v8 w=240 l=12   ad=69.6 as=69.6 pd=480.58 ps=480.58
 Xcorec1 ncore   pcas  core1_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
-Xcorep2 core2_p pcore vdd     vdd sky130_fd_pr__pfet_01v8 w=40 l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xcorep2 core2_p pcore vdd     vdd sky130_fd_pr__pfet_01v8 w=240 l=12   ad=69.6 as=69.6 pd=480.58 ps=480.58
 Xcorec2 pcore   pcas  core2_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
@@ -34,7 +37,7 @@ Xcorec2 pcore   pcas  core2_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=
 * weak pull-up, sets the turn-off point near 20% of Iref
 Xkickp  kick  vss   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * same density as Xcore1
-Xkickn  kick  ncore vss vss sky130_fd_pr__nfet_01v8 w=2    l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkickn  kick  ncore vss vss sky130_fd_pr__nfet_01v8 w=12    l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Both the mirror and the cascode gates are pulled low, because pcas has no
 * current of its own in the zero state and would hold the cascodes off.
@@ -47,12 +50,12 @@ Xkick2  pcas  kick  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 p
 * ------------------------------------------------------------------------------
 
 * 10 uA from the core
-Xpcasn  pcas   ncore  vss    vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpcasn  pcas   ncore  vss    vss sky130_fd_pr__nfet_01v8 w=12  l=12   ad=3.48 as=3.48 pd=24.58 ps=24.58
 * narrow diode, leaves the pfet mirrors about 0.27 V of Vsd
 Xpcasp  pcas   pcas   vdd    vdd sky130_fd_pr__pfet_01v8 w=2  l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fed from the core so that ncas comes up with the start-up leg
-Xncasp1 ncas_m pcore  vdd    vdd sky130_fd_pr__pfet_01v8 w=40 l=2   ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xncasp1 ncas_m pcore  vdd    vdd sky130_fd_pr__pfet_01v8 w=120 l=6   ad=34.8 as=34.8 pd=240.58 ps=240.58
 Xncasp2 ncas   pcas   ncas_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
 * narrow diode, leaves the nfet mirrors about 0.3 V of Vds
 Xncasn  ncas   ncas   vss    vss sky130_fd_pr__nfet_01v8 w=1  l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,12 +65,14 @@ Xncasn  ncas   ncas   vss    vss sky130_fd_pr__nfet_01v8 w=1  l=2   ad=0.29 as=0
 * ------------------------------------------------------------------------------
 
 * low-voltage cascode references, devices as in the legs
-Xprefn1 pref_n ncore  vss    vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Every pfet mirror on pref and pcode is 40 by 4 um, which halves the offset
+* that the chain of DAC mirrors hands to both tanks.
+Xprefn1 pref_n ncore  vss    vss sky130_fd_pr__nfet_01v8 w=12  l=12   ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xprefn2 pref   ncas   pref_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-Xprefp1 pref_m pref   vdd    vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58
+Xprefp1 pref_m pref   vdd    vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xprefp2 pref   pcas   pref_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-Xnrefp1 nref_f pref   vdd    vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58
+Xnrefp1 nref_f pref   vdd    vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xnrefp2 nref   pcas   nref_f vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
 Xnrefn2 nref   ncas   nref_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xnrefn1 nref_m nref   vss    vss sky130_fd_pr__nfet_01v8 w=10 l=2   ad=2.9  as=2.9  pd=20.58 ps=20.58
@@ -77,15 +82,15 @@ Xnrefn1 nref_m nref   vss    vss sky130_fd_pr__nfet_01v8 w=10 l=2   ad=2.9  as=2
 * ------------------------------------------------------------------------------
 
 * pfet mirrors W=20 L=2 at moderate inversion, cascodes W=20 L=0.5
-Xinp1   ib_in_m  pref vdd      vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xinp1   ib_in_m  pref vdd      vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xinp2   ib_in    pcas ib_in_m  vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xmidp1  ib_mid_m pref vdd      vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xmidp1  ib_mid_m pref vdd      vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xmidp2  ib_mid   pcas ib_mid_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xbufp1  ib_buf_m pref vdd      vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbufp1  ib_buf_m pref vdd      vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xbufp2  ib_buf   pcas ib_buf_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xica1p1 ica1_m   pref vdd      vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xica1p1 ica1_m   pref vdd      vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xica1p2 ica1     pcas ica1_m   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xica2p1 ica2_m   pref vdd      vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xica2p1 ica2_m   pref vdd      vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xica2p2 ica2     pcas ica2_m   vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
@@ -106,47 +111,47 @@ Xicb2n2 icb2   ncas icb2_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 * same way, so input and output units see equal Vds at any supply.
 
 * feed, 10 uA
-Xdacp1  dac_f   pref   vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8  as=5.8  pd=40.58 ps=40.58
+Xdacp1  dac_f   pref   vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xdacp2  dac2    pcas   dac_f vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-* stage gm2, nfet units W=2 L=2 with W=5 cascodes, ratio 4/9 or 9/9 (r^4 as 2.25)
-Xd2i1   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2i2   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2i3   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2i4   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2i5   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2i6   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2i7   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2i8   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2i9   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage gm2, nfet units W=4 L=4 with W=5 cascodes, ratio 4/9 or 9/9 (r^4 as 2.25)
+Xd2i1   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2i2   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2i3   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2i4   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2i5   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2i6   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2i7   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2i8   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2i9   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd2ic   dac2    ncas   dac2_i vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd2o1   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2o2   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2o3   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2o4   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd2o1   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2o2   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2o3   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2o4   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd2oc   dac1    ncas   dac2_o vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd2s1   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2s2   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2s3   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2s4   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd2s5   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd2s1   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2s2   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2s3   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2s4   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2s5   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd2sc   dac2_w  ncas   dac2_s vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * minimum switches, their drop is taken by the cascode
 Xd2sw   dac1    gm2    dac2_w vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* stage gm1, pfet units W=5 L=2 with W=10 cascodes, ratio 4/4 or 6/4 (r^2 as 1.5)
-Xd1i1   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd1i2   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd1i3   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd1i4   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
+* stage gm1, pfet units W=10 L=4 with W=10 cascodes, ratio 4/4 or 6/4 (r^2 as 1.5)
+Xd1i1   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xd1i2   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xd1i3   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xd1i4   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xd1ic   dac1    pcas   dac1_i vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-Xd1o1   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd1o2   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd1o3   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd1o4   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xd1o1   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xd1o2   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xd1o3   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xd1o4   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xd1oc   dac0    pcas   dac1_o vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-Xd1s1   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd1s2   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=5  l=2   ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xd1s1   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xd1s2   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xd1sc   dac1_w  pcas   dac1_s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1sw   dac0    gm1_n  dac1_w vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -154,29 +159,29 @@ Xd1sw   dac0    gm1_n  dac1_w vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as
 Xgm1p   gm1_n   gm1    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xgm1n   gm1_n   gm1    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* stage gm0, nfet units W=2 L=2 with W=5 cascodes, ratio 9/9 or 11/9 (r as 1.222)
-Xd0i1   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0i2   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0i3   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0i4   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0i5   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0i6   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0i7   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0i8   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0i9   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* stage gm0, nfet units W=4 L=4 with W=5 cascodes, ratio 9/9 or 11/9 (r as 1.222)
+Xd0i1   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0i2   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0i3   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0i4   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0i5   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0i6   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0i7   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0i8   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0i9   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd0ic   dac0    ncas   dac0_i vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd0o1   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0o2   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0o3   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0o4   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0o5   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0o6   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0o7   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0o8   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0o9   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd0o1   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0o2   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0o3   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0o4   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0o5   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0o6   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0o7   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0o8   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0o9   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd0oc   pcode   ncas   dac0_o vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd0s1   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd0s2   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=2  l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xd0s1   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0s2   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd0sc   dac0_w  ncas   dac0_s vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xd0sw   pcode   gm0    dac0_w vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -185,44 +190,44 @@ Xd0sw   pcode   gm0    dac0_w vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as
 * ------------------------------------------------------------------------------
 
 * low-voltage cascode references, devices as in the legs
-Xpcodp1 pcode_m pcode  vdd     vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xpcodp1 pcode_m pcode  vdd     vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xpcodp2 pcode   pcas   pcode_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-Xncodp1 ncode_f pcode  vdd     vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xncodp1 ncode_f pcode  vdd     vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xncodp2 ncode   pcas   ncode_f vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xncodn2 ncode   ncas   ncode_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xncodn1 ncode_m ncode  vss     vss sky130_fd_pr__nfet_01v8 w=10 l=2   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xncodn1 ncode_m ncode  vss     vss sky130_fd_pr__nfet_01v8 w=20 l=4   ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
 * Coded legs, 10 uA x 1.22^(code-4)
 * ------------------------------------------------------------------------------
 
-* same devices as the fixed legs
-Xibn1p1 ibn1_m pcode vdd    vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xibn1p2 ibn1   pcas  ibn1_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xibn2p1 ibn2_m pcode vdd    vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xibn2p2 ibn2   pcas  ibn2_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* same W/L as the fixed legs, area as the pcode mirrors
+Xibn1p1 ibn1_m pcode vdd    vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xibn1p2 ibn1   pcas  ibn1_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
+Xibn2p1 ibn2_m pcode vdd    vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xibn2p2 ibn2   pcas  ibn2_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-Xibp1n1 ibp1_m ncode vss    vss sky130_fd_pr__nfet_01v8 w=10 l=2   ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xibp1n2 ibp1   ncas  ibp1_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xibp2n1 ibp2_m ncode vss    vss sky130_fd_pr__nfet_01v8 w=10 l=2   ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xibp2n2 ibp2   ncas  ibp2_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xibp1n1 ibp1_m ncode vss    vss sky130_fd_pr__nfet_01v8 w=20 l=4   ad=5.8  as=5.8  pd=40.58 ps=40.58
+Xibp1n2 ibp1   ncas  ibp1_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xibp2n1 ibp2_m ncode vss    vss sky130_fd_pr__nfet_01v8 w=20 l=4   ad=5.8  as=5.8  pd=40.58 ps=40.58
+Xibp2n2 ibp2   ncas  ibp2_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------------------
 * VCM replica
 * ------------------------------------------------------------------------------
 
 * coded 5 uA, half a leg
-Xrepp1  rep_m  pcode vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=2   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrepp1  rep_m  pcode vdd   vdd sky130_fd_pr__pfet_01v8 w=20 l=4   ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xrepp2  vcm    pcas  rep_m vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pair device at a tenth of its width and current, source on the resistor for body effect
 Xrep    vcm vcm vcm_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fixed 20 uA into the replica source
-Xcmfp1  cmf1_m pref vdd    vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcmfp1  cmf1_m pref vdd    vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xcmfp2  vcm_s  pcas cmf1_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xcmfp3  cmf2_m pref vdd    vdd sky130_fd_pr__pfet_01v8 w=20 l=2   ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xcmfp3  cmf2_m pref vdd    vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xcmfp4  vcm_s  pcas cmf2_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * about 8.5 kohm, keeps vcm near 1.0 V at ss_1v7_m20 code 7

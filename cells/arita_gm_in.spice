@@ -28,10 +28,26 @@ Xn7      cas_n     cas_n     deg_n     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.
 Xr8      deg_n     vss       vss  sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, I*R is the drain-source of the input device
 
 * pfet mirror input
-Xn5      rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58 $ copy of Xn1
-Xn5c     mirror_p  cas_n     rep_c     vss  sky130_fd_pr__nfet_01v8 w=2     l=0.25 ad=0.58    as=0.58    pd=4.58   ps=4.58 $ copy of Xn1c
-Xp3c     mirror_p  cas_p     rep_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.25 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ density of the pfet cascode
-Xp3      rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ unit of the pfet source
+Xn5_1    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58 $ 9 units at 90 uA, a single unit here set a 9% error in the cascode current
+Xn5_2    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn5_3    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn5_4    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn5_5    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn5_6    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn5_7    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn5_8    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn5_9    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=3     l=0.5  ad=0.87    as=0.87    pd=6.58   ps=6.58
+Xn5c     mirror_p  cas_n     rep_c     vss  sky130_fd_pr__nfet_01v8 w=18    l=0.25 ad=5.22    as=5.22    pd=36.58  ps=36.58  $ density of the nfet cascode
+Xp3c     mirror_p  cas_p     rep_p     vdd  sky130_fd_pr__pfet_01v8 w=22.5  l=0.25 ad=6.525   as=6.525   pd=45.58  ps=45.58  $ density of the pfet cascode
+Xp3_1    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ as many units as Xn5
+Xp3_2    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp3_3    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp3_4    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp3_5    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp3_6    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp3_7    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp3_8    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp3_9    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 
 * decoupling
 Xc1      ib        vss       sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the gate bias quiet

@@ -28,10 +28,16 @@ Xn7      cas_n     cas_n     deg_n     vss  sky130_fd_pr__nfet_01v8 w=0.42  l=0.
 Xr8      deg_n     vss       vss  sky130_fd_pr__res_high_po w=0.35 l=122 $ 120 kohm, I*R is the drain-source of the input device
 
 * pfet mirror input
-Xn5      rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 $ copy of Xn1
-Xn5c     mirror_p  cas_n     rep_c     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58 $ copy of Xn1c
-Xp3c     mirror_p  cas_p     rep_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ density of the pfet cascode
-Xp3      rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ unit of the pfet source
+Xn5_1    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 $ 4 units at 40 uA, a single unit here set a 4% error in the cascode current
+Xn5_2    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn5_3    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn5_4    rep_c     ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn5c     mirror_p  cas_n     rep_c     vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16    as=1.16    pd=8.58   ps=8.58   $ density of the nfet cascode
+Xp3c     mirror_p  cas_p     rep_p     vdd  sky130_fd_pr__pfet_01v8 w=10    l=0.15 ad=2.9     as=2.9     pd=20.58  ps=20.58  $ density of the pfet cascode
+Xp3_1    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ as many units as Xn5
+Xp3_2    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp3_3    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp3_4    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 
 * decoupling
 Xc1      ib        vss       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds the gate bias quiet

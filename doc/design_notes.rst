@@ -96,3 +96,262 @@ each on a loaded machine.
 Fix: the step ceiling is 100 ps (50 points a cycle, enough for the ringing
 envelope), and the bench's time-out is 60 minutes. The trim, ai_re,
 typ_tran and p1db benches got 40 minutes for the same reason.
+
+6 Mismatch spread of the untrimmed centre
+==========================================
+
+The first cut's untrimmed centre spread from 179.45 to 216.84 MHz (-10.3% to
++8.4%) over the 8 fixed-seed samples of ``signoff sim signoff/arita.toml
+typ_ac --corner tt --samples 8`` (2026-12-24), so mismatch alone used a third
+of the trim range. The trim bench's samples carry the same seeds, and its
+``fc_untrimmed_mhz`` agreed with typ_ac's ``fc_mhz`` within 0.2 MHz in every
+sample.
+
+Cause: the spread was traced in two steps with direct ngspice runs of the
+typ_ac circuit at tt. Note that signoff runs ngspice in its ``hsa``
+compatibility mode, and a direct run draws the same mismatch only with ``set
+ngbehavior=hsa`` in its .spiceinit.
+
+First, mismatch was switched on in one instance at a time. The kit's models
+read ``mismatch_factor`` from the enclosing scope, so a subcircuit parameter
+of that name set to 0 on every other instance leaves their devices nominal
+while each device keeps its own draw. The shares of the 8 samples added up
+to the full sample within 0.7 percentage points. Their RMS over the samples
+is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Tank 1 centre (%)
+     - Tank 2 centre (%)
+     - Pair centre (%)
+   * - arita_bias
+     - 5.7
+     - 6.0
+     - 5.8
+   * - arita_gm_in
+     - 4.2
+     - 0
+     - 2.3
+   * - arita_tank_bias of tank 1
+     - 1.7
+     - 0
+     - 1.1
+   * - arita_tank_bias of tank 2
+     - 0
+     - 1.8
+     - 0.7
+   * - arita_gm_mid
+     - 0
+     - 1.1
+     - 0.5
+   * - arita_tank, each
+     - 0.4
+     - 0.3
+     - 0.3
+
+Second, a 2 mV source was put in series with the gate of one device group at
+a time, with mismatch off, and each shift was scaled to the group's own
+threshold sigma. That sigma is the kit's 3.356 mV um (nfet, times its
+geometry factors) or 5.856 mV um (pfet) over the square root of the gate
+area, divided by the square root of the number of units that share the gate.
+The largest contributors to the pair's centre before and after the fix are
+listed below (one sigma, in percent of the centre).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before
+     - Before (%)
+     - After
+     - After (%)
+   * - Beta multiplier nfet Xcore1
+     - W=2 L=2
+     - 2.91
+     - W=12 L=12
+     - 0.42
+   * - Beta multiplier pfets Xcorep1, Xcorep2
+     - W=40 L=2
+     - 2.01, 2.17
+     - W=240 L=12
+     - 0.33, 0.35
+   * - Beta multiplier nfets Xcore2
+     - 4 x W=2 L=2
+     - 0.99
+     - 4 x W=12 L=12
+     - 0.14
+   * - gm_in pfet mirror input Xn5 (tank 1 alone 2.67)
+     - 1 unit
+     - 1.50
+     - 9 units
+     - 0.52
+   * - gm_in pfet source reference Xp3 (tank 1 alone 2.14)
+     - 1 unit
+     - 1.25
+     - 9 units
+     - 0.42
+   * - gm_mid pfet mirror input Xn5 (tank 2 alone 1.11)
+     - 1 unit
+     - 0.46
+     - 4 units
+     - 0.29
+   * - Each DAC and pref mirror (ten groups)
+     - W=2 L=2, W=20 L=2
+     - 0.5 to 0.9
+     - W=4 L=4, W=40 L=4
+     - 0.3 to 0.4
+   * - Tail diode Xn_td (each tank alone 1.33)
+     - W=8 at 10 uA
+     - 0.88, 0.45
+     - unchanged
+     - 0.92, 0.39
+   * - pfet source diode Xp_sd (each tank alone 0.75)
+     - W=40 at 10 uA
+     - 0.35, 0.39
+     - unchanged
+     - 0.33, 0.46
+
+The root sum of all 163 device groups fell from 6.2% to 2.4% for tank 1, from 5.3%
+to 2.2% for tank 2 and from 5.4% to 1.9% for the pair. Of the pair's 1.9%,
+1.3% is common to both tanks, and the two tanks' own parts differ by 2.7%
+(one sigma). Most of the first cut's spread was common to both tanks and
+came from the beta multiplier, where an offset between the core devices
+moves Iref by 2/(I R), about 1.6% per mV at 120 mV across the resistor, and
+the pfet mirror sits in weak inversion at 3% per mV. The rest came from
+single-unit references. In a transconductor the imbalance between its nfet
+and its pfet source flows into the tank's cascode, and the single units of
+Xn5 and Xp3 together set 9% (one sigma) of the 240 uA there. Xn1 is common
+to both paths and cancels.
+
+Fix:
+
+- The beta multiplier's devices are 36 times larger in area at the same W/L
+  (nfets 12 by 12 um, pfet mirrors 240 by 12 um), with Xprefn1, Xpcasn and
+  Xkickn sized as Xcore1. Xrcore is twice as wide and long, and its length
+  was set to 99.8 um to bring the tt centre back to 200.9 MHz.
+- Every pfet mirror on pref and pcode is 40 by 4 um, the ncode mirrors are
+  20 by 4 um, and the DAC units are 4 by 4 um (nfet) and 10 by 4 um (pfet),
+  which halves each mirror's offset in the chain that sets both tanks'
+  current.
+- The transconductors' pfet mirror paths carry 9 units in arita_gm_in (90
+  uA) and 4 units in arita_gm_mid (40 uA).
+
+Each tank's tail diode and pfet source diode were also tried at 4 units fed
+with 40 uA and 2 units fed with 20 uA, which halves their share. The tank
+block testbench (``signoff sim signoff/arita.toml blk_tank --corner tt``)
+then gave a least inductor Re(Z) of -6.0 to -1.9 ohm at every gm code,
+against +1.2 to +2.3 ohm with one unit each, and the pfet diode alone took
+it to +0.5 ohm at gm code 3. The impedance of the tail and pfet gate nodes
+is part of the gyrator's loop, so both diodes stay as drawn in the first
+cut, and any later change to arita_tank_bias must be checked with ai_re.
+
+Result: the same typ_ac run gave 194.50 to 206.45 MHz (-2.8% to +3.2%)
+over the 8 samples, with 200.85 MHz at the nominal codes. Note that the
+added devices change the order of the draws, so the samples are not the
+same device draws as before, and the sensitivity table is the like-for-like
+comparison. ``signoff sim signoff/arita.toml trim --corner tt --samples 8``
+(2026-12-24) re-centred every sample, with the codes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Untrimmed (%)
+     - gm
+     - ca
+     - cb
+     - Trimmed (MHz)
+   * - 1
+     - +3.23
+     - 4
+     - 9
+     - 9
+     - 200.03
+   * - 2
+     - -0.76
+     - 4
+     - 7
+     - 6
+     - 199.67
+   * - 3
+     - -0.76
+     - 4
+     - 7
+     - 6
+     - 199.54
+   * - 4
+     - +1.62
+     - 4
+     - 7
+     - 9
+     - 200.50
+   * - 5
+     - +2.85
+     - 4
+     - 8
+     - 9
+     - 200.41
+   * - 6
+     - +3.03
+     - 4
+     - 10
+     - 8
+     - 199.24
+   * - 7
+     - -0.87
+     - 4
+     - 6
+     - 7
+     - 199.53
+   * - 8
+     - -2.80
+     - 4
+     - 5
+     - 4
+     - 200.64
+
+No bank code reached 0 or 15. The nominal codes at the three corners gave
+the figures below (typ_ac, 2026-12-24, first cut / this design). Noise at
+ss_1v7_m20 and ff_1v9_85 is taken at 200 MHz with the untrimmed band far
+from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v7_m20
+     - ff_1v9_85
+   * - Midband gain (dB)
+     - 29.92 / 29.64
+     - 28.49 / 27.86
+     - 30.34 / 30.29
+   * - Centre (MHz)
+     - 202.41 / 200.85
+     - 150.60 / 146.38
+     - 280.13 / 283.23
+   * - Bandwidth (MHz)
+     - 28.90 / 29.53
+     - 21.94 / 22.41
+     - 38.23 / 39.33
+   * - Input noise at 200 MHz (nV/rtHz)
+     - 11.94 / 11.94
+     - 12.31 / 12.98
+     - 35.97 / 37.20
+   * - Reverse margin (dB)
+     - 70.75 / 69.29
+     - 67.82 / 68.66
+     - 70.48 / 69.13
+
+The untrimmed corners moved outwards by about 2% (ss_1v7_m20 from -24.7% to
+-26.8%, ff_1v9_85 from +40.1% to +41.6%), because the longer core devices
+change how the constant-gm current follows the corners. The trim run at tt
+gave 200.83 MHz, 29.51 MHz and 29.64 dB at gm 4, ca 7 and cb 7. ai_re at tt
+gave a least inductor Re(Z) of 1.26 ohm (1.25 ohm in the first cut's CI
+run), and the tank block testbench is unchanged. typ_tran at tt gave
+3.53 mW (3.37 mW before).
+The startup bench settled in 1.7 and 3.8 us after the 10 us ramp at tt and
+ss_1v7_m20 (0.0 and 0.9 us before), because the core's larger gates take
+longer to charge.
