@@ -110,48 +110,75 @@ Xicb2n2 icb2   ncas icb2_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 * Every group of units has its own cascode, with the input diodes cascoded the
 * same way, so input and output units see equal Vds at any supply.
 
+* The stage ratios 7/6, 15/11 and 13/7 make every code step 1.165 to 1.169 in
+* current, 10% to 13% in f0, from 0.54 to 1.59 times the code-4 current.
+
 * feed, 10 uA
 Xdacp1  dac_f   pref   vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xdacp2  dac2    pcas   dac_f vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-* stage gm2, nfet units W=4 L=4 with W=5 cascodes, ratio 4/9 or 9/9 (r^4 as 2.25)
-Xd2i1   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2i2   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2i3   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2i4   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2i5   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2i6   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2i7   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2i8   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2i9   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stage gm2, nfet units W=4 L=4 with W=5 cascodes, ratio 7/13 or 13/13 (r^4 as 1.857)
+Xd2i1   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i2   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i3   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i4   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i5   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i6   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i7   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i8   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i9   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i10  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i11  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i12  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i13  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2ic   dac2    ncas   dac2_i vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd2o1   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2o2   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2o3   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2o4   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2o1   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2o2   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2o3   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2o4   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2o5   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2o6   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2o7   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2oc   dac1    ncas   dac2_o vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd2s1   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2s2   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2s3   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2s4   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd2s5   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd2s1   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2s2   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2s3   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2s4   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2s5   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2s6   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2sc   dac2_w  ncas   dac2_s vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * minimum switches, their drop is taken by the cascode
 Xd2sw   dac1    gm2    dac2_w vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* stage gm1, pfet units W=10 L=4 with W=10 cascodes, ratio 4/4 or 6/4 (r^2 as 1.5)
-Xd1i1   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xd1i2   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xd1i3   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xd1i4   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+* stage gm1, pfet units W=10 L=4 with W=10 cascodes, ratio 11/11 or 15/11 (r^2 as 1.364)
+Xd1i1   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i2   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i3   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i4   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i5   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i6   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i7   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i8   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i9   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i10  dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i11  dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1ic   dac1    pcas   dac1_i vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-Xd1o1   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xd1o2   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xd1o3   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xd1o4   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xd1o1   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o2   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o3   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o4   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o5   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o6   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o7   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o8   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o9   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o10  dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o11  dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1oc   dac0    pcas   dac1_o vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
-Xd1s1   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xd1s2   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10  l=4   ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xd1s1   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1s2   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1s3   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1s4   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1sc   dac1_w  pcas   dac1_s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1sw   dac0    gm1_n  dac1_w vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -159,29 +186,35 @@ Xd1sw   dac0    gm1_n  dac1_w vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as
 Xgm1p   gm1_n   gm1    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xgm1n   gm1_n   gm1    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* stage gm0, nfet units W=4 L=4 with W=5 cascodes, ratio 9/9 or 11/9 (r as 1.222)
-Xd0i1   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0i2   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0i3   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0i4   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0i5   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0i6   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0i7   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0i8   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0i9   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stage gm0, nfet units W=4 L=4 with W=5 cascodes, ratio 12/12 or 14/12 (r as 1.167)
+Xd0i1   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i2   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i3   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i4   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i5   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i6   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i7   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i8   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i9   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i10  dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i11  dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0i12  dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0ic   dac0    ncas   dac0_i vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd0o1   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0o2   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0o3   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0o4   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0o5   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0o6   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0o7   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0o8   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0o9   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0o1   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o2   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o3   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o4   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o5   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o6   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o7   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o8   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o9   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o10  dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o11  dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0o12  dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0oc   pcode   ncas   dac0_o vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xd0s1   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd0s2   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd0s1   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd0s2   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0sc   dac0_w  ncas   dac0_s vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xd0sw   pcode   gm0    dac0_w vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -199,7 +232,7 @@ Xncodn2 ncode   ncas   ncode_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=
 Xncodn1 ncode_m ncode  vss     vss sky130_fd_pr__nfet_01v8 w=20 l=4   ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
-* Coded legs, 10 uA x 1.22^(code-4)
+* Coded legs, 10 uA at gm code 4
 * ------------------------------------------------------------------------------
 
 * same W/L as the fixed legs, area as the pcode mirrors

@@ -355,3 +355,179 @@ run), and the tank block testbench is unchanged. typ_tran at tt gave
 The startup bench settled in 1.7 and 3.8 us after the 10 us ramp at tt and
 ss_1v7_m20 (0.0 and 0.9 us before), because the core's larger gates take
 longer to charge.
+
+7 gm trim step
+==============
+
+In the first cut one gm code moved the inductor by 1.36 times in L (tank
+block testbench, gm codes 0 to 3), about 16.5% in f0. The shared gm code
+can leave a common residual of half a step, and each bank of about +-11%
+must hold that residual plus its own tank's difference from the pair, so
+the tanks could differ by only about 6%. The code widths are the
+specification's, so the DAC's stage ratios were changed instead. Each
+stage still switches between two unit counts, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - First cut
+     - Now
+   * - gm0 (r)
+     - 9/9 or 11/9 (1.222)
+     - 12/12 or 14/12 (1.167)
+   * - gm1 (r^2)
+     - 4/4 or 6/4 (1.5)
+     - 11/11 or 15/11 (1.364)
+   * - gm2 (r^4)
+     - 4/9 or 9/9 (2.25)
+     - 7/13 or 13/13 (1.857)
+   * - Range, times the code-4 current
+     - 0.44 to 1.83
+     - 0.54 to 1.59
+
+Every step is now 1.165 to 1.169 in current. gm code 4 stays nominal and
+still gives 10 uA on each coded leg, so the tt operating point and
+arita/search.py are unchanged. f0 grows more slowly with current at high
+current (about I^0.8 at the low codes, I^0.64 at the high ones, from the gm
+sweeps below), so the steps in f0 fall from about 13% at code 0 to 10% at
+code 7. The tank block testbench (``blk_tank``, tt, 2026-12-24) gave the
+inductance below at bank code 7, and a least Re(Z) of 1.17 to 1.85 ohm over
+the gm codes. ai_re at tt gave 1.26 ohm, least at gm code 7 and bank code
+0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - L (nH)
+     - 956
+     - 754
+     - 596
+     - 476
+     - 382
+     - 310
+     - 253
+     - 210
+
+The trim search's first phase measures the centre at every gm code with
+the banks at 7. The runs of ``signoff sim signoff/arita.toml trim`` at each
+corner (2026-12-24) gave the centres below (MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm code
+     - tt
+     - ss_1v7_m20
+     - ff_1v9_85
+   * - 0
+     - 126.50
+     - 89.95
+     - 187.88
+   * - 1
+     - 142.78
+     - 102.19
+     - 209.37
+   * - 2
+     - 160.64
+     - 115.70
+     - 232.35
+   * - 3
+     - 180.19
+     - 130.52
+     - 257.09
+   * - 4
+     - 200.92
+     - 146.48
+     - 283.29
+   * - 5
+     - 223.22
+     - 164.07
+     - 310.62
+   * - 6
+     - 247.57
+     - 182.58
+     - 338.71
+   * - 7
+     - 272.77
+     - 202.36
+     - 366.66
+
+The same runs found the codes and figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v7_m20
+     - ff_1v9_85
+   * - Untrimmed centre (%)
+     - +0.46
+     - -26.76
+     - +41.64
+   * - Codes gm, ca, cb
+     - 4, 7, 7
+     - 7, 7, 8
+     - 1, 10, 11
+   * - Centre (MHz)
+     - 200.87
+     - 200.56
+     - 199.84
+   * - Bandwidth (MHz)
+     - 29.52
+     - 35.34
+     - 28.53
+   * - Midband gain (dB)
+     - 29.63
+     - 22.08
+     - 32.75
+   * - Input noise (nV/rtHz)
+     - 11.94
+     - 14.93
+     - 10.53
+
+At ss_1v7_m20 the search ends at gm code 7 and the bandwidth is 0.7 MHz
+inside the specification's 36 MHz, because the highest current gives the
+lowest L and so the lowest tank Q. With 8 mismatch samples at tt (``--samples
+8``) every sample was re-centred to 199.23 to 200.70 MHz at gm code 4, with
+ca codes 3 to 8 and cb codes 5 to 10. The untrimmed centres spread from
+-4.49% to +1.41%. The DAC's added units change the order of the draws, so
+these samples differ from those of section 6.
+
+The span was checked against the bank range as follows. The tank-to-tank
+difference is 2.7% (one sigma, from the sensitivities of section 6), so
+each bank must hold half of 3 sigma, 4.1%, and the common mismatch adds
+3 x 1.3% = 3.8% to the pair's centre.
+
+- Between codes, half the largest step (6.5%) plus 4.1% is 10.6%, inside
+  the bank's 11%. With the first cut's steps the sum was 12.4%.
+- Fast end: the ff_1v9_m20 crossing (res and cap low) was expected near
+  +48% when ff_1v9_85 was near +40%, so near +49.7% now, and +55.4% with
+  common mismatch. gm code 0 divides by 1.51 (ff_1v9_85), which leaves
+  +3.1% for the banks. With 4.1% of tank difference that is 7.2%, and 3.8%
+  of the bank is left over.
+- Slow end: the ss_1v7_85 crossing (res and cap high) was expected near
+  -30% when ss_1v7_m20 was near -25%, so near -31.6% now, and -34.2% with
+  common mismatch. gm code 7 multiplies by 1.38 (ss_1v7_m20), which leaves
+  -9.2% for the banks. With 4.1% of tank difference that is 13.3%, 2.3%
+  more than the bank holds.
+
+The slow end therefore fits only without the full 3 sigma of mismatch, and
+a larger step would push the sum between codes past the bank. Raising every
+code's current by about 4% (3% in f0, through Xrcore) would leave about
+0.7% of bank at both ends, but it would put the tt untrimmed centre near
++3.4%, and the samples of section 6 would then reach +6.6%. The nominal was
+left at the tt centre, so the slow end is 2.3% short with full margins.
+Closing it without that trade needs banks of about +-13.5% in the drawn
+tank (a smaller fixed MIM and larger bank units). The crossing figures are
+estimates until the crossing runs are made on this design.

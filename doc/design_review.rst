@@ -29,8 +29,9 @@ the item stands in signoff/pending.
        corners.
      - high
      - Exponential gm DAC, three chained mirrors with ratios r, r^2 and r^4
-       (r = 1.22), 0.45 to 1.82 times the nominal current. Stagger MIM on
-       tank 2 keeps both banks near mid-code.
+       (7/6, 15/11 and 13/7), 0.54 to 1.59 times the nominal current in
+       steps of 10% to 13% in f0. Stagger MIM on tank 2 keeps both banks
+       near mid-code.
      - Now: the trim bench prints gm_code, ca_code and cb_code beside the
        centre and bandwidth at every corner. Later: the crossing runs.
    * - R2

@@ -11,7 +11,7 @@ vcell   vdd     vdd_t   0
 * ------------------------------------------------------------------------------
 
 * Ideal current sources stand in for the bias cell here only. The coded legs
-* are altered per gm code in the control block.
+* are altered per gm code in the control block, with the DAC's unit ratios.
 ibn     vdd     ibn     10u
 ibp     ibp     0       10u
 ica     vdd     ica     10u
@@ -59,7 +59,10 @@ let vsup = v(vdd)
 set vs = "$&vsup"
 
 foreach g 0 1 2 3 4 5 6 7
-  let ileg = 10e-6*1.22^($g - 4)
+  let gm2_on = floor($g/4)
+  let gm1_on = floor($g/2) - 2*floor($g/4)
+  let gm0_on = $g - 2*floor($g/2)
+  let ileg = 10e-6*(7/13 + gm2_on*6/13)*(1 + gm1_on*4/11)*(1 + gm0_on*2/12)
   set is = "$&ileg"
   alter ibn dc = $is
   alter ibp dc = $is
