@@ -393,8 +393,12 @@ current (about I^0.8 at the low codes, I^0.64 at the high ones, from the gm
 sweeps below), so the steps in f0 fall from about 13% at code 0 to 10% at
 code 7. The tank block testbench (``blk_tank``, tt, 2026-12-24) gave the
 inductance below at bank code 7, and a least Re(Z) of 1.17 to 1.85 ohm over
-the gm codes. ai_re at tt gave 1.26 ohm, least at gm code 7 and bank code
-0.
+the gm codes. ai_re gave a least Re(Z) of 1.26, 2.61 and 0.39 ohm at tt,
+ss_1v7_m20 and ff_1v9_85. The design before both changes gave 0.37 ohm at
+ff_1v9_85 in the same run, least at gm code 5 and bank code 0 with the tank
+alone on its bias, so that thin margin is not new. The stability bench gave
+a ringing decay of 55.4 dB at tt and 34.4 dB at ss_1v7_m20 over every gm
+code (45.8 and 32.1 dB in the first cut's CI run).
 
 .. list-table::
    :header-rows: 1
