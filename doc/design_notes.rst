@@ -298,3 +298,442 @@ mV, so the cells are unchanged and the row stays missed. The best figure is
 keeps the binding figures measured here at tt is 41.3 mV from section 9. A
 route not tried is to keep the wide linear range only in tank 2, whose noise
 is divided by stage 1's gain, which would need a second tank cell.
+
+12 Mismatch spread of the untrimmed centre
+==========================================
+
+The first cut's untrimmed centre spread from 179.45 to 216.84 MHz (-10.3% to
++8.4%) over the 8 fixed-seed samples of ``signoff sim signoff/arita.toml
+typ_ac --corner tt --samples 8`` (2026-12-24), so mismatch alone used a third
+of the trim range. The trim bench's samples carry the same seeds, and its
+``fc_untrimmed_mhz`` agreed with typ_ac's ``fc_mhz`` within 0.2 MHz in every
+sample.
+
+Cause: the spread was traced in two steps with direct ngspice runs of the
+typ_ac circuit at tt. Note that signoff runs ngspice in its ``hsa``
+compatibility mode, and a direct run draws the same mismatch only with ``set
+ngbehavior=hsa`` in its .spiceinit.
+
+First, mismatch was switched on in one instance at a time. The kit's models
+read ``mismatch_factor`` from the enclosing scope, so a subcircuit parameter
+of that name set to 0 on every other instance leaves their devices nominal
+while each device keeps its own draw. The shares of the 8 samples added up
+to the full sample within 0.7 percentage points. Their RMS over the samples
+is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Tank 1 centre (%)
+     - Tank 2 centre (%)
+     - Pair centre (%)
+   * - arita_bias
+     - 5.7
+     - 6.0
+     - 5.8
+   * - arita_gm_in
+     - 4.2
+     - 0
+     - 2.3
+   * - arita_tank_bias of tank 1
+     - 1.7
+     - 0
+     - 1.1
+   * - arita_tank_bias of tank 2
+     - 0
+     - 1.8
+     - 0.7
+   * - arita_gm_mid
+     - 0
+     - 1.1
+     - 0.5
+   * - arita_tank, each
+     - 0.4
+     - 0.3
+     - 0.3
+
+Second, a 2 mV source was put in series with the gate of one device group at
+a time, with mismatch off, and each shift was scaled to the group's own
+threshold sigma. That sigma is the kit's 3.356 mV um (nfet, times its
+geometry factors) or 5.856 mV um (pfet) over the square root of the gate
+area, divided by the square root of the number of units that share the gate.
+The largest contributors to the pair's centre before and after the fix are
+listed below (one sigma, in percent of the centre).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Before
+     - Before (%)
+     - After
+     - After (%)
+   * - Beta multiplier nfet Xcore1
+     - W=2 L=2
+     - 2.91
+     - W=12 L=12
+     - 0.42
+   * - Beta multiplier pfets Xcorep1, Xcorep2
+     - W=40 L=2
+     - 2.01, 2.17
+     - W=240 L=12
+     - 0.33, 0.35
+   * - Beta multiplier nfets Xcore2
+     - 4 x W=2 L=2
+     - 0.99
+     - 4 x W=12 L=12
+     - 0.14
+   * - gm_in pfet mirror input Xn5 (tank 1 alone 2.67)
+     - 1 unit
+     - 1.50
+     - 9 units
+     - 0.52
+   * - gm_in pfet source reference Xp3 (tank 1 alone 2.14)
+     - 1 unit
+     - 1.25
+     - 9 units
+     - 0.42
+   * - gm_mid pfet mirror input Xn5 (tank 2 alone 1.11)
+     - 1 unit
+     - 0.46
+     - 4 units
+     - 0.29
+   * - Each DAC and pref mirror (ten groups)
+     - W=2 L=2, W=20 L=2
+     - 0.5 to 0.9
+     - W=4 L=4, W=40 L=4
+     - 0.3 to 0.4
+   * - Tail diode Xn_td (each tank alone 1.33)
+     - W=8 at 10 uA
+     - 0.88, 0.45
+     - unchanged
+     - 0.92, 0.39
+   * - pfet source diode Xp_sd (each tank alone 0.75)
+     - W=40 at 10 uA
+     - 0.35, 0.39
+     - unchanged
+     - 0.33, 0.46
+
+The root sum of all 163 device groups fell from 6.2% to 2.4% for tank 1, from 5.3%
+to 2.2% for tank 2 and from 5.4% to 1.9% for the pair. Of the pair's 1.9%,
+1.3% is common to both tanks, and the two tanks' own parts differ by 2.7%
+(one sigma). Most of the first cut's spread was common to both tanks and
+came from the beta multiplier, where an offset between the core devices
+moves Iref by 2/(I R), about 1.6% per mV at 120 mV across the resistor, and
+the pfet mirror sits in weak inversion at 3% per mV. The rest came from
+single-unit references. In a transconductor the imbalance between its nfet
+and its pfet source flows into the tank's cascode, and the single units of
+Xn5 and Xp3 together set 9% (one sigma) of the 240 uA there. Xn1 is common
+to both paths and cancels.
+
+Fix:
+
+- The beta multiplier's devices are 36 times larger in area at the same W/L
+  (nfets 12 by 12 um, pfet mirrors 240 by 12 um), with Xprefn1, Xpcasn and
+  Xkickn sized as Xcore1. Xrcore is twice as wide and long, and its length
+  was set to 99.8 um to bring the tt centre back to 200.9 MHz.
+- Every pfet mirror on pref and pcode is 40 by 4 um, the ncode mirrors are
+  20 by 4 um, and the DAC units are 4 by 4 um (nfet) and 10 by 4 um (pfet),
+  which halves each mirror's offset in the chain that sets both tanks'
+  current.
+- The transconductors' pfet mirror paths carry 9 units in arita_gm_in (90
+  uA) and 4 units in arita_gm_mid (40 uA).
+
+Each tank's tail diode and pfet source diode were also tried at 4 units fed
+with 40 uA and 2 units fed with 20 uA, which halves their share. The tank
+block testbench (``signoff sim signoff/arita.toml blk_tank --corner tt``)
+then gave a least inductor Re(Z) of -6.0 to -1.9 ohm at every gm code,
+against +1.2 to +2.3 ohm with one unit each, and the pfet diode alone took
+it to +0.5 ohm at gm code 3. The impedance of the tail and pfet gate nodes
+is part of the gyrator's loop, so both diodes stay as drawn in the first
+cut, and any later change to arita_tank_bias must be checked with ai_re.
+
+Result: the same typ_ac run gave 194.50 to 206.45 MHz (-2.8% to +3.2%)
+over the 8 samples, with 200.85 MHz at the nominal codes. Note that the
+added devices change the order of the draws, so the samples are not the
+same device draws as before, and the sensitivity table is the like-for-like
+comparison. ``signoff sim signoff/arita.toml trim --corner tt --samples 8``
+(2026-12-24) re-centred every sample, with the codes below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Untrimmed (%)
+     - gm
+     - ca
+     - cb
+     - Trimmed (MHz)
+   * - 1
+     - +3.23
+     - 4
+     - 9
+     - 9
+     - 200.03
+   * - 2
+     - -0.76
+     - 4
+     - 7
+     - 6
+     - 199.67
+   * - 3
+     - -0.76
+     - 4
+     - 7
+     - 6
+     - 199.54
+   * - 4
+     - +1.62
+     - 4
+     - 7
+     - 9
+     - 200.50
+   * - 5
+     - +2.85
+     - 4
+     - 8
+     - 9
+     - 200.41
+   * - 6
+     - +3.03
+     - 4
+     - 10
+     - 8
+     - 199.24
+   * - 7
+     - -0.87
+     - 4
+     - 6
+     - 7
+     - 199.53
+   * - 8
+     - -2.80
+     - 4
+     - 5
+     - 4
+     - 200.64
+
+No bank code reached 0 or 15. The nominal codes at the three corners gave
+the figures below (typ_ac, 2026-12-24, first cut / this design). Noise at
+ss_1v7_m20 and ff_1v9_85 is taken at 200 MHz with the untrimmed band far
+from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v7_m20
+     - ff_1v9_85
+   * - Midband gain (dB)
+     - 29.92 / 29.64
+     - 28.49 / 27.86
+     - 30.34 / 30.29
+   * - Centre (MHz)
+     - 202.41 / 200.85
+     - 150.60 / 146.38
+     - 280.13 / 283.23
+   * - Bandwidth (MHz)
+     - 28.90 / 29.53
+     - 21.94 / 22.41
+     - 38.23 / 39.33
+   * - Input noise at 200 MHz (nV/rtHz)
+     - 11.94 / 11.94
+     - 12.31 / 12.98
+     - 35.97 / 37.20
+   * - Reverse margin (dB)
+     - 70.75 / 69.29
+     - 67.82 / 68.66
+     - 70.48 / 69.13
+
+The untrimmed corners moved outwards by about 2% (ss_1v7_m20 from -24.7% to
+-26.8%, ff_1v9_85 from +40.1% to +41.6%), because the longer core devices
+change how the constant-gm current follows the corners. The trim run at tt
+gave 200.83 MHz, 29.51 MHz and 29.64 dB at gm 4, ca 7 and cb 7. ai_re at tt
+gave a least inductor Re(Z) of 1.26 ohm (1.25 ohm in the first cut's CI
+run), and the tank block testbench is unchanged. typ_tran at tt gave
+3.53 mW (3.37 mW before).
+The startup bench settled in 1.7 and 3.8 us after the 10 us ramp at tt and
+ss_1v7_m20 (0.0 and 0.9 us before), because the core's larger gates take
+longer to charge.
+
+13 gm trim step
+===============
+
+In the first cut one gm code moved the inductor by 1.36 times in L (tank
+block testbench, gm codes 0 to 3), about 16.5% in f0. The shared gm code
+can leave a common residual of half a step, and each bank of about +-11%
+must hold that residual plus its own tank's difference from the pair, so
+the tanks could differ by only about 6%. The code widths are the
+specification's, so the DAC's stage ratios were changed instead. Each
+stage still switches between two unit counts, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - First cut
+     - Now
+   * - gm0 (r)
+     - 9/9 or 11/9 (1.222)
+     - 12/12 or 14/12 (1.167)
+   * - gm1 (r^2)
+     - 4/4 or 6/4 (1.5)
+     - 11/11 or 15/11 (1.364)
+   * - gm2 (r^4)
+     - 4/9 or 9/9 (2.25)
+     - 7/13 or 13/13 (1.857)
+   * - Range, times the code-4 current
+     - 0.44 to 1.83
+     - 0.54 to 1.59
+
+Every step is now 1.165 to 1.169 in current. gm code 4 stays nominal and
+still gives 10 uA on each coded leg, so the tt operating point and
+arita/search.py are unchanged. f0 grows more slowly with current at high
+current (about I^0.8 at the low codes, I^0.64 at the high ones, from the gm
+sweeps below), so the steps in f0 fall from about 13% at code 0 to 10% at
+code 7. The tank block testbench (``blk_tank``, tt, 2026-12-24) gave the
+inductance below at bank code 7, and a least Re(Z) of 1.17 to 1.85 ohm over
+the gm codes. ai_re gave a least Re(Z) of 1.26, 2.61 and 0.39 ohm at tt,
+ss_1v7_m20 and ff_1v9_85. The design before both changes gave 0.37 ohm at
+ff_1v9_85 in the same run, least at gm code 5 and bank code 0 with the tank
+alone on its bias, so that thin margin is not new. The stability bench gave
+a ringing decay of 55.4 dB at tt and 34.4 dB at ss_1v7_m20 over every gm
+code (45.8 and 32.1 dB in the first cut's CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - L (nH)
+     - 956
+     - 754
+     - 596
+     - 476
+     - 382
+     - 310
+     - 253
+     - 210
+
+The trim search's first phase measures the centre at every gm code with
+the banks at 7. The runs of ``signoff sim signoff/arita.toml trim`` at each
+corner (2026-12-24) gave the centres below (MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm code
+     - tt
+     - ss_1v7_m20
+     - ff_1v9_85
+   * - 0
+     - 126.50
+     - 89.95
+     - 187.88
+   * - 1
+     - 142.78
+     - 102.19
+     - 209.37
+   * - 2
+     - 160.64
+     - 115.70
+     - 232.35
+   * - 3
+     - 180.19
+     - 130.52
+     - 257.09
+   * - 4
+     - 200.92
+     - 146.48
+     - 283.29
+   * - 5
+     - 223.22
+     - 164.07
+     - 310.62
+   * - 6
+     - 247.57
+     - 182.58
+     - 338.71
+   * - 7
+     - 272.77
+     - 202.36
+     - 366.66
+
+The same runs found the codes and figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v7_m20
+     - ff_1v9_85
+   * - Untrimmed centre (%)
+     - +0.46
+     - -26.76
+     - +41.64
+   * - Codes gm, ca, cb
+     - 4, 7, 7
+     - 7, 7, 8
+     - 1, 10, 11
+   * - Centre (MHz)
+     - 200.87
+     - 200.56
+     - 199.84
+   * - Bandwidth (MHz)
+     - 29.52
+     - 35.34
+     - 28.53
+   * - Midband gain (dB)
+     - 29.63
+     - 22.08
+     - 32.75
+   * - Input noise (nV/rtHz)
+     - 11.94
+     - 14.93
+     - 10.53
+
+At ss_1v7_m20 the search ends at gm code 7 and the bandwidth is 0.7 MHz
+inside the specification's 36 MHz, because the highest current gives the
+lowest L and so the lowest tank Q. With 8 mismatch samples at tt (``--samples
+8``) every sample was re-centred to 199.23 to 200.70 MHz at gm code 4, with
+ca codes 3 to 8 and cb codes 5 to 10. The untrimmed centres spread from
+-4.49% to +1.41%. The DAC's added units change the order of the draws, so
+these samples differ from those of section 12.
+
+The span was checked against the bank range as follows. The tank-to-tank
+difference is 2.7% (one sigma, from the sensitivities of section 12), so
+each bank must hold half of 3 sigma, 4.1%, and the common mismatch adds
+3 x 1.3% = 3.8% to the pair's centre.
+
+- Between codes, half the largest step (6.5%) plus 4.1% is 10.6%, inside
+  the bank's 11%. With the first cut's steps the sum was 12.4%.
+- Fast end: the ff_1v9_m20 crossing (res and cap low) was expected near
+  +48% when ff_1v9_85 was near +40%, so near +49.7% now, and +55.4% with
+  common mismatch. gm code 0 divides by 1.51 (ff_1v9_85), which leaves
+  +3.1% for the banks. With 4.1% of tank difference that is 7.2%, and 3.8%
+  of the bank is left over.
+- Slow end: the ss_1v7_85 crossing (res and cap high) was expected near
+  -30% when ss_1v7_m20 was near -25%, so near -31.6% now, and -34.2% with
+  common mismatch. gm code 7 multiplies by 1.38 (ss_1v7_m20), which leaves
+  -9.2% for the banks. With 4.1% of tank difference that is 13.3%, 2.3%
+  more than the bank holds.
+
+The slow end therefore fits only without the full 3 sigma of mismatch, and
+a larger step would push the sum between codes past the bank. Raising every
+code's current by about 4% (3% in f0, through Xrcore) would leave about
+0.7% of bank at both ends, but it would put the tt untrimmed centre near
++3.4%, and the samples of section 12 would then reach +6.6%. The nominal was
+left at the tt centre, so the slow end is 2.3% short with full margins.
+Closing it without that trade needs banks of about +-13.5% in the drawn
+tank (a smaller fixed MIM and larger bank units). The crossing figures are
+estimates until the crossing runs are made on this design.
