@@ -33,7 +33,8 @@ the item stands in signoff/pending.
        steps of 10% to 13% in f0. Stagger MIM on tank 2 keeps both banks
        near mid-code.
      - Now: the trim bench prints gm_code, ca_code and cb_code beside the
-       centre and bandwidth at every corner. Later: the crossing runs.
+       centre and bandwidth at every corner, and ``make crossings``
+       (doc/crossings.rst) at the seven crossings.
    * - R2
      - Loss cancellation drives the inductor's real part negative below
        2 GHz.
@@ -71,7 +72,8 @@ the item stands in signoff/pending.
      - medium
      - vcm carries I R from the bias resistor. pfet sources run near 0.15 V
        of overdrive.
-     - Later: the crossing runs of each block's shortest bench.
+     - Now: ``make crossings`` prints the pfet source and tail margins at
+       the codes found (doc/crossings.rst).
    * - R7
      - A circuit with no bias current passes the edge rows.
      - medium
@@ -79,13 +81,13 @@ the item stands in signoff/pending.
        current at its own operating point and withholds its figures below
        half the design value.
      - Now: the gate in every bench, and startup with both ramps at every
-       corner. Later: the planted fault that removes the start-up leg.
+       corner, and the planted fault no_startup_leg, which fails startup_us.
    * - R8
      - Codes found at power-up lose the centre as the die warms.
      - medium
      - Re-trim rule in the datasheet.
-     - Later: the recorded run that trims at 27 C and measures at -20 C and
-       85 C.
+     - Now: ``make retrim`` (doc/retrim.rst). It shows the centre rising
+       with temperature, against the sign that this case assumed.
    * - R9
      - The stability bench takes minutes, not one.
      - medium
@@ -130,3 +132,116 @@ carried in the tank cell.
        res_high_po and a local MIM.
      - The tank block bench prints the share of the tank signal on the vcm
        pin, and the own row reverse_margin_db holds at every corner.
+
+3 Review of the drawn tank, crossings and model
+===============================================
+
+The plan for the drawn tank, the crossings and the model was read again
+against the landed netlists and their run records. Its findings are listed
+below. N3 and N5 belong to the model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - A few femtofarads of drawn wiring on the pair's common-source node
+       take the inductor's least Re(Z) below zero in the dip under
+       self-resonance.
+     - high
+     - Cff set for a small net lead with estimated wiring (5 fF on the
+       common-source node, 3 fF on the cascode node, 15 fF on node 1), from
+       28 to 35 fF, and checked again on the extracted tank. The Q
+       resistors were raised by 20% to recover the Q that the lead costs.
+       The layout keeps 7.4 fF on the common-source node and 3.5 fF on the
+       cascode node (design notes, section 7).
+     - Now: ai_re in signoff/arita.toml with the extracted tank in both
+       instances at every corner, and tank_re in signoff/arita_tank.toml.
+       The README gives the least Re(Z) before and after extraction.
+   * - N2
+     - A gm step of about 16.5% in f0 leaves the banks too little range for
+       the difference between the tanks.
+     - high
+     - Exponential DAC stages 7/6, 15/11 and 13/7, steps of 10% to 12.6%
+       in f0, nominal code still 4 (design notes, section 13).
+     - Now: the trim bench prints ca_end_steps and cb_end_steps at every
+       corner and for each of the 8 mismatch samples, and ``make
+       crossings`` prints them at each crossing.
+   * - N3
+     - A model fitted from the ideal-bias block bench misses each corner's
+       bias current.
+     - high
+     - The model's block runs use arita_bias and arita_tank_bias with the
+       driving transconductor attached.
+     - Later: the model bench at every corner. Listed in signoff/pending.
+   * - N4
+     - The compression target exceeds what the gyrator's current can carry.
+     - medium
+     - Three attempts, recorded in the design notes (sections 8 to 11). None
+       reached 100 mV while holding the binding rows, so the stretch row
+       stays listed with its best figure.
+     - Now: p1db at tt prints tank 2's swing at compression. The block
+       bench blk_compression tracks tank 2's resonance against amplitude.
+   * - N5
+     - The planned model fault cannot move the model row.
+     - medium
+     - The model fault will be a top-level slip that block runs cannot
+       see, worked out above 1 dB with the loop phase.
+     - Later: the [[fault]] on model_gain_error_db. Listed in
+       signoff/pending.
+
+4 Repairs from the first cut's records
+======================================
+
+Reading the first cut's netlists and run records gave seven repairs. Each
+is listed with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - The untrimmed centre of the 8 mismatch samples at tt spread from
+       -10.3% to +8.4%.
+     - Larger beta-multiplier devices, mirrors and DAC units, and more
+       units in the transconductors' pfet mirror paths (design notes,
+       section 12).
+     - The row centre_mismatch_mhz (8 samples) and the trim bench's
+       fc_untrimmed_err_pct for each sample.
+   * - F2
+     - The least Re(Z) was 1.25 ohm at tt and 0.93 ohm at ss_1v7_m20 in
+       the tank block bench, too thin for drawn wiring.
+     - As N1.
+     - As N1.
+   * - F3
+     - The trim pick traded 2.5 MHz of bandwidth margin for 1.8 MHz of
+       centre.
+     - The pick keeps the larger of the two smallest margins, each a share
+       of its window (+-4 MHz about 200 MHz, +-6 MHz about 30 MHz).
+     - tests/test_search.py, with a case where the old and new costs
+       disagree.
+   * - F4
+     - ``make typ`` ran Python without building the private environment.
+     - typ depends on the environment, as trim does.
+     - ``make typ`` from a clean clone.
+   * - F5
+     - Output compression was 36.6 mV against the stretch row's 100 mV.
+     - As N4.
+     - As N4.
+   * - F6
+     - The pfet source's margin was thin at gm code 7 at the slow corner.
+     - None in the circuit. The margins are printed at the chosen code.
+     - ``make crossings`` (doc/crossings.rst).
+   * - F7
+     - A gm step of 16.5% in f0 with +-11% banks.
+     - As N2.
+     - As N2.

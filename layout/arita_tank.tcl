@@ -490,8 +490,16 @@ array set bus_x {}
 for {set i 0} {$i < 6} {incr i} {
     for {set k 0} {$k < 6} {incr k} {
         lassign [unit_xy $i $k] x y
-        if {![info exists unit($k,$i)] || $unit($k,$i) eq "d"} {
+        if {![info exists unit($k,$i)]} {
             place_mim tank_dummy $mim(unit) $x $y
+            continue
+        }
+        # The inner dummy's shorted plates go to the tank bar, because a
+        # floating net leaves the extracted netlist singular.
+        if {$unit($k,$i) eq "d"} {
+            place_mim tank_dummy $mim(unit) $x $y
+            rect m4 [expr {$x - 0.5}] [expr {min($y, $bar_y($k))}] \
+                [expr {$x + 0.5}] [expr {max($y, $bar_y($k))}]
             continue
         }
         set group $unit($k,$i)
