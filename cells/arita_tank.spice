@@ -50,7 +50,7 @@ Xp_sc   tank    pcas    tank_p  vdd  sky130_fd_pr__pfet_01v8 w=480  l=0.18 ad=69
 * Tank capacitance
 * ------------------------------------------------------------------------------
 
-Xc_fix  tank    vss     sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ tank 1 near 210 MHz at cap code 7 with its stage loads
+Xc_fix  tank    vss     sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ tank 1 near 210 MHz at cap code 7 with its stage loads and drawn wiring
 
 * bank units, about 52 fF each
 Xc_b0   tank    bank0   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93

@@ -26,7 +26,7 @@ array set size {
 array set mim {
     c1     10.2
     cff     4.0
-    fixed  17
+    fixed  13.3
     unit    4.93
 }
 
