@@ -62,13 +62,15 @@ layout: layout-draw
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# Both configurations are signed off even when the first fails, so that CI
-# shows every open item.
+# Both configurations are signed off side by side, and each is judged even
+# when the other fails, so that CI shows every open item.
 test: $(VENV)/stamp layout-draw
 	python3 -m pytest -q tests
 	status=0; \
-	signoff run $(TANK_CONFIG) || status=1; \
+	signoff run $(TANK_CONFIG) > build/signoff_tank.log 2>&1 & tank=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$tank || status=1; \
+	cat build/signoff_tank.log; \
 	exit $$status
 
 $(VENV)/stamp: requirements.txt
