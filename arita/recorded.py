@@ -53,6 +53,16 @@ def row_lines(text):
     return [line.strip() for line in text.splitlines() if line.startswith("row ")]
 
 
+def drawn_tank(spec_folder):
+    """True when a run simulated the tank from its extraction.
+
+    signoff names a run schematic while any of its cells is, so the run's
+    own cell file is read to tell whether the drawn tank was in it.
+    """
+    return any("extracted by Magic" in path.read_text()
+               for path in spec_folder.glob("*/*/cells.spice"))
+
+
 def netlists(values_csv):
     """Netlist kinds that signoff named for the bench's rows."""
     if not values_csv.exists():
@@ -104,6 +114,8 @@ def run(name, config, bench, corner, out, expect, schematic=False, at=None):
     kinds = netlists(ROOT / out / "spec" / "values.csv")
     if schematic:
         kinds = {"schematic"}
+    elif drawn_tank(ROOT / out / "spec"):
+        kinds = {f"{kind} with the extracted tank" for kind in kinds}
     return {
         "name": name,
         "bench": bench,

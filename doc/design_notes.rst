@@ -737,3 +737,38 @@ left at the tt centre, so the slow end is 2.3% short with full margins.
 Closing it without that trade needs banks of about +-13.5% in the drawn
 tank (a smaller fixed MIM and larger bank units). The crossing figures are
 estimates until the crossing runs are made on this design.
+
+14 Floating dummy in the drawn bank
+===================================
+
+The first trim runs on the extracted tank stopped at every corner with a
+singular-matrix warning at one extracted net of tank 2 (``signoff sim
+signoff/arita.toml trim``, 2026-12-24).
+
+Cause: the bank's inner dummy unit had its plates shorted to each other but
+to no other net, so the extracted netlist held a net tied only through
+capacitors.
+
+Fix: the inner dummy's shorted plates are strapped on m4 to the tank bar, as
+a used unit's top plate is. LVS still drops it as a shorted dummy, and the
+trim runs completed.
+
+15 Centre shift of the extracted tank
+=====================================
+
+With the tank drawn and extracted in both instances, the untrimmed centre
+at tt fell from +0.5% on the schematic to -7.2%, and ss_1v7_m20 moved to
+-32.3% at the top gm code with the banks two and three codes from their end
+stops (``signoff sim signoff/arita.toml trim``, 2026-12-24, fixed MIM
+17 um).
+
+Cause: extraction adds about 130 fF on the tank net, mostly the tank spine
+and the bank's bottom-plate straps to vss and to the pfet source's drain,
+where the schematic carried 15 fF of estimated wire load on each tank net.
+
+Fix: the fixed MIM was cut from a 17 um to a 13.3 um square in the
+schematic and the layout script together. typ_ac at tt then gave 199.59 MHz
+at the nominal codes, and the trim at ss_1v7_m20 gave -27.18% untrimmed,
+gm 7, ca 7 and cb 6 (7 and 6 codes from their end stops), and 201.86 MHz,
+30.97 MHz and 22.35 dB after trim (``signoff sim signoff/arita.toml trim
+--corner ss_1v7_m20 --samples 0``, 2026-12-24).

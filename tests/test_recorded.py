@@ -169,3 +169,15 @@ def test_retrim_missing_record_fails(tmp_path):
     retrim.record_path(tmp_path, 85).unlink()
     with pytest.raises(RecordError):
         retrim.load_all(tmp_path)
+
+
+def test_drawn_tank_read_from_the_run_cells(tmp_path):
+    from arita.recorded import drawn_tank
+
+    run = tmp_path / "trim" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(".subckt arita_tank tank\n.ends\n")
+    assert not drawn_tank(tmp_path)
+    (run / "cells.spice").write_text("* arita_tank, extracted by Magic\n.subckt arita_tank tank\n.ends\n")
+    assert drawn_tank(tmp_path)
+    assert not drawn_tank(tmp_path / "absent")

@@ -16,8 +16,9 @@ capacitor banks and a shared 3-bit gyrator bias code at power-up.
           +---------------+--------+-----------------+--------------+
           v               v                          v              v
 in --> arita_gm_in ==> t1 ----------> arita_gm_mid ==> t2 --> arita_buffer --> out (200 fF)
-       (gm 3 mS)        |                (gm 0.8 mS)    |     (source follower)
-                   arita_tank                      arita_tank
+       (gm 4.5 mS)      |                (gm 0.8 mS)    |     (source follower)
+                   arita_tank (drawn)              arita_tank (drawn)
+                   arita_tank_bias                 arita_tank_bias
                    ca3..ca0                        cb3..cb0
                         |                               |
                         +-------- arita_loads ----------+
@@ -26,7 +27,13 @@ in --> arita_gm_in ==> t1 ----------> arita_gm_mid ==> t2 --> arita_buffer --> o
 
 Every block is a hand-written SPICE subcircuit in `cells/`, one a file, on
 kit devices only (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1).
-`cells/arita.spice` holds the top level and its estimated wire loads.
+`cells/arita.spice` holds the top level and its estimated wire loads on the
+bias legs. The tank core, arita_tank, is drawn in Magic by
+`layout/arita_tank.tcl` from the kit's device generators and is simulated
+from its extraction in both instances. Its local bias, arita_tank_bias,
+stays schematic. The layout view below is made by `layout/plot.py`.
+
+![arita_tank layout](doc/arita_tank_layout.png)
 
 ## 2 Results
 
@@ -98,7 +105,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | Does |
 |---|---|
 | `make typ` | Runs the whole amplifier on transistors at typical: AC response, .noise and the 300-cycle clock transient |
-| `make test` | Installs the Python packages in `build/venv`, runs pytest, then `signoff run signoff/arita.toml` |
+| `make test` | Installs the Python packages in `build/venv`, draws the tank, runs pytest, then `signoff run` on `signoff/arita_tank.toml` and `signoff/arita.toml` side by side |
 
 `make trim CORNER=ss_1v7_m20` runs the trim search at one corner and prints
 the codes that centre the band, with the untrimmed error.
@@ -108,7 +115,10 @@ search, ai_re and the start-up bench at the seven crossings of the supply,
 temperature and process ranges (corners in `runs/crossings.toml`), takes the
 saturation margins at the codes found, and writes `doc/crossings.rst`.
 `make retrim` trims at tt and 27 C, holds the codes at -20 C and 85 C and
-writes `doc/retrim.rst`. `make layout`,
+writes `doc/retrim.rst`. `make layout` draws the tank, runs Magic and
+KLayout DRC, netgen LVS and capacitance-only extraction through signoff,
+renews the layout view and reruns tank_re and ai_re on the extracted tank at
+`CORNER` (tt by default). GDS and extracted netlists stay in `build/`.
 `make model` and `make datasheet` are not built yet and exit with an error.
 
 The project needs ngspice 45, Python 3 with the packages in
@@ -124,8 +134,9 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 |---|---|
 | `cells/` | Leaf subcircuits and the top level |
 | `benches/` | ngspice decks; `benches/blocks/` holds the block benches |
+| `layout/` | Magic Tcl of the tank core and its PNG view |
 | `arita/` | ngspice runner, measurements, trim search, post-processing |
 | `signoff/` | Locked limits, configuration, open items |
 | `runs/` | Configurations of the recorded runs outside CI |
-| `tests/` | pytest, with its inputs in `tests/cases/` |
-| `doc/` | Design review table and design notes |
+| `tests/` | pytest, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | Design review table, design notes, crossing and re-trim tables, layout view |
