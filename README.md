@@ -41,62 +41,84 @@ The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification. Its figures come from
-the run of `.ci/run` (which calls `make test` and so `signoff run
-signoff/arita.toml`) on a clean clone on 2026-12-23. That run took 25.0
-minutes on 8 cores and 156 CPU minutes, so about 80 minutes can be expected
-on 2 cores. It judged the schematic of every block with estimated wire
-loads and ended with SIGNOFF OPEN. Centre, bandwidth, gain, rejection, noise and clock
-gain are taken at the codes that the trim search found at each corner.
+one run of `.ci/run` (which calls `make test`, and so `signoff run` on both
+configurations) on a clean clone with an empty HOME on 2026-12-24. That run
+took 30.8 minutes on 8 cores and 159 CPU minutes, so about 80 minutes can be
+expected on 2 cores. It ended with SIGNOFF OPEN for both configurations,
+with every binding row met at every corner except the model's, which is not
+built. Every figure is from the schematic of the other blocks with the drawn
+tank simulated from its extraction in both instances (signoff labels such a
+run schematic because most of its cells are). Centre, bandwidth, gain,
+rejection, noise and clock gain are taken at the codes that the trim search
+found at each corner.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
-| Centre after trim (MHz) | 196 to 204 | 200.65 | 200.46 | 200.51 |
-| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.88 to 200.42 | | |
-| -3 dB bandwidth after trim (MHz) | 24 to 36 | 33.52 | 29.42 | 29.66 |
-| Midband gain into 200 fF (dB) | at least 20 | 28.35 | 24.76 | 34.06 |
-| Rejection at 100 MHz (dB) | at least 30 | 39.01 | 40.15 | 36.25 |
-| Rejection at 400 MHz (dB) | at least 30 | 39.13 | 40.32 | 36.33 |
-| Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 11.94 | 13.86 | 8.66 |
-| Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 1.25 | 2.59 | 2.93 |
-| Supply power (mW) | at most 7 | 3.37 | | |
-| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 27.48 | | |
-| Clock gain, transient at the trimmed codes (dB) | at least 20 | 26.86 | 23.90 | 31.14 |
-| Ringing decay after a step, every gm code (dB) | at least 20 | 45.83 | 32.13 | 77.24 |
-| Reverse transmission below forward, own row (dB) | at least 30 | 70.75 | 67.82 | 70.48 |
-| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 0.00 | 0.94 | 0.00 |
+| Centre after trim (MHz) | 196 to 204 | 200.58 | 201.86 | 200.35 |
+| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.47 to 200.95 | | |
+| -3 dB bandwidth after trim (MHz) | 24 to 36 | 29.59 | 30.97 | 29.74 |
+| Midband gain into 200 fF (dB) | at least 20 | 28.61 | 22.35 | 31.91 |
+| Rejection at 100 MHz (dB) | at least 30 | 37.64 | 36.92 | 36.44 |
+| Rejection at 400 MHz (dB) | at least 30 | 37.80 | 36.73 | 36.67 |
+| Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 11.53 | 14.44 | 10.13 |
+| Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 3.30 | 4.04 | 4.99 |
+| Supply power (mW) | at most 7 | 3.56 | | |
+| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 26.49 | | |
+| Clock gain, transient at the trimmed codes (dB) | at least 20 | 27.15 | 22.02 | 29.85 |
+| Ringing decay after a step, every gm code (dB) | at least 20 | 68.06 | 41.84 | 87.51 |
+| Reverse transmission below forward, own row (dB) | at least 30 | 68.73 | 68.48 | 69.19 |
+| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 1.96 | 4.10 | 1.29 |
 | Model against transistors, midband gain (dB) | at most 1 | not built | | |
-| Centre error before trim, stretch (%) | none | 1.26 | -24.76 | 39.97 |
-| Output 1 dB compression, stretch (mV peak) | at least 100 | 36.6 (missed) | | |
+| Centre error before trim, stretch (%) | none | -0.25 | -27.18 | 39.83 |
+| Output 1 dB compression, stretch (mV peak) | at least 100 | 42.6 (missed) | | |
 | Model trim over 200 mismatch samples, stretch (%) | at most 2 | not built | | |
 
-The codes found by the same run were gm 4, ca 7, cb 8 at tt, gm 6, ca 7,
-cb 7 at ss_1v7_m20 and gm 1, ca 2, cb 1 at ff_1v9_85.
+The codes found by the same run were gm 4, ca 7, cb 6 at tt, gm 7, ca 7,
+cb 6 at ss_1v7_m20 and gm 1, ca 9, cb 9 at ff_1v9_85, each bank six or more
+codes from its end stop. Over the 8 mismatch samples at tt the untrimmed
+centre spread from -3.51% to +0.67% (the first cut's schematic spread from
+-10.3% to +8.4%), and the search picked gm 4 and bank codes 4 to 8 in every
+sample. The same run's drawn-tank configuration passed DRC (Magic and
+KLayout), LVS and extraction, caught the planted layout fault, and measured
+the tank's own Re(Z) row as listed in `signoff/pending`.
+
+The least inductor Re(Z) before and after extraction is given below. The
+schematic figures are from `signoff sim signoff/arita.toml ai_re` at each
+corner on 2026-12-24 with the 35 fF Cff, the first cut's bias cell and the
+17 um fixed MIM (the fixed MIM does not enter the inductor's impedance). The
+extracted ones are from the CI run above, on the final design.
+
+| Least Re(Z) (ohm) | tt | ss_1v7_m20 | ff_1v9_85 |
+|---|---|---|---|
+| Schematic, ai_re | 3.01 | 3.53 | 4.75 |
+| Extracted tank, ai_re | 3.30 | 4.04 | 4.99 |
+| Extracted tank alone, tank_re | 3.30 | 4.04 | 4.99 |
 
 The second table gives the figures of `make typ` (typ_ac) at tt and the
-nominal codes (gm 4, ca 7, cb 7), from `signoff sim signoff/arita.toml
-typ_ac --corner tt` on 2026-12-23.
+nominal codes (gm 4, ca 7, cb 7), with the extracted tank, from `signoff sim
+signoff/arita.toml typ_ac --corner tt` on 2026-12-24.
 
 | Figure | Value |
 |---|---|
-| Midband gain (dB) | 29.92 |
-| Centre, mean of the -3 dB edges (MHz) | 202.41 |
-| -3 dB bandwidth (MHz) | 28.90 |
-| Stage 1 alone, centre and bandwidth (MHz) | 212.29, 22.05 |
-| Stage 2 alone, centre and bandwidth (MHz) | 191.79, 20.41 |
-| Rejection at 100 and 400 MHz (dB) | 40.70, 40.29 |
-| Reverse transmission, tank 2 to tank 1, below forward (dB) | 70.75 |
-| Input noise at 200 MHz (nV/rtHz) | 11.94 |
+| Midband gain (dB) | 27.98 |
+| Centre, mean of the -3 dB edges (MHz) | 199.59 |
+| -3 dB bandwidth (MHz) | 31.83 |
+| Stage 1 alone, centre and bandwidth (MHz) | 210.62, 29.24 |
+| Stage 2 alone, centre and bandwidth (MHz) | 188.25, 25.44 |
+| Rejection at 100 and 400 MHz (dB) | 36.95, 37.40 |
+| Reverse transmission, tank 2 to tank 1, below forward (dB) | 68.73 |
+| Input noise at 200 MHz (nV/rtHz) | 11.53 |
 
-`make trim CORNER=ss_1v7_m20` (`signoff sim signoff/arita.toml trim
---corner ss_1v7_m20`, 2026-12-23) printed an untrimmed centre of 150.48 MHz
-(-24.76%), found gm 6, ca 7 and cb 7, and gave 200.46 MHz, 29.42 MHz of
-bandwidth, 24.76 dB of gain and 13.86 nV/rtHz at those codes.
+The crossings of the supply, temperature and process ranges are in
+`doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
+Trimmed at 27 C with the codes then held, the centre rises with
+temperature, by 0.12 %/K between -20 C and 27 C and by 0.09 %/K between
+27 C and 85 C, so it leaves 200 MHz +-2% after about 20 K either way and the
+die must be trimmed again past that.
 
 The reverse transmission row is the project's own, taken from typ_ac at
-the nominal codes.
-
-Nothing here is yet from an extracted layout, and the model does not exist
-yet. Every open item is listed in `signoff/pending`.
+the nominal codes. The model does not exist yet. Every open item is listed
+in `signoff/pending`.
 
 ## 3 Set-up
 
