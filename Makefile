@@ -10,7 +10,7 @@ VENV   := build/venv
 # Command benches run python3 from PATH, so the private environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ trim crossings retrim test layout layout-draw model datasheet
+.PHONY: typ trim model crossings retrim test layout layout-draw datasheet
 
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical
@@ -22,6 +22,16 @@ typ: $(VENV)/stamp layout-draw
 
 trim: $(VENV)/stamp layout-draw
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# signoff sim prints only the figures, so the bench's tables follow from its log
+MODEL_RUN := build/model/$(CORNER)
+
+model: $(VENV)/stamp layout-draw
+	rm -rf $(MODEL_RUN)
+	status=0; \
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN) || status=$$?; \
+	cat $(MODEL_RUN)/spec/model/$(CORNER)/command.log; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Recorded runs outside CI
@@ -88,6 +98,6 @@ $(VENV)/stamp: requirements.txt
 # Not built yet
 # ------------------------------------------------------------------------------
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1

@@ -11,9 +11,8 @@ ARITA design review
 
 The plan was reviewed before design by working concrete cases through it.
 Each finding is listed below with its severity, the fix that the design
-carries and the test or run that covers it. "Now" means the test runs in CI
-on this design; "later" means the part that shows it is not built yet, and
-the item stands in signoff/pending.
+carries and the test or run that covers it. "Now" means that the test runs
+in CI on this design.
 
 .. list-table::
    :header-rows: 1
@@ -42,13 +41,16 @@ the item stands in signoff/pending.
      - No cancellation. Rs0 comes from node 1's conductance, and the loop's
        excess phase is nulled (section 2 below, case 1).
      - Now: ai_re at all 8 gm codes and 16 bank codes, gm code 0 first, at
-       every corner. Later: the model's fitted Rs(f).
+       every corner. The model bench prints each tank's fitted Rs at the
+       nominal codes at every corner.
    * - R3
      - A Q resistor returned into the pair's reference gate adds loss.
      - high
      - R1 and R2 sit in arita_loads and return to vq1 and vq2, each with its
        own MIM fed from vcm through res_high_po.
-     - Later: the model bench, fitting the tank with and without its load.
+     - Now: the model bench fits each tank with its Q resistor attached and
+       from its parts, and prints the largest difference near resonance
+       (load_fit_err_pct), and model_gain_error_db holds at every corner.
    * - R4
      - Shared bias lines couple tank 2 back into tank 1.
      - medium
@@ -138,7 +140,7 @@ carried in the tank cell.
 
 The plan for the drawn tank, the crossings and the model was read again
 against the landed netlists and their run records. Its findings are listed
-below. N3 and N5 belong to the model, which is not built yet.
+below.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +180,9 @@ below. N3 and N5 belong to the model, which is not built yet.
      - high
      - The model's block runs use arita_bias and arita_tank_bias with the
        driving transconductor attached.
-     - Later: the model bench at every corner. Listed in signoff/pending.
+     - Now: the model bench at every corner prints the tank current and the
+       untrimmed centre from its block runs beside the transistors', and
+       model_gain_error_db holds there.
    * - N4
      - The compression target exceeds what the gyrator's current can carry.
      - medium
@@ -190,10 +194,13 @@ below. N3 and N5 belong to the model, which is not built yet.
    * - N5
      - The planned model fault cannot move the model row.
      - medium
-     - The model fault will be a top-level slip that block runs cannot
-       see, worked out above 1 dB with the loop phase.
-     - Later: the [[fault]] on model_gain_error_db. Listed in
-       signoff/pending.
+     - The model fault is a top-level slip that block runs cannot see: the
+       stage loads wired crossed (tank 1 gets R2 and the stagger MIM). The
+       model with the two loads exchanged puts the midband gain at 23.7 dB
+       against 28.7 dB at tt. The slip closes no loop, so no loop phase
+       enters the estimate.
+     - Now: the [[fault]] loads_swapped in signoff/arita.toml, declared on
+       model_gain_error_db.
 
 4 Repairs from the first cut's records
 ======================================
