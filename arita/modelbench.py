@@ -33,6 +33,7 @@ MISMATCH_SEED = 7
 TANK_CURRENT_TT_UA = 331.83
 PARASITICS_TT_PCT = -7.57
 
+SENSITIVITY_CODES = (3, 4, 5)
 SOURCES = ("vs1", "vs2", "vs3")
 PROBES = ("ip1", "ip2")
 
@@ -57,6 +58,11 @@ def block_deck(setting, title, body, header=None, tank="arita_tank", extra="", l
 .include {header or setting.header}
 .include {setting.netlist}
 {extra}
+
+* Direct Newton never converges on the extracted tanks, so the operating
+* point goes straight to gmin stepping, which it needs anyway.
+.option noopiter
+
 vdd vdd 0 dc {setting.vdd}
 xbias vdd 0 gm2 gm1 gm0 vcm ib_in ib_mid ib_buf ibn1 ibp1 ica1 icb1 ibn2 ibp2 ica2 icb2 arita_bias
 
@@ -133,7 +139,8 @@ def fit_body(vdd):
     body = []
     for gm in search.GM_CODES:
         body += alter_block_codes(gm, nominal["ca"], vdd)
-        body += tank_currents(f"gm{gm}")
+        if gm in SENSITIVITY_CODES:
+            body += tank_currents(f"gm{gm}")
         body += [BLOCK_SWEEP, f"wrdata gm{gm}.txt {STAGE_VECTORS}"]
         if gm == nominal["gm"]:
             body += [f"wrdata elements.txt {ELEMENT_VECTORS}"]
@@ -319,7 +326,7 @@ def loaded_resonances(freq, record, amplifier, parts):
 
 def current_sensitivity(amplifier, currents):
     """d ln f0 / d ln I of the loaded tanks over the gm codes beside nominal."""
-    codes = [code for code in search.GM_CODES if abs(code - search.NOMINAL["gm"]) <= 1]
+    codes = SENSITIVITY_CODES
     slopes = []
     for k, stage in enumerate((amplifier.stage1, amplifier.stage2)):
         log_f = [np.log(model.resonance(model.SEARCH_FREQ, stage.node_admittance(
@@ -459,7 +466,8 @@ def noise_model(amplifier, parts, codes, groups):
     for k, stage in enumerate(("tank 1", "tank 2")):
         load = parts["loads"][k].admittance(f)[0]
         sources[f"Q resistor {k + 1}"] = (float(model.thermal_current(load, parts["temp"])), stage)
-    return model.input_noise(sources, gains)
+    total, referred = model.input_noise(sources, gains)
+    return total, referred, sources
 
 
 # ------------------------------------------------------------------------------
@@ -484,10 +492,10 @@ def run(setting, temp):
     netlist_text = Path(setting.netlist).read_text()
 
     # block fits
-    names = [f"tank{k}_ua_gm{gm}" for k in (1, 2) for gm in search.GM_CODES]
+    names = [f"tank{k}_ua_gm{gm}" for k in (1, 2) for gm in SENSITIVITY_CODES]
     figures = run_deck(block_deck(setting, "fits", fit_body(setting.vdd)), workdir, "blocks_fit",
                        expect=["iref_ua"] + names)
-    currents = [{gm: figure(figures, f"tank{k}_ua_gm{gm}") for gm in search.GM_CODES} for k in (1, 2)]
+    currents = [{gm: figure(figures, f"tank{k}_ua_gm{gm}") for gm in SENSITIVITY_CODES} for k in (1, 2)]
     amplifier, parts, residual = build_stages(workdir, temp)
     freq_fit, record = read_complex(workdir / f"gm{nominal['gm']}.txt", 4)
     resonances = loaded_resonances(freq_fit, record, amplifier, parts)
@@ -526,7 +534,7 @@ def run(setting, temp):
     noise_deck = block_deck(setting, "noise", noise_body(codes, setting.vdd))
     run_deck(noise_deck, workdir, "blocks_noise", expect=["iref_ua"])
     groups = noise_groups((workdir / "blocks_noise.log").read_text())
-    model_noise, noise_parts = noise_model(amplifier, parts, codes, groups)
+    model_noise, noise_parts, noise_sources = noise_model(amplifier, parts, codes, groups)
 
     # budget: parasitics, capacitor and gm spread
     schematic = schematic_tank(netlist_text)
@@ -589,8 +597,14 @@ def run(setting, temp):
     print(f"sim_noise_nv = {sim_noise * 1e9:.4f}")
     print(f"gain_err_db = {gain_err:.4f}")
 
-    print_table("Input noise at 200 MHz by part (nV/rtHz)", ["part", "referred"],
-                [[name, f"{value * 1e9:.3f}"] for name, value in
+    def at_node(name):
+        density, stage = noise_sources[name]
+        if stage == "buffer":
+            return f"{density * 1e9:.3f} nV/rtHz at t2"
+        return f"{density * 1e12:.3f} pA/rtHz into {stage}"
+
+    print_table("Noise at 200 MHz by part", ["part", "at its node", "at the input (nV/rtHz)"],
+                [[name, at_node(name), f"{value * 1e9:.3f}"] for name, value in
                  sorted(noise_parts.items(), key=lambda item: -item[1])])
 
     sign = 1.0 if untrimmed_sim >= 0 else -1.0
@@ -637,6 +651,7 @@ def run(setting, temp):
                      "transistor_db": sim_trimmed_db.tolist()},
         "budget": budget,
         "noise": [{"part": name, "nv": value * 1e9} for name, value in noise_parts.items()],
+        "noise_model_nv": model_noise * 1e9, "noise_transistor_nv": sim_noise * 1e9,
     }
     (workdir / "model.json").write_text(json.dumps(record, indent=1))
 
