@@ -613,13 +613,13 @@ def run(setting, temp):
         ("gm spread", gm_spread), ("capacitor spread", cap_spread), ("parasitics", parasitics),
         ("fixed MIM centring", -PARASITICS_TT_PCT), ("mismatch", sign * 3 * centre_sigma),
         ("code step", 0.0), ("model error", untrimmed_sim - untrimmed_pred),
-        ("devices at fixed current", None)],
+        ("devices and nominal offset", None)],
         untrimmed_sim + sign * 3 * centre_sigma)
     trim_sign = 1.0 if trimmed_sim >= 0 else -1.0
     trimmed_rows, trimmed_total = model.budget([
         ("gm spread", 0.0), ("capacitor spread", 0.0), ("parasitics", 0.0),
         ("fixed MIM centring", 0.0), ("mismatch", trim_sign * extra), ("code step", trimmed_pred),
-        ("model error", trimmed_sim - trimmed_pred), ("devices at fixed current", None)],
+        ("model error", trimmed_sim - trimmed_pred), ("devices and nominal offset", None)],
         trimmed_sim + trim_sign * extra)
     budget = [{"source": name, "untrimmed_pct": before, "trimmed_pct": after}
               for (name, before), (_, after) in zip(untrimmed_rows, trimmed_rows)]

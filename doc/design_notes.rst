@@ -772,3 +772,95 @@ at the nominal codes, and the trim at ss_1v7_m20 gave -27.18% untrimmed,
 gm 7, ca 7 and cb 6 (7 and 6 codes from their end stops), and 201.86 MHz,
 30.97 MHz and 22.35 dB after trim (``signoff sim signoff/arita.toml trim
 --corner ss_1v7_m20 --samples 0``, 2026-12-24).
+
+16 Model of the tanks and amplifier
+===================================
+
+The model (arita/model.py) is built at each corner from block runs on the
+same netlists as the amplifier (arita/modelbench.py, the model bench). One
+arita_bias feeds every block through its own legs, as in the amplifier, but
+the amplifier is cut open at t1 and t2. Stage 1 is driven from the 200 ohm
+source, stage 2 and the buffer at their own inputs, and a 0 V source
+between each transconductor and its tank measures the current that the
+driver delivers. The tanks therefore sit at the operating point that their
+real bias and their driver's DC current give them (review N3). A second
+sweep with the sources quiet and a current probe on each tank node gives
+the driver's output admittance (about 108 fF for gm_in and 21 fF for gm_mid
+at tt), which is added to the tank before it is fitted.
+
+Each tank is fitted with its driver attached to L in series with Rs, in
+parallel with Rp and Cp, at every gm code, over +-25% about that code's own
+resonance. The bank bits are fitted as G + jwC steps against bank code 0.
+The transconductors and the buffer are one-pole transfers, the next stage's
+input a conductance beside a capacitance, and each Q resistor a series
+R and MIM return beside a shunt capacitance (the stagger MIM on t2). The
+stage gain is the transconductor's gm over the admittance of its node
+(tank, Q resistor and next input), and the response is the product of both
+stages and the buffer. The model trims itself with the trim bench's own
+three steps (arita/search.py) and the whole amplifier is then simulated on
+transistors at the model's codes.
+
+The fits and the model's agreement with the transistors are given below
+(``signoff sim signoff/arita.toml model --corner C``, 2026-12-24, extracted
+tank in both instances). L, Rs, Rp and Cp are tank 1's at gm code 4 and
+bank code 7. Centre and bandwidth are in MHz, gain in dB and noise in
+nV/rtHz, model first and transistors second.
+
++-------------+-----------------------------+--------------+---------------+---------------+---------------+------------+
+| Corner      | L, Rs, Rp, Cp (tank 1)      | Codes        | Centre        | Gain          | Noise         | Gain error |
++=============+=============================+==============+===============+===============+===============+============+
+| tt          | 419.5 nH, -3.78 ohm,        | gm 4, 7, 6   | 200.44 200.58 | 28.73 28.61   | 11.74 11.53   | 0.12 dB    |
+|             | 8.78 kohm, 1329 fF          |              |               |               |               |            |
++-------------+-----------------------------+--------------+---------------+---------------+---------------+------------+
+| ss_1v7_m20  | 717.1 nH, -3.70 ohm,        | gm 7, 7, 6   | 201.70 201.86 | 22.43 22.35   | 14.90 14.44   | 0.08 dB    |
+|             | 9.12 kohm, 1451 fF          |              |               |               |               |            |
++-------------+-----------------------------+--------------+---------------+---------------+---------------+------------+
+| ff_1v9_85   | 233.7 nH, -2.09 ohm,        | gm 1, 9, 9   | 200.44 200.35 | 31.89 31.91   | 10.48 10.13   | 0.02 dB    |
+|             | 6.31 kohm, 1226 fF          |              |               |               |               |            |
++-------------+-----------------------------+--------------+---------------+---------------+---------------+------------+
+
+The model picks the same codes as the transistor trim at all three
+corners. The fitted Rs is negative near 200 MHz, because Cff's lead
+overcompensates the loop there. The inductor's own real part, which ai_re
+measures against the unbiased twin, stays positive. With each tank's Q
+resistor attached, the fitted Rp agrees with the model's parts within
+0.25% of the admittance near resonance (load_fit_err_pct), so no load
+current reaches a reference gate (review R3).
+
+The noise is taken from one .noise run per node at the model's codes. The
+device contributions are grouped by block, turned into a current at the
+tank node with the block's own admittance, and referred to the input
+through gm_in or through the stage gains. At tt, tank 1 gives 9.9 of the
+11.7 nV/rtHz, tank 2 4.2 and gm_in 3.8. The Q resistors' 4kT Re(Y) is
+added from their fitted admittance.
+
+The error budget splits the centre error at the nominal codes as follows.
+Gm spread is the corner's tank current against tt (331.8 uA) through the
+sensitivity d ln f0 / d ln I from gm codes 3 to 5 (0.61 to 0.74).
+Capacitor spread is the shift when the corner's capacitor parameters are
+replaced by the kit's nominal ones. Parasitics are the extracted tank
+against its schematic (-7.4% to -8.2%), and the fixed MIM, sized for the
+drawn tank at tt, takes back the tt part of that (+7.57%). Mismatch is three
+sigma of the centre from 10 block samples with fixed seeds. The model error
+is the transistors against the model. What is left is the devices' own
+change at fixed current, together with the nominal offset at tt. After
+trim, the code step, the model error and the worst mismatch sample of 200,
+drawn from the block samples' covariance and each trimmed on the model, are
+left. At tt the worst of the 200 trimmed samples is 0.96% from 200 MHz
+(mc_worst_err_pct).
+
+The planted model fault wires the stage loads crossed at the top level, so
+tank 1 gets R2 and the stagger MIM. The block runs use arita_loads on its
+own and cannot see it. With the two loads exchanged the model gives 23.7 dB
+against 28.7 dB at tt, and the patched copy measured gain_err_db = 5.00 at
+tt (``signoff sim signoff/arita.toml model --corner tt`` on a copy with
+tests/faults/loads_swapped.patch applied, 2026-12-24). The slip closes no
+loop, so no loop phase enters the estimate. The bank slip named in the
+plan moves tank 2 by one bank code at tt and ss_1v7_m20 and by none at
+ff_1v9_85, which the model puts at 0.73 dB at tt, so it was not used.
+
+The first fit stopped with "admittance does not look like a parallel LC
+tank" (``signoff sim signoff/arita.toml model``, 2026-12-24). Cause: the
+linear start solved for Cp and 1/L with one column near 1e18 and the other
+near 1, and the solve lost Cp. Fix: both columns are scaled to one at the
+fit's mean frequency.
