@@ -141,7 +141,14 @@ writes `doc/retrim.rst`. `make layout` draws the tank, runs Magic and
 KLayout DRC, netgen LVS and capacitance-only extraction through signoff,
 renews the layout view and reruns tank_re and ai_re on the extracted tank at
 `CORNER` (tt by default). GDS and extracted netlists stay in `build/`.
-`make model` and `make datasheet` are not built yet and exit with an error.
+`make model CORNER=ss_1v7_m20` runs the model bench at one corner. It fits
+each tank's L, Rs, Rp and Cp from block runs on the real bias with the
+driving transconductor attached, trims on the model, simulates the whole
+amplifier on transistors at the model's codes, and prints the fits, the
+predicted and simulated centre, bandwidth, gain and noise, the noise by
+block and the centre error budget (design notes, section 16).
+`make datasheet` writes `doc/datasheet.rst` and its plots from the last
+sign-off's records (run it after `make test`).
 
 The project needs ngspice 45, Python 3 with the packages in
 `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
@@ -157,7 +164,7 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 | `cells/` | Leaf subcircuits and the top level |
 | `benches/` | ngspice decks; `benches/blocks/` holds the block benches |
 | `layout/` | Magic Tcl of the tank core and its PNG view |
-| `arita/` | ngspice runner, measurements, trim search, post-processing |
+| `arita/` | ngspice runner, measurements, trim search, model and its bench, post-processing, datasheet |
 | `signoff/` | Locked limits, configuration, open items |
 | `runs/` | Configurations of the recorded runs outside CI |
 | `tests/` | pytest, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
