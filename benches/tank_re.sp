@@ -113,6 +113,15 @@ while cap < 16
     alter vgm0 dc = $&g0
     ac dec 50 10e6 2e9
     let re = vecmin(real(1 / (1 / v(tank) - 1 / v(twin))))
+    * Re(Z) against frequency at the extreme gm codes, bank code 0
+    if cap = 0
+      if gm = 0
+        wrdata tank_re_gm0.txt real(1/(1/v(tank)-1/v(twin)))
+      end
+      if gm = 7
+        wrdata tank_re_gm7.txt real(1/(1/v(tank)-1/v(twin)))
+      end
+    end
     set re_text = "$&re"
     destroy all
     let re = $re_text
