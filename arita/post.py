@@ -75,16 +75,21 @@ def startup(folder):
     print(f"settle_us = {max(settle.values()):.4f}")
 
 
-def p1db(folder):
-    records = sorted(folder.glob("p1db_*.txt"))
+def compression_curve(folder):
+    """Source, output and tank 2 amplitudes of the p1db records, by rising source level."""
+    records = sorted(Path(folder).glob("p1db_*.txt"))
     if len(records) < 6:
-        raise SimulationError(f"expected at least 6 compression records, found {len(records)}")
+        raise SimulationError(f"expected at least 6 compression records in {folder}, found {len(records)}")
     points = []
     for record in records:
         time, waves = read_wrdata(record, 3)
         points.append(tuple(measure.fundamental(time, waves[:, column], CLOCK_HZ, 30) for column in range(3)))
     points.sort()
-    amplitude_in, amplitude_out, swing_t2 = (np.array(column) for column in zip(*points))
+    return tuple(np.array(column) for column in zip(*points))
+
+
+def p1db(folder):
+    amplitude_in, amplitude_out, swing_t2 = compression_curve(folder)
     point_in = measure.compression_input(amplitude_in, amplitude_out)
     print(f"op1db_mv = {measure.compression_point(amplitude_in, amplitude_out) * 1e3:.4f}")
     print(f"in_p1db_mv = {point_in * 1e3:.4f}")
