@@ -85,9 +85,17 @@ $(VENV)/stamp: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# Reads the sign-off folders that make test leaves; writes doc/datasheet.rst
+datasheet: $(VENV)/stamp
+	python3 -m arita.datasheet
+
+# ------------------------------------------------------------------------------
 # Not built yet
 # ------------------------------------------------------------------------------
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
