@@ -7,6 +7,9 @@ ahead of the clock multiplier. The tanks are differential-cascode active
 inductors, so the die carries no spiral. Two stagger-tuned stages form a
 maximally flat pair about 30 MHz wide, and the host trims both tanks' 4-bit
 capacitor banks and a shared 3-bit gyrator bias code at power-up.
+Its ports, trim, specification rows and figures at each corner are given in
+the datasheet, [doc/datasheet.rst](doc/datasheet.rst), which `make datasheet`
+generates from the sign-off runs.
 
 ## 1 Block diagram
 
@@ -141,7 +144,10 @@ writes `doc/retrim.rst`. `make layout` draws the tank, runs Magic and
 KLayout DRC, netgen LVS and capacitance-only extraction through signoff,
 renews the layout view and reruns tank_re and ai_re on the extracted tank at
 `CORNER` (tt by default). GDS and extracted netlists stay in `build/`.
-`make model` and `make datasheet` are not built yet and exit with an error.
+`make datasheet` writes `doc/datasheet.rst` and its plots from the folders
+that `make test` leaves in `build/signoff`, and fails on any missing run
+record, model record included. `make model` is not built yet and exits with
+an error.
 
 The project needs ngspice 45, Python 3 with the packages in
 `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
@@ -157,8 +163,8 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 | `cells/` | Leaf subcircuits and the top level |
 | `benches/` | ngspice decks; `benches/blocks/` holds the block benches |
 | `layout/` | Magic Tcl of the tank core and its PNG view |
-| `arita/` | ngspice runner, measurements, trim search, post-processing |
+| `arita/` | ngspice runner, measurements, trim search, post-processing, datasheet generator |
 | `signoff/` | Locked limits, configuration, open items |
 | `runs/` | Configurations of the recorded runs outside CI |
 | `tests/` | pytest, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, design notes, crossing and re-trim tables, layout view |
+| `doc/` | Datasheet and its plots, design review table, design notes, crossing and re-trim tables, layout view |
