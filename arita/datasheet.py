@@ -523,6 +523,10 @@ def spec_rows(runs, pending):
     """Each row of both configurations with its figures, worst corner and status."""
     table = []
     for run in runs:
+        stray = sorted(set(run.values) - {row["name"] for row in run.config["rows"]})
+        if stray:
+            raise DatasheetError(f"values.csv of {run.folder} gives rows that {run.config_path} does not list: "
+                                 f"{', '.join(stray)}")
         for row in run.config["rows"]:
             name = row["name"]
             values = run.values.get(name, {})

@@ -47,8 +47,6 @@ def tree(tmp_path):
     shutil.copytree(CASES, tmp_path / "cases")
     tree = tmp_path / "cases"
     write_waveforms(tree)
-    (tree / "doc").mkdir()
-    (tree / "doc" / datasheet.LAYOUT_VIEW).write_bytes(b"\x89PNG\r\n")
     return tree
 
 
@@ -59,7 +57,6 @@ def build(tree, **changes):
              "figures_folder": tree / "doc"}
     paths.update(changes)
     return datasheet.build(**paths)
-
 
 
 def list_rows(text, header):
@@ -207,6 +204,13 @@ def test_report_without_a_row_fails(tree):
                                          if item["name"] != "noise_nv"]
     path.write_text(json.dumps(report))
     with pytest.raises(DatasheetError, match="no spec item for row noise_nv"):
+        build(tree)
+
+
+def test_values_of_an_unknown_row_fail(tree):
+    path = tree / "arita" / "spec" / "values.csv"
+    path.write_text(path.read_text() + "centre_old_mhz,tt,200.1,MHz,schematic\n")
+    with pytest.raises(DatasheetError, match="does not list: centre_old_mhz"):
         build(tree)
 
 
