@@ -95,9 +95,9 @@ $(VENV)/stamp: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Not built yet
+# Datasheet
 # ------------------------------------------------------------------------------
 
-datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# Reads the sign-off folders that make test leaves; writes doc/datasheet.rst
+datasheet: $(VENV)/stamp
+	python3 -m arita.datasheet

@@ -7,6 +7,9 @@ ahead of the clock multiplier. The tanks are differential-cascode active
 inductors, so the die carries no spiral. Two stagger-tuned stages form a
 maximally flat pair about 30 MHz wide, and the host trims both tanks' 4-bit
 capacitor banks and a shared 3-bit gyrator bias code at power-up.
+Its ports, trim, specification rows and figures at each corner are given in
+the datasheet, [doc/datasheet.rst](doc/datasheet.rst), which `make datasheet`
+generates from the sign-off runs.
 
 ## 1 Block diagram
 
@@ -147,8 +150,9 @@ driving transconductor attached, trims on the model, simulates the whole
 amplifier on transistors at the model's codes, and prints the fits, the
 predicted and simulated centre, bandwidth, gain and noise, the noise by
 block and the centre error budget (design notes, section 16).
-`make datasheet` writes `doc/datasheet.rst` and its plots from the last
-sign-off's records (run it after `make test`).
+`make datasheet` writes `doc/datasheet.rst` and its plots from the folders
+that `make test` leaves in `build/signoff`, and fails on any missing run
+record, model record included.
 
 The project needs ngspice 45, Python 3 with the packages in
 `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
@@ -168,4 +172,4 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 | `signoff/` | Locked limits, configuration, open items |
 | `runs/` | Configurations of the recorded runs outside CI |
 | `tests/` | pytest, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, design notes, crossing and re-trim tables, layout view |
+| `doc/` | Datasheet and its plots, design review table, design notes, crossing and re-trim tables, layout view |
