@@ -106,6 +106,10 @@ vc2  c2  0 0
 vc1  c1  0 0
 vc0  c0  0 0
 
+* Direct Newton never converges with the extracted tanks, so every operating
+* point goes straight to gmin stepping, which it needs anyway.
+.option noopiter
+
 .control
 set num_threads=1
 
