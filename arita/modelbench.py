@@ -629,9 +629,7 @@ def run(setting, temp):
     print(f"  sensitivity d ln f0 / d ln I {sensitivity:.3f}, mismatch sigma of the centre "
           f"{centre_sigma:.2f} % from {MISMATCH_BLOCK_SAMPLES} block samples")
 
-    seeded = setting.corner == "tt"
-    if seeded:
-        print(f"mc_worst_err_pct = {worst:.4f}")
+    print(f"mc_worst_err_pct = {worst:.4f}")
     print(f"  {MISMATCH_POPULATION} model samples (seed {MISMATCH_SEED}) trimmed on the model: "
           f"worst centre error {worst:.2f} %, mean {float(np.mean(errors)):+.2f} %")
 
@@ -646,7 +644,7 @@ def run(setting, temp):
                            "gain_db": sim["peak_db"], "noise_nv": sim_noise * 1e9,
                            "fc_untrimmed_mhz": sim_nominal["centre"] / 1e6}},
         "gain_err_db": gain_err,
-        "mc_worst_err_pct": worst if seeded else None,
+        "mc_worst_err_pct": worst,
         "response": {"freq_hz": freq.tolist(), "model_db": model_db.tolist(),
                      "transistor_db": sim_trimmed_db.tolist()},
         "budget": budget,
