@@ -210,7 +210,8 @@ class SignoffRun:
 
     @property
     def command(self):
-        return f"signoff run {self.config_path}"
+        release = " --release" if self.report.get("release") else ""
+        return f"signoff run {self.config_path}{release}"
 
     def netlist(self, row):
         kinds = self.netlists.get(row)
@@ -238,6 +239,9 @@ def stretch_notes(notes):
 def label(kind, drawn_tank):
     """Netlist words for a run; signoff calls a run schematic while any of its cells is."""
     if kind == "schematic" and drawn_tank:
+        return DRAWN_TANK_WORDS
+    # the model bench names the tank's netlist; the other blocks stay schematic
+    if kind == "extracted":
         return DRAWN_TANK_WORDS
     return kind
 
@@ -858,7 +862,7 @@ def render(context):
     lines += heading("8 Figures")
     lines += [figure(PLOTS["response"],
                      f"Figure 1. Response at each corner as the model bench recorded it: model "
-                     f"(dashed) and transistors on the {model_netlist} netlist (solid). From {amplifier.command}, "
+                     f"(dashed) and transistors, {model_netlist} (solid). From {amplifier.command}, "
                      f"model bench at each corner, {model_date}."), "",
               figure(PLOTS["inductor_re"],
                      f"Figure 2. Real part of the drawn tank's inductor impedance at gm codes "
@@ -876,7 +880,7 @@ def render(context):
               figure(LAYOUT_VIEW,
                      f"Figure 5. Layout view of the drawn tank, arita_tank, the cell that is extracted "
                      f"for every run above ({TANK_GDS}, as read by {tank.command}). View drawn by make "
-                     f"layout, committed {context['layout_date']}.", width="70%"), ""]
+                     f"layout, dated {context['layout_date']}.", width="70%"), ""]
 
     # runs
     lines += heading("9 Runs")

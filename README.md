@@ -44,16 +44,17 @@ The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification. Its figures come from
-one run of `.ci/run` (which calls `make test`, and so `signoff run` on both
-configurations) on a clean clone with an empty HOME on 2026-12-24. That run
-took 30.8 minutes on 8 cores and 159 CPU minutes, so about 80 minutes can be
-expected on 2 cores. It ended with SIGNOFF OPEN for both configurations,
-with every binding row met at every corner except the model's, which is not
-built. Every figure is from the schematic of the other blocks with the drawn
-tank simulated from its extraction in both instances (signoff labels such a
-run schematic because most of its cells are). Centre, bandwidth, gain,
+`signoff run signoff/arita.toml --release` on 2026-12-24, which ended with
+SIGNOFF PASS: all 15 items of its spec check met at every corner, the lock
+equal to the shared copy, and both planted circuit faults caught. It took 27.0 minutes on 8
+cores beside `signoff run signoff/arita_tank.toml`, which ended with
+SIGNOFF OPEN on its one 'tool:' row (listed in `signoff/pending`).
+Every figure is from the schematic of the other blocks with the drawn tank
+simulated from its extraction in both instances (signoff labels such a run
+schematic because most of its cells are). Centre, bandwidth, gain,
 rejection, noise and clock gain are taken at the codes that the trim search
-found at each corner.
+found at each corner. The same figures, with the model's fits, budget and
+plots, are in the datasheet.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
@@ -71,25 +72,25 @@ found at each corner.
 | Ringing decay after a step, every gm code (dB) | at least 20 | 68.06 | 41.84 | 87.51 |
 | Reverse transmission below forward, own row (dB) | at least 30 | 68.73 | 68.48 | 69.19 |
 | Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 1.96 | 4.10 | 1.29 |
-| Model against transistors, midband gain (dB) | at most 1 | not built | | |
+| Model against transistors, midband gain (dB) | at most 1 | 0.12 | 0.08 | 0.02 |
 | Centre error before trim, stretch (%) | none | -0.25 | -27.18 | 39.83 |
 | Output 1 dB compression, stretch (mV peak) | at least 100 | 42.6 (missed) | | |
-| Model trim over 200 mismatch samples, stretch (%) | at most 2 | not built | | |
+| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 0.96 | | |
 
 The codes found by the same run were gm 4, ca 7, cb 6 at tt, gm 7, ca 7,
 cb 6 at ss_1v7_m20 and gm 1, ca 9, cb 9 at ff_1v9_85, each bank six or more
 codes from its end stop. Over the 8 mismatch samples at tt the untrimmed
 centre spread from -3.51% to +0.67% (the first cut's schematic spread from
 -10.3% to +8.4%), and the search picked gm 4 and bank codes 4 to 8 in every
-sample. The same run's drawn-tank configuration passed DRC (Magic and
-KLayout), LVS and extraction, caught the planted layout fault, and measured
-the tank's own Re(Z) row as listed in `signoff/pending`.
+sample. The drawn-tank configuration, signed off beside it, passed DRC
+(Magic and KLayout), LVS and extraction, caught the planted layout fault,
+and measured the tank's own Re(Z) row as listed in `signoff/pending`.
 
 The least inductor Re(Z) before and after extraction is given below. The
 schematic figures are from `signoff sim signoff/arita.toml ai_re` at each
 corner on 2026-12-24 with the 35 fF Cff, the first cut's bias cell and the
 17 um fixed MIM (the fixed MIM does not enter the inductor's impedance). The
-extracted ones are from the CI run above, on the final design.
+extracted ones are from the sign-off runs above, on the final design.
 
 | Least Re(Z) (ohm) | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|
@@ -120,8 +121,18 @@ temperature, by 0.12 %/K between -20 C and 27 C and by 0.09 %/K between
 die must be trimmed again past that.
 
 The reverse transmission row is the project's own, taken from typ_ac at
-the nominal codes. The model does not exist yet. Every open item is listed
-in `signoff/pending`.
+the nominal codes. Every open item is listed in `signoff/pending`.
+
+The model picked the same codes as the transistor trim at all three
+corners. Its predicted centre, gain and noise beside the transistors' are
+given below from the same run's model bench (centre in MHz, gain in dB,
+noise in nV/rtHz).
+
+| Corner | Codes (gm, ca, cb) | Centre, model / transistors | Gain, model / transistors | Noise, model / transistors |
+|---|---|---|---|---|
+| tt | 4, 7, 6 | 200.44 / 200.58 | 28.73 / 28.61 | 11.74 / 11.53 |
+| ss_1v7_m20 | 7, 7, 6 | 201.70 / 201.86 | 22.43 / 22.35 | 14.90 / 14.44 |
+| ff_1v9_85 | 1, 9, 9 | 200.43 / 200.35 | 31.89 / 31.91 | 10.48 / 10.13 |
 
 ## 3 Set-up
 
