@@ -516,7 +516,7 @@ def run(setting, temp):
     load_check(setting, amplifier, parts)
 
     # trim on the model
-    codes, untrimmed_model, _ = model.trim(amplifier)
+    codes, _, _ = model.trim(amplifier)
     print(f"model_gm_code = {codes['gm']}")
     print(f"model_ca_code = {codes['ca']}")
     print(f"model_cb_code = {codes['cb']}")
