@@ -56,6 +56,12 @@ rejection, noise and clock gain are taken at the codes that the trim search
 found at each corner. The same figures, with the model's fits, budget and
 plots, are in the datasheet.
 
+`.ci/run` on a clean clone of this design, with an empty HOME and
+../shared beside it, on 2026-12-24, passed the 112 pytest tests, gave the
+same two verdicts and figures, and exited 0 after 26.9 minutes on 8 cores
+(145 CPU minutes, so about 75 minutes can be expected on 2 cores). `make
+model CORNER=ss_1v7_m20` and `make datasheet` then ran from that clone.
+
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
 | Centre after trim (MHz) | 196 to 204 | 200.58 | 201.86 | 200.35 |
