@@ -58,7 +58,7 @@ plots, are in the datasheet.
 
 `.ci/run` on a clean clone of this design, with an empty HOME and
 ../shared beside it, on 2026-12-24, passed the 112 pytest tests, gave the
-same two verdicts and figures, and exited 0 after 26.9 minutes on 8 cores
+same two verdicts and figures, and took 26.9 minutes on 8 cores
 (145 CPU minutes, so about 75 minutes can be expected on 2 cores). `make
 model CORNER=ss_1v7_m20` and `make datasheet` then ran from that clone.
 
