@@ -13,7 +13,7 @@ import numpy as np
 
 from arita import measure, model, search, trim
 from arita.bias import RREF_OHM
-from arita.runner import SimulationError, run_deck
+from arita.runner import SimulationError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -95,7 +95,7 @@ cw_out out 0 10f
 * Q resistors and stagger capacitor
 {loads}
 
-{code_sources()}
+{trim.code_sources(BLOCK_CODE_WIDTHS)}
 
 .control
 set num_threads=1
@@ -109,18 +109,12 @@ echo "iref_ua = $&iref_ua"
 """
 
 
-def code_sources():
-    pins = [f"gm{bit}" for bit in (2, 1, 0)] + [f"ca{bit}" for bit in (3, 2, 1, 0)]
-    return "\n".join(f"v{pin} {pin} 0 dc 0" for pin in pins)
+# Both tanks share the ca pins in the block deck.
+BLOCK_CODE_WIDTHS = (("gm", 3), ("ca", 4))
 
 
 def alter_block_codes(gm, bank, vdd):
-    lines = []
-    for pin, bit in zip(("gm2", "gm1", "gm0"), search.code_bits(gm, 3)):
-        lines.append(f"alter v{pin} dc = {vdd if bit else 0}")
-    for pin, bit in zip(("ca3", "ca2", "ca1", "ca0"), search.code_bits(bank, 4)):
-        lines.append(f"alter v{pin} dc = {vdd if bit else 0}")
-    return lines
+    return trim.alter_codes({"gm": gm, "ca": bank}, vdd, BLOCK_CODE_WIDTHS)
 
 
 def tank_currents(tag):
@@ -160,7 +154,6 @@ def fit_body(vdd):
 def nominal_body(vdd, name):
     nominal = search.NOMINAL
     body = alter_block_codes(nominal["gm"], nominal["ca"], vdd)
-    body += tank_currents(name)
     body += [BLOCK_SWEEP, f"wrdata {name}.txt {STAGE_VECTORS}", "destroy all"]
     return "\n".join(body)
 
@@ -178,24 +171,8 @@ def noise_body(codes, vdd):
 # ------------------------------------------------------------------------------
 
 def read_complex(path, count):
-    """An ngspice wrdata file of complex vectors: frequency, then count columns."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"missing block record {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"garbled block record {path}: {error}") from error
-    if data.shape[0] < 4 or data.shape[1] != 3 * count:
-        raise SimulationError(f"block record {path} has shape {data.shape}, expected {3 * count} columns")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"block record {path} holds non-finite values")
-    freq = data[:, 0]
-    for column in range(1, count):
-        if not np.allclose(data[:, 3 * column], freq):
-            raise SimulationError(f"block record {path} has mismatched frequency columns")
-    values = data[:, 1::3] + 1j * data[:, 2::3]
-    return freq, values
+    """A block record of count complex vectors against frequency."""
+    return read_wrdata(path, count, complex_values=True, min_rows=4)
 
 
 NOISE_ENTRY = re.compile(r"^\s*(onoise[._]\S+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -247,6 +224,12 @@ def figure(figures, name):
 # Fits
 # ------------------------------------------------------------------------------
 
+def with_driver(freq, record, k, outputs):
+    """Tank k's admittance from a block record, with its driver's output added."""
+    voltage, current = record[:, 2 * k], record[:, 2 * k + 1]
+    return current / voltage + outputs[k].admittance(freq)
+
+
 def window(freq, centre, span=FIT_SPAN):
     return (freq > centre * (1 - span)) & (freq < centre * (1 + span))
 
@@ -279,17 +262,13 @@ def build_stages(workdir, temp):
     loads = [model.fit_load(freq[inside], -elements[inside, 3]),
              model.fit_load(freq[inside], -elements[inside, 4])]
 
-    def with_driver(record, k):
-        voltage, current = record[:, 2 * k], record[:, 2 * k + 1]
-        return current / voltage + outputs[k].admittance(freq)
-
     # tank fits at each gm code, centred on each one's own resonance
     tanks = [{}, {}]
     residuals = []
     for gm in search.GM_CODES:
         _, record = read_complex(workdir / f"gm{gm}.txt", 4)
         for k in range(2):
-            admittance = with_driver(record, k)
+            admittance = with_driver(freq, record, k, outputs)
             centre = model.resonance(freq, admittance)
             points = window(freq, centre)
             tank = model.fit_tank(freq[points], admittance[points])
@@ -302,7 +281,7 @@ def build_stages(workdir, temp):
     for bit in range(model.CAP_BITS):
         _, record = read_complex(workdir / f"bank{1 << bit}.txt", 4)
         for k in range(2):
-            step = with_driver(record, k) - with_driver(zero, k)
+            step = with_driver(freq, record, k, outputs) - with_driver(freq, zero, k, outputs)
             banks[k].append(model.fit_shunt(freq[inside], step[inside]))
 
     nominal_bank = search.NOMINAL["ca"]
@@ -317,8 +296,7 @@ def loaded_resonances(freq, record, amplifier, parts):
     stages = (amplifier.stage1, amplifier.stage2)
     result = []
     for k in range(2):
-        voltage, current = record[:, 2 * k], record[:, 2 * k + 1]
-        admittance = (current / voltage + parts["outputs"][k].admittance(freq)
+        admittance = (with_driver(freq, record, k, parts["outputs"])
                       + stages[k].load.admittance(freq) + stages[k].next_input.admittance(freq))
         result.append(model.resonance(freq, admittance))
     return np.array(result)
@@ -380,9 +358,9 @@ def schematic_tank(netlist_text):
 def nominal_run(setting, name, amplifier, parts, header=None, tank="arita_tank", extra=""):
     """Loaded tank resonances at the nominal codes from one block run."""
     deck = block_deck(setting, name, nominal_body(setting.vdd, name), header, tank, extra)
-    figures = run_deck(deck, setting.workdir, name, expect=["iref_ua"])
+    run_deck(deck, setting.workdir, name, expect=["iref_ua"])
     freq, record = read_complex(setting.workdir / f"{name}.txt", 4)
-    return loaded_resonances(freq, record, amplifier, parts), figures
+    return loaded_resonances(freq, record, amplifier, parts)
 
 
 def amplifier_run(setting, codes):
@@ -416,9 +394,8 @@ def load_check(setting, amplifier, parts):
     _, alone = read_complex(setting.workdir / f"gm{search.NOMINAL['gm']}.txt", 4)
     rows, worst = [], 0.0
     for k, stage in enumerate((amplifier.stage1, amplifier.stage2)):
-        output = parts["outputs"][k].admittance(freq)
-        measured = loaded[:, 2 * k + 1] / loaded[:, 2 * k] + output
-        composed = alone[:, 2 * k + 1] / alone[:, 2 * k] + output + stage.load.admittance(freq)
+        measured = with_driver(freq, loaded, k, parts["outputs"])
+        composed = with_driver(freq, alone, k, parts["outputs"]) + stage.load.admittance(freq)
         points = window(freq, model.resonance(freq, measured), 0.1)
         worst = max(worst, float(np.max(np.abs(measured[points] - composed[points]) / np.abs(measured[points]))))
         wide = window(freq, model.resonance(freq, measured))
@@ -542,7 +519,7 @@ def run(setting, temp):
         parasitics = 0.0
     else:
         (workdir / "tank_schematic.spice").write_text(schematic)
-        unextracted, _ = nominal_run(setting, "schematic_tank", amplifier, parts,
+        unextracted = nominal_run(setting, "schematic_tank", amplifier, parts,
                                      tank="arita_tank_schematic",
                                      extra=f".include {workdir / 'tank_schematic.spice'}")
         parasitics = log_ratio_pct(resonances / unextracted)
@@ -551,7 +528,7 @@ def run(setting, temp):
         cap_spread = 0.0
     else:
         (workdir / "header_cap_nominal.spice").write_text(cap_header)
-        cap_nominal, _ = nominal_run(setting, "cap_nominal", amplifier, parts,
+        cap_nominal = nominal_run(setting, "cap_nominal", amplifier, parts,
                                      header=workdir / "header_cap_nominal.spice")
         cap_spread = log_ratio_pct(resonances / cap_nominal)
     sensitivity = current_sensitivity(amplifier, currents)
@@ -563,7 +540,7 @@ def run(setting, temp):
     for sample in range(1, MISMATCH_BLOCK_SAMPLES + 1):
         path = workdir / f"header_mismatch_{sample}.spice"
         path.write_text(mismatch_header(header_text, sample))
-        sampled, _ = nominal_run(setting, f"mismatch_{sample}", amplifier, parts, header=path)
+        sampled = nominal_run(setting, f"mismatch_{sample}", amplifier, parts, header=path)
         shifts.append(np.log(sampled / resonances))
     shifts = np.array(shifts)
     covariance = np.cov(shifts, rowvar=False)

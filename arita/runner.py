@@ -87,21 +87,30 @@ def run_deck(deck_text, workdir, name, expect=(), timeout_s=3600):
     return figures
 
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file of `columns` vectors into x and y arrays."""
+def read_wrdata(path, columns, complex_values=False, min_rows=2):
+    """Read an ngspice wrdata file of `columns` vectors into x and y arrays.
+
+    Complex vectors come as three columns each (x, real, imaginary), and
+    every one of their x columns must be the same.
+    """
     import numpy as np
 
     path = Path(path)
+    stride = 3 if complex_values else 2
     if not path.exists():
         raise SimulationError(f"missing output {path}")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SimulationError(f"garbled output {path}: {error}") from error
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise SimulationError(f"output {path} has shape {data.shape}, expected {2 * columns} columns")
-    x = data[:, 0]
-    y = data[:, 1::2]
+    if data.shape[0] < min_rows or data.shape[1] != stride * columns:
+        raise SimulationError(f"output {path} has shape {data.shape}, expected {stride * columns} columns")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"output {path} holds non-finite values")
-    return x, y
+    x = data[:, 0]
+    if not complex_values:
+        return x, data[:, 1::2]
+    for column in range(1, columns):
+        if not np.allclose(data[:, 3 * column], x):
+            raise SimulationError(f"output {path} has mismatched x columns")
+    return x, data[:, 1::3] + 1j * data[:, 2::3]

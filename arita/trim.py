@@ -52,14 +52,14 @@ def code_pins(name, width):
     return [f"{name}{bit}" for bit in reversed(range(width))]
 
 
-def code_sources():
+def code_sources(widths=CODE_WIDTHS):
     return "\n".join(f"v{pin} {pin} 0 dc 0"
-                     for name, width in CODE_WIDTHS for pin in code_pins(name, width))
+                     for name, width in widths for pin in code_pins(name, width))
 
 
-def alter_codes(codes, vdd):
+def alter_codes(codes, vdd, widths=CODE_WIDTHS):
     lines = []
-    for name, width in CODE_WIDTHS:
+    for name, width in widths:
         bits = search.code_bits(codes[name], width)
         for pin, bit in zip(code_pins(name, width), bits):
             lines.append(f"alter v{pin} dc = {vdd if bit else 0}")

@@ -175,11 +175,11 @@ def test_block_record_with_wrong_columns_fails():
 
 
 def test_noise_groups_add_device_totals():
-    groups = modelbench.noise_groups((CASES / "noise_good.log").read_text())
+    groups = modelbench.noise_groups((CASES / "noise_good.txt").read_text())
     assert groups["v(t1)"]["xtank1"] == pytest.approx(5e-9)
     assert groups["v(t1)"]["xgmin"] == pytest.approx(1e-9)
 
 
 def test_noise_groups_that_miss_the_total_fail():
     with pytest.raises(SimulationError):
-        modelbench.noise_groups((CASES / "noise_short.log").read_text())
+        modelbench.noise_groups((CASES / "noise_short.txt").read_text())
