@@ -18,7 +18,7 @@ from pathlib import Path
 
 from arita import measure, plots, post
 from arita.recorded import ROOT, paragraph, rst_table
-from arita.runner import SimulationError, read_wrdata
+from arita.runner import SimulationError, parse_figures, read_wrdata
 
 GENERATOR = "python3 -m arita.datasheet"
 
@@ -59,7 +59,6 @@ FIT_KEYS = (
 MODEL_KEYS = ("corner", "netlist", "codes", "nominal_codes", "fits", "figures", "gain_err_db",
               "mc_worst_err_pct", "response", "budget", "noise")
 
-FIGURE_LINE  = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:[0-9]*\.)?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*$")
 CODE_CELL    = re.compile(r"^([0-9]+)(?: \([0-9]+\))?$")
 STRETCH_NOTE = re.compile(r"^stretch row ([a-z0-9_]+), ([a-z ]+?)(?: on the [a-z ]+)?(?::|$)")
 
@@ -134,17 +133,23 @@ def row_reasons(items, config_name, row):
 # Sign-off runs
 # ------------------------------------------------------------------------------
 
-def read_report(path):
-    """report.json, failing on a missing file or a missing verdict, spec check or inputs."""
+def read_table(path, what):
+    """A JSON file holding one table, failing on a missing, garbled or other file."""
     path = Path(path)
     if not path.exists():
-        raise DatasheetError(f"missing sign-off report {path}")
+        raise DatasheetError(f"missing {what} {path}")
     try:
-        report = json.loads(path.read_text())
+        table = json.loads(path.read_text())
     except json.JSONDecodeError as error:
-        raise DatasheetError(f"garbled sign-off report {path}: {error}") from error
-    if not isinstance(report, dict):
-        raise DatasheetError(f"garbled sign-off report {path}: not a table")
+        raise DatasheetError(f"garbled {what} {path}: {error}") from error
+    if not isinstance(table, dict):
+        raise DatasheetError(f"garbled {what} {path}: not a table")
+    return table
+
+
+def read_report(path):
+    """report.json, failing on a missing file or a missing verdict, spec check or inputs."""
+    report = read_table(path, "sign-off report")
     for key, kind in (("name", str), ("verdict", str), ("checks", dict), ("inputs", dict)):
         if not isinstance(report.get(key), kind):
             raise DatasheetError(f"garbled sign-off report {path}: no {key}")
@@ -256,11 +261,11 @@ def command_figures(folder, keys):
     path = Path(folder) / "command.log"
     if not path.exists():
         raise DatasheetError(f"missing bench output {path}")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    try:
+        figures = parse_figures(path.read_text())
+    except (SimulationError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    figures = {key: value for key, value in figures.items() if math.isfinite(value)}
     missing = [key for key in keys if key not in figures]
     if missing:
         raise DatasheetError(f"{path} lacks {', '.join(missing)}")
@@ -273,14 +278,7 @@ def command_figures(folder, keys):
 
 def read_model(path, corner):
     path = Path(path)
-    if not path.exists():
-        raise DatasheetError(f"missing model record {path} (model bench at {corner})")
-    try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"garbled model record {path}: {error}") from error
-    if not isinstance(record, dict):
-        raise DatasheetError(f"garbled model record {path}: not a table")
+    record = read_table(path, f"model record (model bench at {corner})")
 
     def need(table, keys, where, kind=(int, float)):
         if not isinstance(table, dict):

@@ -42,11 +42,20 @@ def write_waveforms(tree):
             write_record(folder / f"tank_re_gm{code}.txt", freq, 5 + code - 2e-9 * freq)
 
 
+def write_trim_outputs(tree):
+    # the trim bench's printed figures, kept as text and placed where signoff puts them
+    for corner in CORNERS:
+        folder = tree / "arita" / "spec" / "trim" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(tree / "trim" / f"{corner}.txt", folder / "command.log")
+
+
 @pytest.fixture
 def tree(tmp_path):
     shutil.copytree(CASES, tmp_path / "cases")
     tree = tmp_path / "cases"
     write_waveforms(tree)
+    write_trim_outputs(tree)
     return tree
 
 
