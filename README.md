@@ -56,11 +56,17 @@ rejection, noise and clock gain are taken at the codes that the trim search
 found at each corner. The same figures, with the model's fits, budget and
 plots, are in the datasheet.
 
-`.ci/run` on a clean clone of this design, with an empty HOME and
-../shared beside it, on 2026-12-24, passed the 112 pytest tests, gave the
-same two verdicts and figures, and took 26.9 minutes on 8 cores
-(145 CPU minutes, so about 75 minutes can be expected on 2 cores). `make
-model CORNER=ss_1v7_m20` and `make datasheet` then ran from that clone.
+`.ci/run` ran twice on a clean clone, with an empty HOME and ../shared
+beside it, on 2026-12-24 on 8 cores: before and after a refactor of the
+model bench and the datasheet generator that dropped unused operating
+points and left every figure the same. Both passed the 112 pytest tests and
+gave the same two verdicts and figures. They took 26.9 minutes (145 CPU
+minutes) and 32.7 minutes (172 CPU minutes). The second exited 0; the
+first's exit code was not recorded. ai_re at ss_1v7_m20 took 25 minutes in
+the second run against 20 in the release run, so the time varies on this
+machine, and 75 to 90 minutes can be expected on 2 cores. `make model
+CORNER=ss_1v7_m20` and `make datasheet` ran from the first clone after its
+`make test`.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
