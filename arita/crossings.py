@@ -10,13 +10,22 @@ from pathlib import Path
 
 from arita import recorded
 from arita.recorded import ROOT, RecordError, number, paragraph, rst_table
+from arita.runner import SimulationError, parse_figures
 
 CONFIG = "runs/crossings.toml"
 RECORDS = Path("build/crossings")
 TABLE = ROOT / "doc" / "crossings.rst"
 GENERATOR = "python3 -m arita.crossings"
 
+GM_TOP = 7
 BANK_TOP = 15
+SAMPLES = 8
+
+# Goals of the whole-range trim, project rows outside CI
+GM_GOAL = (1, 6)
+BANK_GOAL_STEPS = 2
+RE_GOAL_OHM = 1.0
+GAIN_GOAL_DB = 21.0
 
 EXPECT = {
     "trim": ["fc_untrimmed_err_pct", "gm_code", "ca_code", "cb_code", "fc_mhz", "bw_mhz",
@@ -27,23 +36,60 @@ EXPECT = {
                 "tank2_tail_margin_v", "gm_in_source_margin_v", "gm_mid_source_margin_v"],
 }
 BENCHES = list(EXPECT)
+SAMPLE_EXPECT = ["fc_untrimmed_err_pct", "gm_code", "ca_code", "cb_code", "fc_mhz"]
 
 
 def record_path(folder, corner, bench):
     return Path(folder) / corner / f"{bench}.json"
 
 
+def sample_path(folder, corner, sample):
+    return Path(folder) / corner / f"trim_sample_{sample}.json"
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
+def sample_record(nominal, out, corner, sample):
+    """Record of one mismatch sample of a trim run, read from its own run folder."""
+    record = dict(nominal, corner=f"{corner} sample {sample}", figures={}, failure=None, rows=[])
+    log = Path(out) / "spec" / "trim" / f"{corner}_sample_{sample}" / "command.log"
+    if not log.exists():
+        record["failure"] = f"sample {sample} left no output"
+        return record
+    try:
+        figures = parse_figures(log.read_text())
+    except SimulationError as error:
+        record["failure"] = str(error)
+        return record
+    record["figures"] = {key: value for key, value in figures.items() if key in SAMPLE_EXPECT}
+    missing = [key for key in SAMPLE_EXPECT if key not in figures]
+    if missing:
+        record["failure"] = f"missing figures {', '.join(missing)}"
+    return record
+
+
+def sample_text(record):
+    if record["failure"]:
+        return record["failure"]
+    gm, ca, cb = (code_of(record, name) for name in ("gm", "ca", "cb"))
+    return (f"gm {gm} ({gm_steps_to_stop(gm)} to stop), ca {ca} ({bank_steps_to_stop(ca)}), "
+            f"cb {cb} ({bank_steps_to_stop(cb)}), centre {record['figures']['fc_mhz']:.2f} MHz")
+
+
 def run_one(corner, bench, at=None):
     out = RECORDS / corner / bench
+    samples = SAMPLES if bench == "trim" else 0
     record = recorded.run("crossings", CONFIG, bench, corner, out, EXPECT[bench],
-                          schematic=bench == "margins", at=at)
+                          schematic=bench == "margins", at=at, samples=samples)
     recorded.save(record, ROOT / record_path(RECORDS, corner, bench))
     state = record["failure"] or "ok"
     print(f"{corner:<20} {bench:<8} {state}", flush=True)
+    for sample in range(1, samples + 1):
+        sampled = sample_record(record, ROOT / out, corner, sample)
+        recorded.save(sampled, ROOT / sample_path(RECORDS, corner, sample))
+        print(f"{corner:<20} sample {sample} {sample_text(sampled)}", flush=True)
     return record
 
 
@@ -75,8 +121,76 @@ def run_all(names, jobs):
 # ------------------------------------------------------------------------------
 
 def load_all(folder, names):
-    return {name: {bench: recorded.load(record_path(folder, name, bench)) for bench in BENCHES}
-            for name in names}
+    records = {}
+    for name in names:
+        records[name] = {bench: recorded.load(record_path(folder, name, bench)) for bench in BENCHES}
+        records[name]["samples"] = [recorded.load(sample_path(folder, name, sample))
+                                    for sample in range(1, SAMPLES + 1)]
+    return records
+
+
+# ------------------------------------------------------------------------------
+# Goals
+# ------------------------------------------------------------------------------
+
+def code_of(record, name):
+    key = f"{name}_code"
+    return int(record["figures"][key]) if key in record["figures"] else None
+
+
+def gm_steps_to_stop(code):
+    return min(code, GM_TOP - code)
+
+
+def bank_steps_to_stop(code):
+    return min(code, BANK_TOP - code)
+
+
+def trim_spread(trims):
+    """Worst codes of a crossing's trims (nominal and samples) against the goals.
+
+    Returns the gm codes found, the least bank distance to a stop, the number
+    of trims that gave no codes, and whether both goals hold for every trim.
+    """
+    gm_codes, bank_steps, failed = [], [], 0
+    for record in trims:
+        codes = [code_of(record, name) for name in ("gm", "ca", "cb")]
+        if record["failure"] or None in codes:
+            failed += 1
+            continue
+        gm_codes.append(codes[0])
+        bank_steps.append(min(bank_steps_to_stop(codes[1]), bank_steps_to_stop(codes[2])))
+    met = (not failed and bool(gm_codes)
+           and GM_GOAL[0] <= min(gm_codes) and max(gm_codes) <= GM_GOAL[1]
+           and min(bank_steps) >= BANK_GOAL_STEPS)
+    return {"gm": gm_codes, "bank_steps": min(bank_steps) if bank_steps else None,
+            "failed": failed, "met": met}
+
+
+def figure_range(records, key, digits=2):
+    values = [record["figures"][key] for record in records if key in record["figures"]]
+    if not values:
+        return "none"
+    low, high = min(values), max(values)
+    return f"{low:.{digits}f}" if low == high else f"{low:.{digits}f} to {high:.{digits}f}"
+
+
+def goal_cell(value, met, digits=2):
+    if value is None:
+        return "failed"
+    return f"{'met' if met else 'missed'} ({value:.{digits}f})"
+
+
+def goals(record_set):
+    """Goal results of one crossing: gm and bank range with mismatch, Re(Z) and gain."""
+    spread = trim_spread([record_set["trim"]] + record_set["samples"])
+    re_min = record_set["ai_re"]["figures"].get("re_min_ohm")
+    gain = record_set["trim"]["figures"].get("gain_db")
+    return {
+        "spread": spread,
+        "re_ohm": re_min, "re_met": re_min is not None and re_min >= RE_GOAL_OHM,
+        "gain_db": gain, "gain_met": gain is not None and gain >= GAIN_GOAL_DB,
+    }
 
 
 def corner_text(corner):
@@ -116,7 +230,7 @@ def result_text(record):
 
 def render(corners, records):
     names = [corner["name"] for corner in corners]
-    dates = sorted({record["date"] for name in names for record in records[name].values()})
+    dates = sorted({records[name][bench]["date"] for name in names for bench in BENCHES})
     span = dates[0] if len(dates) == 1 else f"{dates[0]} to {dates[-1]}"
 
     lines = [
@@ -134,8 +248,10 @@ def render(corners, records):
         paragraph("The trim search, the inductor real part (ai_re) and the start-up bench were "
                   "run once at each crossing of the specification's supply, temperature and "
                   "process ranges, and the saturation margins were taken at the codes that the "
-                  f"search found. The runs were made from {span}, each as "
-                  f"``signoff sim {CONFIG} BENCH --corner CROSSING``, and section 6 lists "
+                  f"search found. The trim search was also run on {SAMPLES} fixed-seed mismatch "
+                  "samples at each crossing, while ai_re, start-up and the margins stayed "
+                  f"nominal. The runs were made from {span}, each as "
+                  f"``signoff sim {CONFIG} BENCH --corner CROSSING``, and section 8 lists "
                   "them in full. A failed run stays in every table as a row that says what failed."),
         "",
         "1 Crossings",
@@ -167,7 +283,49 @@ def render(corners, records):
         rst_table(["Crossing", "Untrimmed (%)", "gm", "ca", "cb", "Centre", "Bandwidth", "Gain",
                    "Rej. 100M", "Rej. 400M", "Noise", "Netlist", "Result"], trim_rows),
         "",
-        "3 Inductor real part and start-up",
+        "3 Trim with mismatch",
+        "====================",
+        "",
+        paragraph(f"The worst of each figure over the nominal trim and its {SAMPLES} mismatch "
+                  "samples is given below. The gm code's stops are 0 and 7 and the banks' "
+                  "0 and 15, and each distance is the least over both banks and every trim. "
+                  "Untrimmed error and centre are the samples' range in % and MHz."),
+        "",
+    ]
+    spread_rows = []
+    for name in names:
+        samples = records[name]["samples"]
+        spread = trim_spread([records[name]["trim"]] + samples)
+        gm_text = "none"
+        if spread["gm"]:
+            low, high = min(spread["gm"]), max(spread["gm"])
+            gm_text = f"{low}" if low == high else f"{low} to {high}"
+        gm_steps = (f"{min(gm_steps_to_stop(code) for code in spread['gm'])}"
+                    if spread["gm"] else "none")
+        bank_steps = "none" if spread["bank_steps"] is None else f"{spread['bank_steps']}"
+        spread_rows.append([name, f"{SAMPLES - sum(1 for record in samples if record['failure'])} of {SAMPLES}",
+                            figure_range(samples, "fc_untrimmed_err_pct"), gm_text, gm_steps,
+                            bank_steps, figure_range(samples, "fc_mhz"),
+                            f"{spread['failed']} failed" if spread["failed"] else "ran"])
+    lines += [
+        rst_table(["Crossing", "Samples", "Untrimmed (%)", "gm", "gm to stop", "Bank to stop",
+                   "Centre", "Result"], spread_rows),
+        "",
+        "Every sample's codes are listed below, each bank code with its distance to the nearer stop.",
+        "",
+    ]
+    sample_rows = []
+    for name in names:
+        for index, record in enumerate(records[name]["samples"], start=1):
+            sample_rows.append([name, f"{index}", number(record, "fc_untrimmed_err_pct")]
+                               + code_cells(record, "gm") + code_cells(record, "ca")
+                               + code_cells(record, "cb") + [number(record, "fc_mhz"),
+                                                             result_text(record)])
+    lines += [
+        rst_table(["Crossing", "Sample", "Untrimmed (%)", "gm", "ca", "cb", "Centre", "Result"],
+                  sample_rows),
+        "",
+        "4 Inductor real part and start-up",
         "=================================",
         "",
         "The least real part of either inductor over every code (ohm) and the",
@@ -189,7 +347,7 @@ def render(corners, records):
         rst_table(["Crossing", "Least Re(Z)", "At codes", "Netlist", "ai_re result",
                    "Settle", "Netlist", "startup result"], other_rows),
         "",
-        "4 Saturation margins",
+        "5 Saturation margins",
         "====================",
         "",
         "Each margin is Vds - Vdsat in mV (for a pfet, Vsd - abs(Vdsat)), from an",
@@ -210,7 +368,33 @@ def render(corners, records):
         rst_table(["Crossing", "Tank 1 source", "Tank 2 source", "Tank 1 tail", "Tank 2 tail",
                    "gm_in source", "gm_mid source", "Netlist", "Result"], margin_rows),
         "",
-        "5 Rows missed",
+        "6 Goals",
+        "=======",
+        "",
+        paragraph(f"One trim must hold over the whole range, so each crossing is held to four "
+                  f"goals of the project: every trim (nominal and mismatch samples) picks a gm "
+                  f"code from {GM_GOAL[0]} to {GM_GOAL[1]} with both banks at least "
+                  f"{BANK_GOAL_STEPS} codes from their stops, the inductor's least Re(Z) over "
+                  f"every code is at least {RE_GOAL_OHM:.0f} ohm, and the gain after the nominal "
+                  f"trim is at least {GAIN_GOAL_DB:.0f} dB. A figure in parentheses is the worst "
+                  "value (bank distance in codes, Re(Z) in ohm, gain in dB)."),
+        "",
+    ]
+    goal_rows = []
+    for name in names:
+        result = goals(records[name])
+        spread = result["spread"]
+        codes_text = "failed" if not spread["gm"] else (
+            f"{'met' if spread['met'] else 'missed'} (gm {min(spread['gm'])} to {max(spread['gm'])}, "
+            f"banks {spread['bank_steps']})")
+        if spread["failed"]:
+            codes_text += f", {spread['failed']} trims failed"
+        goal_rows.append([name, codes_text, goal_cell(result["re_ohm"], result["re_met"]),
+                          goal_cell(result["gain_db"], result["gain_met"])])
+    lines += [
+        rst_table(["Crossing", "Codes with mismatch", "Least Re(Z)", "Gain"], goal_rows),
+        "",
+        "7 Rows missed",
         "=============",
         "",
     ]
@@ -225,7 +409,7 @@ def render(corners, records):
         lines += ["signoff reported every row of these benches as met at every crossing.", ""]
 
     lines += [
-        "6 Runs",
+        "8 Runs",
         "======",
         "",
         "Every run behind the tables is listed below with its start time.",

@@ -393,7 +393,7 @@ def read_crossings(path):
                 raise DatasheetError(f"{path}: crossing {row[0]!r} has code {name} {cell!r}")
         crossings[row[places["Crossing"]]] = {"codes": codes, "centre": row[places["Centre"]],
                                               "netlist": table_words(row[places["Netlist"]])}
-    return {"crossings": crossings, "dates": date_span(path, "6 Runs")}
+    return {"crossings": crossings, "dates": date_span(path, "8 Runs")}
 
 
 def read_retrim(path):

@@ -86,9 +86,13 @@ def netlists(values_csv):
 # Running
 # ------------------------------------------------------------------------------
 
-def run(name, config, bench, corner, out, expect, schematic=False, at=None):
-    """One signoff sim run of one bench at one corner, returned as a record."""
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
+def run(name, config, bench, corner, out, expect, schematic=False, at=None, samples=0):
+    """One signoff sim run of one bench at one corner, returned as a record.
+
+    With samples, signoff runs the bench again on that many fixed-seed
+    mismatch samples after the nominal run; the record holds the nominal one.
+    """
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
                "-j", "1", "--out", str(out)]
     if schematic:
         command.append("--schematic")

@@ -43,6 +43,10 @@ def write_records(folder, failed_trim=False):
                 "margins": record("margins", corner, MARGINS)}
         for bench, value in sets.items():
             recorded.save(value, crossings.record_path(folder, corner, bench))
+        for sample in range(1, crossings.SAMPLES + 1):
+            figures = {key: TRIM[key] for key in crossings.SAMPLE_EXPECT}
+            recorded.save(record("trim", f"{corner} sample {sample}", figures),
+                          crossings.sample_path(folder, corner, sample))
 
 
 # ------------------------------------------------------------------------------
@@ -181,3 +185,22 @@ def test_drawn_tank_read_from_the_run_cells(tmp_path):
     (run / "cells.spice").write_text("* arita_tank, extracted by Magic\n.subckt arita_tank tank\n.ends\n")
     assert drawn_tank(tmp_path)
     assert not drawn_tank(tmp_path / "absent")
+
+
+def test_crossing_table_holds_samples_and_goals(tmp_path):
+    write_records(tmp_path)
+    text = crossings.render(CORNERS, crossings.load_all(tmp_path, ["ss_hot", "ff_hot"]))
+    lines = text.splitlines()
+    sample_rows = [line for line in lines if line.startswith("| ss_hot ") and "| 8 " in line
+                   and "| 13 (2) " in line]
+    assert len(sample_rows) == 1
+    # gm 7 is at its stop, so the codes goal is missed; Re(Z) 1.25 ohm meets 1 ohm
+    goal_row = next(line for line in lines if line.startswith("| ss_hot") and "missed (gm 7 to 7" in line)
+    assert "met (1.25)" in goal_row and "met (24.20)" in goal_row
+
+
+def test_crossing_missing_sample_record_fails(tmp_path):
+    write_records(tmp_path)
+    crossings.sample_path(tmp_path, "ff_hot", crossings.SAMPLES).unlink()
+    with pytest.raises(RecordError):
+        crossings.load_all(tmp_path, ["ss_hot", "ff_hot"])
