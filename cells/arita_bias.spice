@@ -20,8 +20,20 @@ Xcore2d core2_m ncore rtop    vss sky130_fd_pr__nfet_01v8 w=12  l=12   ad=3.48 a
 * cascode keeps Iref flat against vdd
 Xcore2n pcore   ncas  core2_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
-* about 11.7 kohm, wide and long to keep its own mismatch near 0.15%
-Xrcore  rtop vss vss sky130_fd_pr__res_high_po w=2.82 l=99.8
+* Core resistor, 11.6 kohm at 27 C, rising about 0.115 %/K
+*
+* The tank devices run nearer weak inversion than Xcore1, so at a fixed code
+* their gm rises with temperature while the core's gm only follows 1/R. About
+* 69% of the resistance is n-diffusion (tc1 1.42e-3) to pull the current down
+* as the die warms. A larger share over-corrects at the ff crossing and a
+* smaller one leaves the ss crossing drifting.
+*
+* The kit's generic diffusion resistor carries no mismatch term, so a
+* mismatch run shows the poly part's spread only and never zero mismatch of
+* the diffusion part. Its sheet corner is +-10% against poly's +-15%, so the
+* sum moves about +-13% at the res corners.
+Xrcore  rtop    rcore_m vss sky130_fd_pr__res_high_po     w=2.82 l=29.8   $ 3.58 kohm, wide for low mismatch
+Xrcnd   rcore_m vss     vss sky130_fd_pr__res_generic_nd  w=2    l=135.4  $ 8.06 kohm, 68 squares at 120 ohm
 
 * Wide mirrors leave room for Xcore2n at 1.7 V, cascodes as in the legs. They
 * run in weak inversion, where a 1 mV offset moves Iref by 3%, so L is 12 um.
