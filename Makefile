@@ -41,9 +41,12 @@ model: $(VENV)/stamp layout-draw
 crossings: $(VENV)/stamp layout-draw
 	python3 -m arita.crossings --jobs $(JOBS)
 
-# Trim at 27 C, codes held at -20 C and 85 C; writes doc/retrim.rst
+# Trims at -20, 27 and 85 C with the codes held over the range, RETRIM_JOBS
+# signoff sim runs at once; writes doc/retrim.rst
+RETRIM_JOBS ?= 2
+
 retrim: $(VENV)/stamp layout-draw
-	python3 -m arita.retrim
+	python3 -m arita.retrim --jobs $(RETRIM_JOBS)
 
 # ------------------------------------------------------------------------------
 # Tank layout

@@ -397,41 +397,38 @@ def read_crossings(path):
 
 
 def read_retrim(path):
-    """Drift per kelvin on each side of the trim temperature and the re-trim interval."""
-    title = "2 Figures"
+    """Held-code excursion of every trim, the largest one and the re-trim statement."""
+    title = "2 Excursion"
     header, rows = read_section_table(path, title)
-    places = {name: column(header, name, path, title)
-              for name in ("Temp (C)", "Codes", "Centre (MHz)", "Drift (%/K)", "Drift (kHz/K)")}
-    drift, trim_temp = [], None
-    for row in rows:
+    names = ("Setup", "Trim (C)", "Codes (gm, ca, cb)", "Excursion (%)", "Leaves +-2% after (K)")
+    places = {name: column(header, name, path, title) for name in names}
+    trims = [[row[places[name]] for name in names] for row in rows]
+    largest = None
+    for row in trims:
         try:
-            temp = int(row[places["Temp (C)"]])
-        except ValueError as error:
-            raise DatasheetError(f"{path}: temperature {row[places['Temp (C)']]!r}") from error
-        if row[places["Codes"]] == "search":
-            trim_temp = temp
-            continue
-        try:
-            drift.append((temp, float(row[places["Drift (%/K)"]]), float(row[places["Drift (kHz/K)"]])))
-        except ValueError as error:
-            raise DatasheetError(f"{path}: drift at {temp} C is not a number") from error
-    if trim_temp is None or not drift:
-        raise DatasheetError(f"{path} section {title!r} lacks the trim temperature or a drift")
+            value = float(row[3])
+        except ValueError:
+            largest = "not measured"
+            break
+        largest = value if largest is None else max(largest, value)
+    return {"trims": trims, "largest": largest, "statement": section_text(path, "3 Re-trim"),
+            "dates": date_span(path, "5 Commands"), "netlist": section_netlist(path, "1 Runs")}
 
-    title = "3 Re-trim interval"
-    header, rows = read_section_table(path, title)
-    direction = column(header, "Direction", path, title)
-    change = column(header, "Change to the window's edge (K)", path, title)
-    interval = {}
-    for row in rows:
-        try:
-            interval[row[direction]] = float(row[change])
-        except ValueError as error:
-            raise DatasheetError(f"{path}: interval {row[change]!r} is not a number") from error
-    if set(interval) != {"cooling", "warming"}:
-        raise DatasheetError(f"{path} section {title!r} needs cooling and warming rows")
-    return {"trim_temp": trim_temp, "drift": drift, "interval": interval, "dates": date_span(path, "4 Runs"),
-            "netlist": section_netlist(path, "1 Run")}
+
+def section_text(path, title):
+    """Plain text of a section up to its first table or the next title."""
+    lines = Path(path).read_text().splitlines()
+    if title not in lines:
+        raise DatasheetError(f"{path} has no section {title!r}")
+    body = []
+    for line in lines[lines.index(title) + 2:]:
+        if line.startswith(("+", "|")) or (line.strip() and set(line.strip()) == {"="}):
+            break
+        body.append(line.strip())
+    text = " ".join(word for word in body if word)
+    if not text:
+        raise DatasheetError(f"{path} section {title!r} is empty")
+    return text
 
 
 def section_netlist(path, title):
@@ -767,21 +764,16 @@ def render(context):
     lines += [rst_table(["Corner or crossing", "Run", "gm", "ca", "cb", "Centre"], trim_rows), ""]
 
     # re-trim
-    interval = retrim["interval"]
-    least = min(interval.values())
+    largest = retrim["largest"]
+    largest_text = "not measured" if isinstance(largest, str) else f"{largest:.2f}%"
     lines += heading("5 Re-trim")
-    lines += [paragraph(f"With the codes held after a trim at {retrim['trim_temp']} C, the centre "
-                        "drifts with temperature as listed below (make retrim at tt and 1.8 V, "
-                        f"{retrim['dates']}, {retrim['netlist']})."), "",
-              rst_table(["Held at (C)", "Drift (%/K)", "Drift (kHz/K)"],
-                        [[f"{temp}", f"{pct:+.4f}", f"{khz:+.1f}"] for temp, pct, khz in retrim["drift"]]), "",
-              paragraph("Taken as linear on each side of the trim temperature, the drift moves the "
-                        "trimmed centre to the edge of 200 MHz +-2% after the temperature changes "
-                        "below."), "",
-              rst_table(["Direction", "Change to the window's edge (K)"],
-                        [[name, f"{kelvin:.0f}"] for name, kelvin in sorted(interval.items())]), "",
-              paragraph(f"A die must be trimmed again once its temperature has moved more than "
-                        f"{least:.0f} K from the temperature at which it was last trimmed."), ""]
+    lines += [paragraph("The trim search ran at -20 C, 27 C and 85 C and its codes were held over "
+                        "the range. The largest move of the held centre from its trimmed value is "
+                        f"listed below for each trim (make retrim, {retrim['dates']}, "
+                        f"{retrim['netlist']})."), "",
+              rst_table(["Setup", "Trim (C)", "Codes (gm, ca, cb)", "Excursion (%)",
+                         "Leaves +-2% after (K)"], retrim["trims"]), "",
+              paragraph(f"The largest excursion is {largest_text}. {retrim['statement']}"), ""]
 
     # specification
     lines += heading("6 Specification")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# retrim.py   Temperature drift with trim codes held
+# retrim.py   Centre excursion with trim codes held over temperature
 # ==============================================================================
 
 import argparse
@@ -8,91 +8,194 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from arita import recorded
-from arita.recorded import ROOT, RecordError, number, paragraph, rst_table
+from arita.recorded import ROOT, RecordError, paragraph, rst_table
 
-CONFIG = "signoff/arita.toml"
-CORNER = "tt"
-TRIM_TEMP = 27
-HELD_TEMPS = (-20, 85)
+CONFIG = "runs/retrim.toml"
 RECORDS = Path("build/retrim")
 TABLE = ROOT / "doc" / "retrim.rst"
 GENERATOR = "python3 -m arita.retrim"
 
+TRIM_TEMPS = (-20, 27, 85)
+SETUPS = {
+    "tt":             {"label": "tt, 1.8 V",
+                       "temps": (-20, 0, 27, 55, 85)},
+    "ss_1v7_rc_low":  {"label": "hot crossing: ss, 1.7 V, res and cap low",
+                       "temps": (-20, 27, 85)},
+    "ff_1v9_rc_high": {"label": "cold crossing: ff, 1.9 V, res and cap high",
+                       "temps": (-20, 27, 85)},
+}
+
+TARGET_MHZ = 200.0
 WINDOW_PCT = 2.0
-EXPECT = ["gm_code", "ca_code", "cb_code", "fc_mhz", "bw_mhz", "gain_db"]
+GOAL_PCT = 1.2
+CODE_NAMES = ("gm", "ca", "cb")
+EXPECT_SEARCH = ["gm_code", "ca_code", "cb_code", "fc_mhz", "bw_mhz", "gain_db"]
+EXPECT_HELD = ["fc_mhz", "bw_mhz", "gain_db"]
 
 
-def record_path(folder, temp):
-    return Path(folder) / f"{CORNER}_{temp}.json"
+def record_path(folder, setup, trim_temp, temp):
+    return Path(folder) / f"{setup}_trim{trim_temp}_at{temp}.json"
+
+
+def held_temps(setup, trim_temp):
+    return [temp for temp in SETUPS[setup]["temps"] if temp != trim_temp]
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_one(temp, at=None):
-    out = RECORDS / f"{CORNER}_{temp}"
-    record = recorded.run("retrim", CONFIG, "trim", CORNER, out, EXPECT, at=at)
-    recorded.save(record, ROOT / record_path(RECORDS, temp))
-    print(f"{CORNER} {temp:>4} C  {record['failure'] or 'ok'}", flush=True)
+def run_one(setup, trim_temp, temp, codes=None):
+    """One signoff sim: the search at the trim temperature, or held codes elsewhere."""
+    at = {"temp": temp, "ac_only": 1}
+    if codes:
+        at.update(codes)
+    out = RECORDS / f"{setup}_trim{trim_temp}_at{temp}"
+    expect = EXPECT_HELD if codes else EXPECT_SEARCH
+    record = recorded.run("retrim", CONFIG, "trim", setup, out, expect, at=at)
+    recorded.save(record, ROOT / record_path(RECORDS, setup, trim_temp, temp))
+    kind = "held" if codes else "search"
+    print(f"{setup:<15} trim {trim_temp:>4} C  at {temp:>4} C  {kind:<6}  {record['failure'] or 'ok'}",
+          flush=True)
     return record
 
 
-def run_all():
-    trimmed = run_one(TRIM_TEMP)
+def run_chain(setup, trim_temp):
+    trimmed = run_one(setup, trim_temp, trim_temp)
     figures = trimmed["figures"]
-    if not all(f"{name}_code" in figures for name in ("gm", "ca", "cb")):
-        for temp in HELD_TEMPS:
-            record = recorded.failed_record("retrim", "trim", CORNER,
-                                            f"not run, because the trim at {TRIM_TEMP} C found no codes")
-            recorded.save(record, ROOT / record_path(RECORDS, temp))
+    if not all(f"{name}_code" in figures for name in CODE_NAMES):
+        for temp in held_temps(setup, trim_temp):
+            record = recorded.failed_record("retrim", "trim", setup,
+                                            f"not run, because the trim at {trim_temp} C found no codes")
+            recorded.save(record, ROOT / record_path(RECORDS, setup, trim_temp, temp))
         return
-    codes = {f"{name}_code": int(figures[f"{name}_code"]) for name in ("gm", "ca", "cb")}
-    with ThreadPoolExecutor(max_workers=len(HELD_TEMPS)) as pool:
-        for future in [pool.submit(run_one, temp, dict(codes, temp=temp)) for temp in HELD_TEMPS]:
+    codes = {f"{name}_code": int(figures[f"{name}_code"]) for name in CODE_NAMES}
+    for temp in held_temps(setup, trim_temp):
+        run_one(setup, trim_temp, temp, codes)
+
+
+def run_all(jobs):
+    chains = [(setup, trim_temp) for setup in SETUPS for trim_temp in TRIM_TEMPS]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for future in [pool.submit(run_chain, *chain) for chain in chains]:
             future.result()
+
+
+# ------------------------------------------------------------------------------
+# Excursion and re-trim arithmetic
+# ------------------------------------------------------------------------------
+
+def excursion_pct(centres, trim_temp):
+    """Largest move of the centre from its trimmed value, in % of that value.
+
+    centres maps temperature to centre (MHz) or None for a run that gave
+    none. Any missing centre leaves the excursion unknown (None).
+    """
+    base = centres.get(trim_temp)
+    if base is None or base <= 0 or any(value is None for value in centres.values()):
+        return None
+    return max(abs(100.0 * (value / base - 1.0)) for value in centres.values())
+
+
+def window_reach_kelvin(centres, trim_temp, target=TARGET_MHZ, window_pct=WINDOW_PCT):
+    """Kelvin from the trim temperature at which the held centre leaves target +-window.
+
+    The centre is taken as linear between the measured temperatures. Returns
+    None when it stays inside at every measured temperature, and 0 when the
+    trimmed centre itself is outside.
+    """
+    if any(value is None for value in centres.values()) or trim_temp not in centres:
+        raise ValueError("every centre is needed for the re-trim interval")
+    low, high = target * (1 - window_pct / 100), target * (1 + window_pct / 100)
+
+    def outside(value):
+        return value < low or value > high
+
+    if outside(centres[trim_temp]):
+        return 0.0
+    reach = []
+    for direction in (sorted(t for t in centres if t > trim_temp),
+                      sorted((t for t in centres if t < trim_temp), reverse=True)):
+        previous = trim_temp
+        for temp in direction:
+            if outside(centres[temp]):
+                start, end = centres[previous], centres[temp]
+                edge = high if end > high else low
+                temp_edge = previous + (temp - previous) * (edge - start) / (end - start)
+                reach.append(abs(temp_edge - trim_temp))
+                break
+            previous = temp
+    return min(reach) if reach else None
+
+
+def centres_of(records, setup, trim_temp):
+    result = {}
+    for temp in SETUPS[setup]["temps"]:
+        record = records[setup, trim_temp, temp]
+        result[temp] = record["figures"].get("fc_mhz") if not record["failure"] else None
+    return result
+
+
+def summary(records):
+    """Excursion and re-trim reach of every trim, as (setup, trim_temp, excursion, reach)."""
+    rows = []
+    for setup in SETUPS:
+        for trim_temp in TRIM_TEMPS:
+            centres = centres_of(records, setup, trim_temp)
+            excursion = excursion_pct(centres, trim_temp)
+            reach = window_reach_kelvin(centres, trim_temp) if excursion is not None else None
+            rows.append((setup, trim_temp, excursion, reach))
+    return rows
+
+
+def worst(rows):
+    """Largest excursion over every trim, or None when any trim lacks one."""
+    values = [excursion for _, _, excursion, _ in rows]
+    if not values or any(value is None for value in values):
+        return None
+    return max(values)
 
 
 # ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
-def drift(records):
-    """Centre drift per kelvin from the trim temperature, in % of the trimmed centre and in MHz."""
-    base = records[TRIM_TEMP]["figures"].get("fc_mhz")
-    result = {}
-    for temp in HELD_TEMPS:
-        centre = records[temp]["figures"].get("fc_mhz")
-        if base is None or centre is None:
-            result[temp] = None
-            continue
-        per_kelvin = (centre - base) / (temp - TRIM_TEMP)
-        result[temp] = (100.0 * per_kelvin / base, per_kelvin)
-    return result
+def codes_text(record):
+    figures = record["figures"]
+    if not all(f"{name}_code" in figures for name in CODE_NAMES):
+        return "none"
+    return ", ".join(str(int(figures[f"{name}_code"])) for name in CODE_NAMES)
 
 
-def window_kelvin(base, slope_pct, warming):
-    """Kelvin of warming or cooling that moves a centre at base MHz to the edge of 200 MHz +-2%."""
-    if slope_pct == 0:
-        return None
-    error_pct = 100.0 * (base - 200.0) / 200.0
-    rising = (slope_pct > 0) == warming
-    edge = WINDOW_PCT if rising else -WINDOW_PCT
-    return abs((edge - error_pct) / slope_pct)
+def retrim_text(rows):
+    measured = [row for row in rows if row[2] is not None]
+    if len(measured) != len(rows):
+        return ("Whether a re-trim is needed is not given, because a trim in section 2 lacks a "
+                "run. The measured trims are listed in the excursion table.")
+    leaving = [row for row in measured if row[3] is not None]
+    if not leaving:
+        return (f"A re-trim is not needed. With the codes held, every centre stays within "
+                f"{TARGET_MHZ:.0f} MHz +-{WINDOW_PCT:.0f}% at every temperature from "
+                f"{min(min(s['temps']) for s in SETUPS.values())} C to "
+                f"{max(max(s['temps']) for s in SETUPS.values())} C, from every trim listed.")
+    setup, trim_temp, _, reach = min(leaving, key=lambda row: row[3])
+    return (f"A re-trim is still needed. The soonest exit is {setup} trimmed at {trim_temp} C, "
+            f"whose held centre leaves {TARGET_MHZ:.0f} MHz +-{WINDOW_PCT:.0f}% after {reach:.0f} K "
+            f"(taken as linear between the measured temperatures), so a die must be trimmed "
+            f"again after its temperature moves {reach:.0f} K from the trim. "
+            f"{len(leaving)} of {len(rows)} trims leave the window within the range.")
 
 
 def render(records):
-    slopes = drift(records)
+    rows = summary(records)
+    largest = worst(rows)
     dates = sorted({record["date"] for record in records.values()})
     span = dates[0] if len(dates) == 1 else f"{dates[0]} to {dates[-1]}"
-    trimmed = records[TRIM_TEMP]
-    codes = "none"
-    if all(f"{name}_code" in trimmed["figures"] for name in ("gm", "ca", "cb")):
-        codes = ", ".join(f"{name} {int(trimmed['figures'][f'{name}_code'])}" for name in ("gm", "ca", "cb"))
+    kinds = sorted({record["netlist"] for record in records.values() if record["netlist"] != "none"})
 
     lines = [
         ".. ==============================================================================",
-        ".. retrim.rst   Generated temperature drift table, do not edit",
+        ".. retrim.rst   Generated held-code drift table, do not edit",
         ".. ==============================================================================",
         "",
         f".. This file is generated by ``{GENERATOR}`` (make retrim) from the run",
@@ -102,80 +205,101 @@ def render(records):
         "ARITA drift with codes held",
         "==============================",
         "",
-        "1 Run",
-        "=====",
+        "1 Runs",
+        "======",
         "",
-        paragraph(f"The trim search ran at {CORNER} ({TRIM_TEMP} C, 1.8 V) and found {codes}. The same "
-                  f"codes were then held at {' C and '.join(str(temp) for temp in HELD_TEMPS)} C, still at "
-                  f"{CORNER} and 1.8 V, and the trim bench's figures were taken there. The runs were made "
-                  f"from {span}. Every figure is from the {trimmed['netlist']} netlist, as signoff "
-                  "reported it."),
+        paragraph(f"The trim search ran at {', '.join(f'{t} C' for t in TRIM_TEMPS)} in each setup "
+                  "below, and its codes were then held at the setup's other temperatures. Every run "
+                  "took the trim bench's AC figures only (--at ac_only=1), so noise and the transient "
+                  f"are left out. The runs were made from {span}. Every figure is from the "
+                  f"{' and '.join(kinds) if kinds else 'unknown'} netlist, as signoff reported it. "
+                  "A failed run stays in the tables as a row that says what failed."),
         "",
-        "2 Figures",
+        "The setups are listed below.",
+        "",
+        rst_table(["Setup", "Conditions", "Temperatures (C)"],
+                  [[setup, SETUPS[setup]["label"], ", ".join(str(t) for t in SETUPS[setup]["temps"])]
+                   for setup in SETUPS]),
+        "",
+        "2 Excursion",
+        "===========",
+        "",
+        paragraph("The largest move of the held centre from its trimmed value over the setup's "
+                  f"temperatures is given below for each trim, against a goal of at most {GOAL_PCT}%."),
+        "",
+    ]
+    table = []
+    for setup, trim_temp, excursion, reach in rows:
+        trimmed = records[setup, trim_temp, trim_temp]
+        table.append([setup, f"{trim_temp}", codes_text(trimmed),
+                      recorded.number(trimmed, "fc_mhz"),
+                      f"{excursion:.2f}" if excursion is not None else "not measured",
+                      "stays inside" if excursion is not None and reach is None
+                      else (f"{reach:.0f}" if reach is not None else "not measured")])
+    lines += [
+        rst_table(["Setup", "Trim (C)", "Codes (gm, ca, cb)", "Trimmed centre (MHz)",
+                   "Excursion (%)", "Leaves +-2% after (K)"], table),
+        "",
+        paragraph(f"The largest excursion over every trim is {largest:.2f}%, "
+                  f"{'within' if largest <= GOAL_PCT else 'above'} the {GOAL_PCT}% goal."
+                  if largest is not None else
+                  "The largest excursion is not given, because a trim lacks a run."),
+        "",
+        "3 Re-trim",
         "=========",
         "",
-        "Centre, bandwidth and gain at each temperature are given below, with the",
-        f"centre's drift per kelvin from {TRIM_TEMP} C.",
+        paragraph(retrim_text(rows)),
+        "",
+        "4 Centres",
+        "=========",
+        "",
+        "The centre, bandwidth and gain of every run are given below (MHz, MHz, dB).",
         "",
     ]
-    rows = []
-    for temp in sorted(records):
-        record = records[temp]
-        slope = slopes.get(temp)
-        rows.append([f"{temp}", "search" if temp == TRIM_TEMP else "held",
-                     number(record, "fc_mhz"), number(record, "bw_mhz"), number(record, "gain_db"),
-                     f"{slope[0]:+.4f}" if slope else ("" if temp == TRIM_TEMP else "none"),
-                     f"{slope[1] * 1e3:+.1f}" if slope else ("" if temp == TRIM_TEMP else "none"),
-                     f"failed: {record['failure']}" if record["failure"] else "ran"])
+    detail = []
+    for setup in SETUPS:
+        for trim_temp in TRIM_TEMPS:
+            for temp in SETUPS[setup]["temps"]:
+                record = records[setup, trim_temp, temp]
+                detail.append([setup, f"{trim_temp}", f"{temp}",
+                               "search" if temp == trim_temp else "held",
+                               recorded.number(record, "fc_mhz"), recorded.number(record, "bw_mhz"),
+                               recorded.number(record, "gain_db"),
+                               f"failed: {record['failure']}" if record["failure"] else "ran"])
     lines += [
-        rst_table(["Temp (C)", "Codes", "Centre (MHz)", "Bandwidth (MHz)", "Gain (dB)",
-                   "Drift (%/K)", "Drift (kHz/K)", "Result"], rows),
+        rst_table(["Setup", "Trim (C)", "At (C)", "Codes", "Centre", "Bandwidth", "Gain", "Result"],
+                  detail),
         "",
-        "3 Re-trim interval",
-        "==================",
-        "",
-    ]
-    base = trimmed["figures"].get("fc_mhz")
-    reach = []
-    for temp in HELD_TEMPS:
-        if slopes.get(temp) and base is not None:
-            kelvin = window_kelvin(base, slopes[temp][0], temp > TRIM_TEMP)
-            if kelvin is not None:
-                reach.append((temp, kelvin))
-    if len(reach) == len(HELD_TEMPS):
-        lines += [
-            "At the measured drift, taken as linear on each side of the trim temperature,",
-            "the trimmed centre reaches the edge of 200 MHz +-2% after the temperature",
-            "changes listed below. A die that moves further than that from the",
-            "temperature at which it was trimmed must be trimmed again.",
-            "",
-            rst_table(["Direction", "Change to the window's edge (K)"],
-                      [["warming" if temp > TRIM_TEMP else "cooling", f"{kelvin:.0f}"]
-                       for temp, kelvin in reach]),
-            "",
-        ]
-    else:
-        lines += ["The re-trim interval is not given, because a run in section 4 failed.", ""]
-
-    lines += [
-        "4 Runs",
-        "======",
+        "5 Commands",
+        "==========",
         "",
         "The runs behind the figures are listed below with their start times.",
         "",
-        rst_table(["Temp (C)", "Started", "Command"],
-                  [[f"{temp}", records[temp]["date"], records[temp]["command"]] for temp in sorted(records)]),
+        rst_table(["Started", "Command"],
+                  [[records[key]["date"], records[key]["command"]] for key in sorted(records)]),
         "",
     ]
     return "\n".join(lines)
 
 
 def load_all(folder):
-    return {temp: recorded.load(record_path(folder, temp)) for temp in (TRIM_TEMP, *HELD_TEMPS)}
+    return {(setup, trim_temp, temp): recorded.load(record_path(folder, setup, trim_temp, temp))
+            for setup in SETUPS for trim_temp in TRIM_TEMPS for temp in SETUPS[setup]["temps"]}
+
+
+def print_summary(records):
+    rows = summary(records)
+    for setup, trim_temp, excursion, reach in rows:
+        text = f"{excursion:.2f}%" if excursion is not None else "not measured"
+        print(f"excursion {setup:<15} trim {trim_temp:>4} C  {text}")
+    largest = worst(rows)
+    print(f"largest excursion  {f'{largest:.2f}%' if largest is not None else 'not measured'}")
 
 
 def write_table(folder=RECORDS, table=TABLE):
-    Path(table).write_text(render(load_all(ROOT / folder)))
+    records = load_all(ROOT / folder)
+    Path(table).write_text(render(records))
+    print_summary(records)
     print(f"wrote {Path(table).relative_to(ROOT) if Path(table).is_relative_to(ROOT) else table}")
 
 
@@ -185,10 +309,13 @@ def write_table(folder=RECORDS, table=TABLE):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--jobs", type=int, default=2, help="signoff sim runs at once")
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from the records")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     if not args.table_only:
-        run_all()
+        run_all(args.jobs)
     try:
         write_table()
     except RecordError as error:

@@ -154,7 +154,7 @@ def run_search(setting):
 # Figures at the trimmed codes
 # ------------------------------------------------------------------------------
 
-def run_final(setting, codes):
+def run_final(setting, codes, ac_only=False):
     period = 1 / CLOCK_HZ
     stop = TRAN_CYCLES * period
     body = alter_codes(codes, setting.vdd) + [
@@ -162,30 +162,45 @@ def run_final(setting, codes):
         "let g = db(v(out))",
         "wrdata final_ac.txt g",
         "destroy all",
-        "noise v(out) vsrc lin 1 200e6 200e6",
-        "let vn = inoise_spectrum",
-        'echo "input_noise_v = $&vn"',
-        "destroy all",
-        f"tran 5p {stop:.4e} 0 10p",
-        "wrdata final_tran.txt v(src) v(out)",
     ]
-    figures = run_deck(deck(setting, "final", "\n".join(body)), setting.workdir, "final",
-                       expect=["iref_a", "input_noise_v"])
+    expect = ["iref_a"]
+    if not ac_only:
+        body += [
+            "noise v(out) vsrc lin 1 200e6 200e6",
+            "let vn = inoise_spectrum",
+            'echo "input_noise_v = $&vn"',
+            "destroy all",
+            f"tran 5p {stop:.4e} 0 10p",
+            "wrdata final_tran.txt v(src) v(out)",
+        ]
+        expect.append("input_noise_v")
+    figures = run_deck(deck(setting, "final", "\n".join(body)), setting.workdir, "final", expect=expect)
     check_bias(figures)
 
     freq, gain = read_wrdata(setting.workdir / "final_ac.txt", 1)
     gain = gain[:, 0]
     band = measure.passband(freq, gain)
-    time, waves = read_wrdata(setting.workdir / "final_tran.txt", 2)
-    tran_gain = measure.fourier_gain_db(time, waves[:, 0], waves[:, 1], CLOCK_HZ, FOURIER_CYCLES)
-
     print(f"fc_mhz = {band['centre'] / 1e6:.4f}")
     print(f"bw_mhz = {band['bandwidth'] / 1e6:.4f}")
     print(f"gain_db = {band['peak_db']:.4f}")
     print(f"rej_100m_db = {measure.rejection(freq, gain, 100e6):.4f}")
     print(f"rej_400m_db = {measure.rejection(freq, gain, 400e6):.4f}")
+    if ac_only:
+        return
+
+    time, waves = read_wrdata(setting.workdir / "final_tran.txt", 2)
+    tran_gain = measure.fourier_gain_db(time, waves[:, 0], waves[:, 1], CLOCK_HZ, FOURIER_CYCLES)
     print(f"noise_nv = {figures['input_noise_v'] * 1e9:.4f}")
     print(f"tran_gain_db = {tran_gain:.4f}")
+
+
+def ac_only(environ):
+    """True when the run asks for the AC figures alone (--at ac_only=1)."""
+    text = environ.get("SIGNOFF_AC_ONLY", "0").strip()
+    try:
+        return float(text) != 0
+    except ValueError as error:
+        raise search.SearchError(f"SIGNOFF_AC_ONLY = {text!r} is not 0 or 1") from error
 
 
 def held_codes(environ):
@@ -217,13 +232,13 @@ def main():
         if held is not None:
             for name, _ in CODE_WIDTHS:
                 print(f"{name}_code = {held[name]}")
-            run_final(setting, held)
+            run_final(setting, held, ac_only(os.environ))
             return 0
         codes, band = run_search(setting)
         if setting.seeded:
             print(f"fc_mhz = {band[0]:.4f}")
             return 0
-        run_final(setting, codes)
+        run_final(setting, codes, ac_only(os.environ))
     except (SimulationError, measure.MeasurementError, search.SearchError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
