@@ -421,8 +421,9 @@ def section_text(path, title):
     if title not in lines:
         raise DatasheetError(f"{path} has no section {title!r}")
     body = []
-    for line in lines[lines.index(title) + 2:]:
-        if line.startswith(("+", "|")) or (line.strip() and set(line.strip()) == {"="}):
+    following = lines[lines.index(title) + 2:] + [""]
+    for line, after in zip(following, following[1:]):
+        if line.startswith(("+", "|")) or (after.strip() and set(after.strip()) == {"="}):
             break
         body.append(line.strip())
     text = " ".join(word for word in body if word)

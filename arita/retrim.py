@@ -267,7 +267,7 @@ def render(records):
                                recorded.number(record, "gain_db"),
                                f"failed: {record['failure']}" if record["failure"] else "ran"])
     lines += [
-        rst_table(["Setup", "Trim (C)", "At (C)", "Codes", "Centre", "Bandwidth", "Gain", "Result"],
+        rst_table(["Setup", "Trim (C)", "At (C)", "Run", "Centre", "Bandwidth", "Gain", "Result"],
                   detail),
         "",
         "5 Commands",

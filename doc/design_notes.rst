@@ -864,3 +864,143 @@ tank" (``signoff sim signoff/arita.toml model``, 2026-12-24). Cause: the
 linear start solved for Cp and 1/L with one column near 1e18 and the other
 near 1, and the solve lost Cp. Fix: both columns are scaled to one at the
 fit's mean frequency.
+
+17 Temperature term of the bias reference
+=========================================
+
+With the codes held after a trim at 27 C, the centre at tt rose 0.119 %/K
+between -20 C and 27 C and 0.086 %/K between 27 C and 85 C, so the trimmed
+centre left 200 MHz +-2% after about 19 K (``make retrim``, tt, 2026-12-24
+04:01 UTC, schematic with the extracted tank).
+
+Cause: the beta multiplier holds the gm of its own core device near
+0.79/R, but its current rises about 0.4 %/K, because Iref goes as
+1/(mu R^2) and mobility falls with temperature. The core device sits in
+strong inversion (gm/Id 6.7 at 27 C) and the rising current is spent on
+overdrive. The tank devices sit nearer weak inversion (pair gm/Id 14.1,
+M4 15.1), where gm follows the current more closely, so their gm at a
+fixed code rises while the core's gm falls with R. The table below is from
+``signoff sim signoff/arita.toml blk_temp --corner tt --schematic --samples
+0`` (2026-12-24, schematic, codes gm 4, ca 7, cb 6), before and after the
+fix. Tank figures are tank 1's.
+
++------------------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| Figure                       | Before    |           |           | After     |           |           |
+|                              | -20 C     | 27 C      | 85 C      | -20 C     | 27 C      | 85 C      |
++==============================+===========+===========+===========+===========+===========+===========+
+| Core resistance (kohm)       | 11.39     | 11.63     | 12.02     | 11.03     | 11.63     | 12.43     |
++------------------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| Iref, v(rtop)/11.4k (uA)     | 8.34      | 10.32     | 12.84     | 8.58      | 10.32     | 12.36     |
++------------------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| Core gm (uS), gm/Id          | 70.2, 8.4 | 67.7, 6.7 | 64.6, 5.3 | 72.3, 8.2 | 67.7, 6.7 | 62.6, 5.5 |
++------------------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| Pair gm (uS), gm/Id          | 272, 16.8 | 294, 14.1 | 310, 11.7 | 286, 16.4 | 294, 14.1 | 293, 12.1 |
++------------------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| M4 gm (mS), gm/Id            | 3.33, 17.6| 3.51, 15.1| 3.72, 13.2| 3.50, 17.4| 3.51, 15.1| 3.52, 13.4|
++------------------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+| gm1 gm2 against 27 C (%)     | -12.1     | 0         | +12.0     | -2.8      | 0         | +0.2      |
++------------------------------+-----------+-----------+-----------+-----------+-----------+-----------+
+
+Fix: most of the core resistor is n-diffusion, so the resistance rises
+faster with temperature and takes the current down as the die warms.
+Xrcore (res_high_po, w 2.82 um) was cut from 99.8 um to 29.8 um, and
+Xrcnd (res_generic_nd, w 2 um, l 135.4 um, tc1 1.42e-3) was put in series
+below it. The sum is 11.63 kohm at 27 C as before, so every read-back of
+v(rtop)/11.4k is unchanged, and it rises about 0.115 %/K. The kit's
+diffusion sheet moves +-10% at the res corners against poly's +-15%, so the
+sum moves about +-13% (13.19 and 10.16 kohm at 27 C against 13.29 and 9.88
+before). The generic diffusion resistor carries no mismatch term in these
+models, so the mismatch runs below hold only the poly part's spread. The
+diffusion body sits on the substrate with its junctions reverse biased, and
+with no current both resistors and their junctions are at 0 V, which is the
+state that the start-up leg already leaves, so no second state is added.
+
+The locked corners still hold. The trim figures after the change are given
+below, with the release run's figures before it in parentheses. They are
+from ``signoff sim signoff/arita.toml trim --corner tt`` (with its 8
+mismatch samples) and ``--corner ss_1v7_m20`` and ``--corner ff_1v9_85``
+with ``--samples 0``, and start-up from ``signoff sim signoff/arita.toml
+startup --corner CORNER --samples 0``, all on 2026-12-24, schematic with the
+extracted tank. Centre and bandwidth are in MHz, gain and clock gain in dB,
+noise in nV/rtHz and start-up in us. Every row was reported as met.
+
++------------+-----------------+----------+-----------------+---------------+---------------+---------------+---------------+-------------+
+| Corner     | Untrimmed (%)   | Codes    | Centre          | Bandwidth     | Gain          | Noise         | Clock gain    | Start-up    |
++============+=================+==========+=================+===============+===============+===============+===============+=============+
+| tt         | -0.22 (-0.25)   | 4, 7, 6  | 200.64 (200.58) | 29.62 (29.59) | 28.61 (28.61) | 11.54 (11.53) | 27.15 (27.15) | 1.96 (1.96) |
+|            |                 | (same)   |                 |               |               |               |               |             |
++------------+-----------------+----------+-----------------+---------------+---------------+---------------+---------------+-------------+
+| ss_1v7_m20 | -18.99 (-27.18) | 6, 7, 7  | 201.21 (201.86) | 32.84 (30.97) | 24.19 (22.35) | 12.92 (14.44) | 23.55 (22.02) | 3.75 (4.10) |
+|            |                 | (7, 7, 6)|                 |               |               |               |               |             |
++------------+-----------------+----------+-----------------+---------------+---------------+---------------+---------------+-------------+
+| ff_1v9_85  | +22.17 (+39.83) | 2, 7, 6  | 199.25 (200.35) | 30.16 (29.74) | 30.54 (31.91) | 10.69 (10.13) | 28.90 (29.85) | 1.32 (1.29) |
+|            |                 | (1, 9, 9)|                 |               |               |               |               |             |
++------------+-----------------+----------+-----------------+---------------+---------------+---------------+---------------+-------------+
+
+Over the 8 mismatch samples at tt the trimmed centre spread from 197.86 to
+200.97 MHz (198.47 to 200.95 before) and the untrimmed error from -3.20% to
++1.20% (-3.51% to +0.67%), with gm 4 in every sample. Because the current
+now falls as the die warms, the hot corners need less gm trim and the cold
+ones more current, so the untrimmed error at both locked corners shrank and
+ss_1v7_m20 left the top gm code.
+
+The saturation margins at the crossings' own trims are given below in mV,
+with the codes that the trim search found at 85 C and -20 C in the retrim
+run (``signoff sim runs/crossings.toml margins --corner CROSSING
+--schematic --samples 0 --at gm_code=.. --at ca_code=.. --at cb_code=..``,
+2026-12-24, schematic). The figures before are from the crossings table
+(``make crossings``, 2026-12-24 03:41 to 04:30 UTC, schematic).
+Every margin is still positive, and the cold crossing's tank source, the
+least, rose from 44 to 62 mV.
+
++--------------------+-----------------------+---------------+-------------+--------------+---------------+
+| Crossing           | Codes (gm, ca, cb)    | Tank source   | Tank tail   | gm_in source | gm_mid source |
++====================+=======================+===============+=============+==============+===============+
+| ss_1v7_85_rc_low   | 1, 6, 7 (0, 5, 6)     | 154 (193)     | 175 (206)   | 120 (126)    | 211 (215)     |
++--------------------+-----------------------+---------------+-------------+--------------+---------------+
+| ff_1v9_m20_rc_high | 6, 7, 4 (7, 9, 7)     | 62 (44)       | 112 (105)   | 98 (86)      | 256 (242)     |
++--------------------+-----------------------+---------------+-------------+--------------+---------------+
+
+The goal of a held-code excursion of at most 1.2% from a trim at -20 C,
+27 C or 85 C is met at tt (0.73%) and missed at both crossings
+(``make retrim``, 2026-12-24 15:24 to 15:49 UTC, schematic with the
+extracted tank). The drift left at a crossing changes sign from
+one crossing to the other, so no single temperature coefficient of the
+core resistor can null it. At the hot crossing (ss, 1.7 V, res and cap low)
+the trim picks gm 1, about 0.6 of the code-4 current, and the tank devices
+sit deeper in weak inversion, where their gm follows the current more
+closely than at tt, so the drift is under-corrected. At the cold crossing
+(ff, 1.9 V, res and cap high) the trim picks gm 6 or 7 and the devices sit
+in stronger inversion, so the same term over-corrects it.
+
+The three attempts are listed below as the largest excursion in % at tt
+and at each crossing. Attempts 1 and 2 are from a design sweep on the
+schematic (the tank not extracted) that was not kept in the repository: an
+AC run of the whole amplifier at -20, 0, 27, 55 and 85 C at ca 7 and cb 6,
+with the gm code nearest 200 MHz at each trim temperature and no bank
+search (2026-12-24). The same sweep gave 11.40, 15.45 and 3.27 before any
+change, and 1.36, 5.56 and 7.14 with 70% n-diffusion, against 0.73, 4.95
+and 8.69 from ``make retrim`` for attempt 3.
+
++---------+-------------------------------------------------------------+------+------+-------+
+| Attempt | Change                                                      | tt   | Hot  | Cold  |
++=========+=============================================================+======+======+=======+
+| 1       | 85% of the core resistor in res_generic_nd                  | 1.81 | 3.11 | 9.49  |
++---------+-------------------------------------------------------------+------+------+-------+
+| 2       | core devices and their mirrors four times wider (w 48 um),  | 2.79 | 3.52 | 32.46 |
+|         | resistor all res_high_po and shortened to l 50 um, to bring |      |      |       |
+|         | the core nearer the tank's inversion level                  |      |      |       |
++---------+-------------------------------------------------------------+------+------+-------+
+| 3       | 69% in res_generic_nd (kept), ``make retrim``               | 0.73 | 4.95 | 8.69  |
++---------+-------------------------------------------------------------+------+------+-------+
+
+In the same sweep the hot crossing fell from 15.45% to 1.59% as the
+n-diffusion share rose from 0 to 100%, while the cold crossing was least
+near 30% (2.02%) and rose to 9.49% at 85%. The share was set near the point
+where the two crossings are equal and tt is within the goal. Attempt 2
+improved tt and the hot crossing, but the cold crossing moved by 32%, which
+was not analysed further. The best figure is attempt 3, 8.69% at the cold
+crossing trimmed at 85 C. Holding the goal at the crossings needs a term
+that follows the gm code or the process corner, for example a core device
+at the tank devices' inversion level with its mirrors resized, and a
+re-trim after 15 K remains needed at the crossings until then.

@@ -241,3 +241,11 @@ def test_missing_inductor_curve_fails(tree):
     (tree / "arita_tank" / "spec" / "tank_re" / "ff_1v9_85" / "tank_re_gm7.txt").unlink()
     with pytest.raises(DatasheetError, match="tank_re_gm7.txt"):
         build(tree)
+
+
+def test_retrim_statement_stops_at_the_next_section(tree):
+    text = datasheet.section_text(tree / "retrim.rst", "3 Re-trim")
+    assert text.startswith("A re-trim is")
+    assert "Centres" not in text
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.section_text(tree / "retrim.rst", "9 Absent")

@@ -127,10 +127,15 @@ signoff/arita.toml typ_ac --corner tt` on 2026-12-24.
 
 The crossings of the supply, temperature and process ranges are in
 `doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
-Trimmed at 27 C with the codes then held, the centre rises with
-temperature, by 0.12 %/K between -20 C and 27 C and by 0.09 %/K between
-27 C and 85 C, so it leaves 200 MHz +-2% after about 20 K either way and the
-die must be trimmed again past that.
+The bias reference's core resistor is mostly n-diffusion, so that the
+tanks' gm at a fixed code holds over temperature (design notes, section
+17). With the codes held after a trim at -20 C, 27 C or 85 C, the centre at
+tt moves at most 0.73% anywhere from -20 C to 85 C, so one trim holds
+200 MHz +-2% there. At the hot crossing (ss, 1.7 V, res and cap low) it
+moves up to 4.95% and at the cold crossing (ff, 1.9 V, res and cap high) up
+to 8.69%, so a die at those corners must be trimmed again after 15 K
+(`make retrim` on 2026-12-24, schematic with the extracted tank). The
+figures in the tables above are from the release run before this change.
 
 The reverse transmission row is the project's own, taken from typ_ac at
 the nominal codes. Every open item is listed in `signoff/pending`.
@@ -162,8 +167,10 @@ Two recorded runs stay outside CI. `make crossings JOBS=4` runs the trim
 search, ai_re and the start-up bench at the seven crossings of the supply,
 temperature and process ranges (corners in `runs/crossings.toml`), takes the
 saturation margins at the codes found, and writes `doc/crossings.rst`.
-`make retrim` trims at tt and 27 C, holds the codes at -20 C and 85 C and
-writes `doc/retrim.rst`. `make layout` draws the tank, runs Magic and
+`make retrim` trims at -20 C, 27 C and 85 C at tt and at the hot and cold
+crossings (corners in `runs/retrim.toml`), holds each trim's codes over the
+range, and writes `doc/retrim.rst` with each trim's largest excursion and
+the re-trim interval (`RETRIM_JOBS=2` runs at once). `make layout` draws the tank, runs Magic and
 KLayout DRC, netgen LVS and capacitance-only extraction through signoff,
 renews the layout view and reruns tank_re and ai_re on the extracted tank at
 `CORNER` (tt by default). GDS and extracted netlists stay in `build/`.
