@@ -29,8 +29,8 @@ Xcore2n pcore   ncas  core2_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9  as=
 * smaller one leaves the ss crossing drifting.
 *
 * The kit's generic diffusion resistor carries no mismatch term, so a
-* mismatch run shows the poly part's spread only and never zero mismatch of
-* the diffusion part. Its sheet corner is +-10% against poly's +-15%, so the
+* mismatch run leaves Xrcnd's own spread out. That is a gap in the models,
+* not a matched part. Its sheet corner is +-10% against poly's +-15%, so the
 * sum moves about +-13% at the res corners.
 Xrcore  rtop    rcore_m vss sky130_fd_pr__res_high_po     w=2.82 l=29.8   $ 3.58 kohm, wide for low mismatch
 Xrcnd   rcore_m vss     vss sky130_fd_pr__res_generic_nd  w=2    l=135.4  $ 8.06 kohm, 68 squares at 120 ohm

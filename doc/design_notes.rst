@@ -973,6 +973,28 @@ closely than at tt, so the drift is under-corrected. At the cold crossing
 (ff, 1.9 V, res and cap high) the trim picks gm 6 or 7 and the devices sit
 in stronger inversion, so the same term over-corrects it.
 
+The same runs on the design before the change (``python3 -m arita.retrim
+--jobs 2`` on commit 0f91cf2 with this retrim tool, 2026-12-24 15:51 to
+16:04 UTC, schematic with the extracted tank) are set beside the kept
+design's below, as the largest excursion in % of each trim. Before the
+change the cold crossing sat at gm 7, its end stop, at every trim
+temperature.
+
++----------------+-------------------+-------------------+-------------------+
+| Setup          | Trim at -20 C     | Trim at 27 C      | Trim at 85 C      |
+|                | before, after     | before, after     | before, after     |
++================+===================+===================+===================+
+| tt             | 9.91, 0.73        | 5.61, 0.72        | 10.15, 0.45       |
++----------------+-------------------+-------------------+-------------------+
+| ss_1v7_rc_low  | 14.13, 4.95       | 8.55, 3.67        | 14.87, 4.76       |
++----------------+-------------------+-------------------+-------------------+
+| ff_1v9_rc_high | 1.55, 6.98        | 1.44, 4.35        | 1.54, 8.69        |
++----------------+-------------------+-------------------+-------------------+
+
+The largest excursion fell from 14.87% to 8.69%, and the soonest exit from
+200 MHz +-2% moved from 9 K to 15 K, both at the hot crossing. The cold
+crossing, which held within 1.6% before, is now the worst.
+
 The three attempts are listed below as the largest excursion in % at tt
 and at each crossing. Attempts 1 and 2 are from a design sweep on the
 schematic (the tank not extracted) that was not kept in the repository: an
