@@ -59,9 +59,10 @@ def block_deck(setting, title, body, header=None, tank="arita_tank", extra="", l
 .include {setting.netlist}
 {extra}
 
-* Direct Newton never converges on the extracted tanks, so the operating
-* point goes straight to gmin stepping, which it needs anyway.
-.option noopiter
+* Every analysis starts its operating point from ngspice's cold guess, where
+* Newton fails on the bias cell's cascoded mirrors, so source stepping is used
+* from the start (optran below). It takes less than half the iterations of gmin
+* stepping.
 
 vdd vdd 0 dc {setting.vdd}
 xbias vdd 0 gm2 gm1 gm0 vcm ib_in ib_mid ib_buf ibn1 ibp1 ica1 icb1 ibn2 ibp2 ica2 icb2 arita_bias
@@ -99,6 +100,9 @@ cw_out out 0 10f
 
 .control
 set num_threads=1
+
+* no transient fallback, so an operating point that fails stops the deck
+optran 0 0 1 0 0 0
 op
 let iref = v(xbias.rtop) / {RREF_OHM}
 let iref_ua = iref * 1e6

@@ -106,12 +106,17 @@ vc2  c2  0 0
 vc1  c1  0 0
 vc0  c0  0 0
 
-* Direct Newton never converges with the extracted tanks, so every operating
-* point goes straight to gmin stepping, which it needs anyway.
-.option noopiter
+* Every ac starts its operating point from ngspice's cold guess, where Newton
+* fails on the bias cells' cascoded mirrors, so source stepping is used from
+* the start. It takes less than half the iterations of gmin stepping. KLU
+* takes about 40% off each one, and this bench runs no .noise, which KLU breaks.
+.option klu
 
 .control
 set num_threads=1
+
+* no transient fallback, so an operating point that fails stops the bench
+optran 0 0 1 0 0 0
 
 * loop vectors live in the const plot, which destroy leaves alone
 let high = @vdd[dc]
@@ -125,6 +130,11 @@ let gm = 0
 let cap = 0
 
 op
+strcmp plot_flag $curplot const
+if $plot_flag = 0
+  echo "operating point failed, figures withheld"
+  quit 1
+end
 let iref = v(xbias_a.rtop) / 11.4k
 let iref_ua = iref * 1e6
 echo "iref_ua = $&iref_ua"
@@ -134,9 +144,9 @@ if iref < 5u
 end
 destroy all
 
-* Bank codes step in the outer loop because a bank switch that opens leaves
-* its node on a weak pull-up, and that operating point is slow to find. gm
-* code 0, where the loop lag is largest, comes first at every bank code.
+* Every operating point starts cold, so the loop order does not change the
+* time. gm code 0, where the loop lag is largest, comes first at every bank
+* code.
 while cap < 16
   let b3 = high * floor(cap / 8)
   let b2 = high * (floor(cap / 4) - 2 * floor(cap / 8))
@@ -155,6 +165,11 @@ while cap < 16
     alter vgm1 dc = $&g1
     alter vgm0 dc = $&g0
     ac dec 50 10e6 2e9
+    strcmp plot_flag $curplot const
+    if $plot_flag = 0
+      echo "operating point failed at gm code $&gm, bank code $&cap, figures withheld"
+      quit 1
+    end
     let yz = 1 / v(tz)
     let ra = vecmin(real(1 / (1 / v(ta) - yz)))
     let rb = vecmin(real(1 / (1 / v(tb) - yz)))
