@@ -864,3 +864,88 @@ tank" (``signoff sim signoff/arita.toml model``, 2026-12-24). Cause: the
 linear start solved for Cp and 1/L with one column near 1e18 and the other
 near 1, and the solve lost Cp. Fix: both columns are scaled to one at the
 fit's mean frequency.
+
+17 Operating points of the code sweeps
+======================================
+
+ai_re at ss_1v7_m20 was the longest run of ``.ci/run``, 20 to 25 minutes.
+Nearly all of it is the 129 operating points: one took 6.2 s at tt, of which
+4.1 s was device loading, 1.0 s factoring and 0.7 s solving, while the ac
+sweep of 116 points after it took 0.34 s (``rusage everything`` in a copy of
+the tt run deck, run by ngspice with the run's .spiceinit, 2026-12-24).
+
+Cause: ngspice starts the operating point of every ``op`` and ``ac`` from its
+own initial guess for each MOSFET, not from the last solution, so a point
+after a code change costs as many iterations as the first. From that guess
+Newton fails on every block of the bench. arita_bias alone, with its legs
+terminated, did not converge in 1000 iterations. With a .nodeset on every
+node at the solution Newton converged in 5 iterations, and taking the
+nodesets off one at a time showed that it needs those on the nodes between
+each mirror and its cascode (dac0_i, dac1_i, dac2_i, icb1_m, icb2_m,
+ncode_m, nref_m) and on pcore, pcas and pcode. The tanks' own inner nodes
+need them too. Dynamic gmin stepping then took 1600 to 2100 iterations a
+point. It failed at 64 of the 129 points at tt and at all of them at
+ss_1v7_m20, where true gmin stepping then converged. The suspected nets were ruled out as follows:
+
+* The unbiased twin's inner nodes do float on leakage (n1 0.69 V and tail
+  0.67 V at tt), but the deck without the twin took 1596 iterations against
+  1616 with it, and the twin needed no nodeset of its own.
+* Set-up A with the schematic tank took 1172 iterations against 1070 with
+  the extracted one. Every inner net of the extraction reaches a drain or
+  source, and the shorted dummy MIMs have both plates on one net (vss or
+  tank), so they load nothing.
+  It makes each iteration dearer (0.81 s against 0.31 s for set-up A alone)
+  because it carries every finger as its own device.
+* A fixed nodeset cannot stand in for the last solution: with the tt
+  solution at codes 0 set on every node but the bank nodes, the points at
+  gm 3 with bank 5 and at gm 7 with bank 15 took 2041 and 1856 iterations,
+  and dynamic gmin stepping failed at both.
+
+Fix: ai_re, tank_re and the model bench's block decks go straight to source
+stepping (``optran 0 0 1 0 0 0``), which took 480 to 1010 iterations a point
+at tt and ss_1v7_m20. ai_re and tank_re also use KLU, which cut four
+operating points at tt from 12.3 s to 7.2 s. The model bench keeps Sparse
+because KLU breaks .noise. The transient fallback is off, so an operating
+point that fails stops the run, and ai_re and tank_re withhold their
+figures when an analysis leaves no plot. Reltol, abstol and gmin are
+unchanged. At tt every figure of ai_re stayed the same to the printed
+digit, and at ss_1v7_m20 they moved by 0.00012 ohm, well inside the
+convergence tolerance.
+
+The times and figures before and after are given below (``signoff sim
+signoff/arita.toml ai_re --corner C -j 1 --out build/...``, 2026-12-24,
+extracted tank). Other simulations shared the machine, so the times are a
+guide only.
+
++-------------+----------------+-------------+--------------+---------------+------------+
+| Corner      | Run            | Wall time   | re_min_ohm   | A, B1, B2     | Worst code |
+|             |                | (min)       |              | (ohm)         | (gm, bank) |
++=============+================+=============+==============+===============+============+
+| tt          | gmin stepping  | 19.2        | 3.29967      | 3.29967,      | 6, 0       |
+|             |                |             |              | 3.35923,      |            |
+|             |                |             |              | 3.32621       |            |
++-------------+----------------+-------------+--------------+---------------+------------+
+| tt          | source         | 7.0         | 3.29967      | 3.29967,      | 6, 0       |
+|             | stepping, KLU  |             |              | 3.35923,      |            |
+|             |                |             |              | 3.32621       |            |
++-------------+----------------+-------------+--------------+---------------+------------+
+| ss_1v7_m20  | gmin stepping  | 25.2        | 4.03935      | 4.03935,      | 5, 0       |
+|             |                |             |              | 4.09744,      |            |
+|             |                |             |              | 4.05704       |            |
++-------------+----------------+-------------+--------------+---------------+------------+
+| ss_1v7_m20  | source         | 7.8         | 4.03923      | 4.03923,      | 5, 0       |
+|             | stepping, KLU  |             |              | 4.09732,      |            |
+|             |                |             |              | 4.05693       |            |
++-------------+----------------+-------------+--------------+---------------+------------+
+
+With the change, tank_re at tt gave 3.29961 ohm at gm code 6 and bank
+code 0 in 2.0 minutes (``signoff sim signoff/arita_tank.toml tank_re
+--corner tt -j 1``), and the model bench at tt gave the same codes and
+figures as before, with gain_err_db 0.1187 and mc_worst_err_pct 0.9641
+against 0.9642, in 2.0 instead of 2.3 minutes (``signoff sim
+signoff/arita.toml model --corner tt -j 1``, 2026-12-24).
+
+An operating point still costs 3 to 4 s, of which about 80% is device
+loading. The four arita_bias copies carry 46% of the 1350 MOSFETs and the
+four extracted tanks 37%, because the extraction keeps every finger as a
+device (124 against 21 in the schematic tank).
