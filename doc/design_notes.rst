@@ -938,12 +938,15 @@ guide only.
 |             |                |             |              | 4.05693       |            |
 +-------------+----------------+-------------+--------------+---------------+------------+
 
-With the change, tank_re at tt gave 3.29961 ohm at gm code 6 and bank
-code 0 in 2.0 minutes (``signoff sim signoff/arita_tank.toml tank_re
---corner tt -j 1``), and the model bench at tt gave the same codes and
-figures as before, with gain_err_db 0.1187 and mc_worst_err_pct 0.9641
-against 0.9642, in 2.0 instead of 2.3 minutes (``signoff sim
-signoff/arita.toml model --corner tt -j 1``, 2026-12-24).
+With the change, ai_re at ff_1v9_85 gave 4.99377 ohm in 4.6 minutes, and
+tank_re gave 3.29961, 4.0392 and 4.9938 ohm at tt, ss_1v7_m20 and
+ff_1v9_85 in 2.0, 2.0 and 1.5 minutes (``signoff sim
+signoff/arita_tank.toml tank_re --corner C -j 1``). The model bench gave
+the codes and figures of its last record at all three corners (``signoff
+sim signoff/arita.toml model --corner C -j 1``). At tt it gave
+gain_err_db 0.1187 and mc_worst_err_pct 0.9641 against 0.9642 before, in
+2.0 instead of 2.3 minutes. All of these runs are from 2026-12-24 with the
+extracted tank.
 
 An operating point still costs 3 to 4 s, of which about 80% is device
 loading. The four arita_bias copies carry 46% of the 1350 MOSFETs and the
