@@ -656,17 +656,17 @@ PORTS = [
     ["vdd", "supply", "1.8 V supply, 1.7 V to 1.9 V"],
     ["vss", "ground", "Ground and substrate"],
     ["gm2..gm0", "input", "Gyrator bias code shared by both tanks, gm2 the most significant bit. "
-                          "Each step raises the gyrator current by a factor near 1.167 and the "
-                          "centre by 10% to 13%"],
+                          "Each step raises the gyrator current by a factor of 1.15 to 1.18 and "
+                          "the centre by about 12%"],
     ["ca3..ca0", "input", "Capacitor bank code of tank 1 (first stage), ca3 the most significant "
-                          "bit. Each step adds a unit of about 52 fF and lowers the centre"],
+                          "bit. Each step adds a unit of about 65 fF and lowers the centre"],
     ["cb3..cb0", "input", "Capacitor bank code of tank 2 (second stage), as ca3..ca0"],
 ]
 
 CODE_RANGES = [
-    ["gm", "3", "0 to 7", "4", "Gyrator current of both tanks, 0.54 to 1.59 times the code-4 current"],
-    ["ca", "4", "0 to 15", "7", "Bank capacitance of tank 1, about 52 fF a step"],
-    ["cb", "4", "0 to 15", "7", "Bank capacitance of tank 2, about 52 fF a step"],
+    ["gm", "3", "0 to 7", "4", "Gyrator current of both tanks, 0.56 to 1.74 times the 10 uA DAC feed"],
+    ["ca", "4", "0 to 15", "7", "Bank capacitance of tank 1, about 65 fF a step"],
+    ["cb", "4", "0 to 15", "7", "Bank capacitance of tank 2, about 65 fF a step"],
 ]
 
 

@@ -110,14 +110,16 @@ Xicb2n2 icb2   ncas icb2_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 * Every group of units has its own cascode, with the input diodes cascoded the
 * same way, so input and output units see equal Vds at any supply.
 
-* The stage ratios 7/6, 15/11 and 13/7 make every code step 1.165 to 1.169 in
-* current, 10% to 13% in f0, from 0.54 to 1.59 times the code-4 current.
+* The stage ratios 9/16 or 17/16, 13/13 or 18/13 and 11/11 or 13/11 make every
+* code step 1.15 to 1.18 in current, about 12% in f0, from 0.56 to 1.74 times
+* the 10 uA feed. Code 4 gives 17/16 of the feed rather than all of it, so that
+* the slow and fast 27 C crossings sit equally far inside gm codes 1 and 6.
 
 * feed, 10 uA
 Xdacp1  dac_f   pref   vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=4   ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xdacp2  dac2    pcas   dac_f vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
-* stage gm2, nfet units W=4 L=4 with W=5 cascodes, ratio 7/13 or 13/13 (r^4 as 1.857)
+* stage gm2, nfet units W=4 L=4 with W=5 cascodes, ratio 9/16 or 17/16 (r^4 as 1.889)
 Xd2i1   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2i2   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2i3   dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -131,6 +133,9 @@ Xd2i10  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.
 Xd2i11  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2i12  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2i13  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i14  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i15  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2i16  dac2_i  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2ic   dac2    ncas   dac2_i vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xd2o1   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2o2   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -139,6 +144,8 @@ Xd2o4   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.
 Xd2o5   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2o6   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2o7   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2o8   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2o9   dac2_o  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2oc   dac1    ncas   dac2_o vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xd2s1   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2s2   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -146,11 +153,13 @@ Xd2s3   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.
 Xd2s4   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2s5   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2s6   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2s7   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
+Xd2s8   dac2_s  dac2   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd2sc   dac2_w  ncas   dac2_s vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * minimum switches, their drop is taken by the cascode
 Xd2sw   dac1    gm2    dac2_w vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* stage gm1, pfet units W=10 L=4 with W=10 cascodes, ratio 11/11 or 15/11 (r^2 as 1.364)
+* stage gm1, pfet units W=10 L=4 with W=10 cascodes, ratio 13/13 or 18/13 (r^2 as 1.385)
 Xd1i1   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1i2   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1i3   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
@@ -162,6 +171,8 @@ Xd1i8   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.
 Xd1i9   dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1i10  dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1i11  dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i12  dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1i13  dac1_i  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1ic   dac1    pcas   dac1_i vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1o1   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1o2   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
@@ -174,11 +185,14 @@ Xd1o8   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.
 Xd1o9   dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1o10  dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1o11  dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o12  dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1o13  dac1_o  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1oc   dac0    pcas   dac1_o vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1s1   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1s2   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1s3   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1s4   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
+Xd1s5   dac1_s  dac1   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=4   ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1sc   dac1_w  pcas   dac1_s vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 Xd1sw   dac0    gm1_n  dac1_w vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -186,7 +200,7 @@ Xd1sw   dac0    gm1_n  dac1_w vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 ad=0.58 as
 Xgm1p   gm1_n   gm1    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xgm1n   gm1_n   gm1    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* stage gm0, nfet units W=4 L=4 with W=5 cascodes, ratio 12/12 or 14/12 (r as 1.167)
+* stage gm0, nfet units W=4 L=4 with W=5 cascodes, ratio 11/11 or 13/11 (r as 1.182)
 Xd0i1   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0i2   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0i3   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -198,7 +212,6 @@ Xd0i8   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.
 Xd0i9   dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0i10  dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0i11  dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
-Xd0i12  dac0_i  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0ic   dac0    ncas   dac0_i vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xd0o1   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0o2   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -211,7 +224,6 @@ Xd0o8   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.
 Xd0o9   dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0o10  dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0o11  dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
-Xd0o12  dac0_o  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0oc   pcode   ncas   dac0_o vss sky130_fd_pr__nfet_01v8 w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xd0s1   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
 Xd0s2   dac0_s  dac0   vss  vss sky130_fd_pr__nfet_01v8 w=4  l=4   ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -232,7 +244,7 @@ Xncodn2 ncode   ncas   ncode_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=
 Xncodn1 ncode_m ncode  vss     vss sky130_fd_pr__nfet_01v8 w=20 l=4   ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ------------------------------------------------------------------------------
-* Coded legs, 10 uA at gm code 4
+* Coded legs, 10.6 uA at gm code 4
 * ------------------------------------------------------------------------------
 
 * same W/L as the fixed legs, area as the pcode mirrors

@@ -50,35 +50,38 @@ Xp_sc   tank    pcas    tank_p  vdd  sky130_fd_pr__pfet_01v8 w=480  l=0.18 ad=69
 * Tank capacitance
 * ------------------------------------------------------------------------------
 
-Xc_fix  tank    vss     sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ tank 1 near 210 MHz at cap code 7 with its stage loads and drawn wiring
+Xc_fix  tank    vss     sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ tank 1 near 210 MHz at cap code 7 with its stage loads and drawn wiring
 
-* bank units, about 52 fF each
-Xc_b0   tank    bank0   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b1a  tank    bank1   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b1b  tank    bank1   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b2a  tank    bank2   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b2b  tank    bank2   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b2c  tank    bank2   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b2d  tank    bank2   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b3a  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b3b  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b3c  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b3d  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b3e  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b3f  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b3g  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
-Xc_b3h  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=4.93 l=4.93
+* Bank units of about 65 fF give about +-13% in the tank's frequency, room for
+* half a gm step and the tank-to-tank spread with two codes to spare.
+Xc_b0   tank    bank0   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b1a  tank    bank1   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b1b  tank    bank1   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b2a  tank    bank2   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b2b  tank    bank2   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b2c  tank    bank2   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b2d  tank    bank2   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b3a  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b3b  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b3c  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b3d  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b3e  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b3f  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b3g  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
+Xc_b3h  tank    bank3   sky130_fd_pr__cap_mim_m3_1 w=5.5  l=5.5
 
-* bank switches, 8 um per unit
-Xn_s0   bank0   c0      vss     vss  sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
-Xn_s1   bank1   c1      vss     vss  sky130_fd_pr__nfet_01v8 w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58
-Xn_s2   bank2   c2      vss     vss  sky130_fd_pr__nfet_01v8 w=32   l=0.15 ad=9.28   as=9.28   pd=64.58  ps=64.58
-Xn_s3   bank3   c3      vss     vss  sky130_fd_pr__nfet_01v8 w=64   l=0.15 ad=18.56  as=18.56  pd=128.58 ps=128.58
+* bank switches, 10 um per unit, scaled with the unit so its on-state Q holds
+Xn_s0   bank0   c0      vss     vss  sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58
+Xn_s1   bank1   c1      vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58  ps=40.58
+Xn_s2   bank2   c2      vss     vss  sky130_fd_pr__nfet_01v8 w=40   l=0.15 ad=11.6   as=11.6   pd=80.58  ps=80.58
+Xn_s3   bank3   c3      vss     vss  sky130_fd_pr__nfet_01v8 w=80   l=0.15 ad=23.2   as=23.2   pd=160.58 ps=160.58
 
-* Weak pull-ups hold an open branch at vdd, so its switch junction stays reverse biased under the tank swing.
-Xp_u0   bank0   c0      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10   ad=0.122  as=0.122  pd=1.42   ps=1.42
-Xp_u1   bank1   c1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10   ad=0.122  as=0.122  pd=1.42   ps=1.42
-Xp_u2   bank2   c2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10   ad=0.122  as=0.122  pd=1.42   ps=1.42
-Xp_u3   bank3   c3      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10   ad=0.122  as=0.122  pd=1.42   ps=1.42
+* Weak pull-ups hold an open branch at vdd, so its switch junction stays reverse
+* biased under the tank swing. L is cut with the switch width's growth to keep
+* the pull-up ahead of the larger switch's leakage.
+Xp_u0   bank0   c0      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
+Xp_u1   bank1   c1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
+Xp_u2   bank2   c2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
+Xp_u3   bank3   c3      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 .ends arita_tank

@@ -18,16 +18,16 @@ array set size {
     source_cas  { 480     0.18   20    }
     m4          {  40     0.15   20    }
     m3          {  20     0.15   10    }
-    switch      {   8     0.15    8    }
-    pullup      {   0.42 10       0.42 }
+    switch      {  10     0.15   10    }
+    pullup      {   0.42  8       0.42 }
 }
 
 # MIM sides in um
 array set mim {
     c1     10.2
     cff     4.0
-    fixed  13.3
-    unit    4.93
+    fixed  11.3
+    unit    5.5
 }
 
 # bank units, top row first: binary group or d for a dummy
@@ -414,8 +414,8 @@ vbar m3 $a2 $pair_pad $tank_y
 # ------------------------------------------------------------------------------
 
 # bank grid, tank spine and the supply trunks left of the bank
-set pitch_x 8.0
-set pitch_y 6.6
+set pitch_x [expr {$mim(unit) + 3.07}]
+set pitch_y [expr {$mim(unit) + 1.67}]
 set spine_x 2.9
 set bank_x  [expr {$spine_x - 5 * $pitch_x - 5.2}]
 set vss_x   [expr {$bank_x - $mim(unit) / 2.0 - 1.34 - 0.5}]

@@ -62,7 +62,7 @@ foreach g 0 1 2 3 4 5 6 7
   let gm2_on = floor($g/4)
   let gm1_on = floor($g/2) - 2*floor($g/4)
   let gm0_on = $g - 2*floor($g/2)
-  let ileg = 10e-6*(7/13 + gm2_on*6/13)*(1 + gm1_on*4/11)*(1 + gm0_on*2/12)
+  let ileg = 10e-6*(9/16 + gm2_on*8/16)*(1 + gm1_on*5/13)*(1 + gm0_on*2/11)
   set is = "$&ileg"
   alter ibn dc = $is
   alter ibp dc = $is
