@@ -30,10 +30,10 @@ Xc_1    n1      vss     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.21 pF
 
 * Xc_ff feeds the tank forward into node 1, a lead of Cff/gm1 that cancels the
 * lag of the source and cascode nodes. Both scale as 1/gm, so one fixed value
-* holds at every gm code. It is sized for a small net lead with about 5 fF of
-* drawn wiring on the source node. Below 3.8 um the dip under self-resonance
-* falls steeply with that wiring, and each step larger costs Q at 200 MHz.
-Xc_ff   tank    n1      sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ 35 fF
+* holds at every gm code. At 4.0 um the least Re(Z) was -0.36 ohm at gm code 0
+* and bank code 0 at ss, 1.7 V, 85 C with res and cap low, so it was raised to
+* 4.2 um for more than 1 ohm there. Each step larger costs Q at 200 MHz.
+Xc_ff   tank    n1      sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF
 
 * ------------------------------------------------------------------------------
 * Negative transconductor

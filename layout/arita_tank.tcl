@@ -25,7 +25,7 @@ array set size {
 # MIM sides in um
 array set mim {
     c1     10.2
-    cff     4.0
+    cff     4.2
     fixed  11.3
     unit    5.5
 }
