@@ -8,8 +8,8 @@
 * Tank 1
 * ------------------------------------------------------------------------------
 
-* R1, about 9.5 kohm, sets the damping of stage 1 with the 35 fF Cff of the tank
-Xrq1  t1  vq1 vss sky130_fd_pr__res_high_po w=1.41 l=29.2
+* R1, about 10.5 kohm, sets the damping of stage 1 with the 38 fF Cff of the tank
+Xrq1  t1  vq1 vss sky130_fd_pr__res_high_po w=1.41 l=32.1
 * AC ground of R1, about 3.2 pF (250 ohm at 200 MHz)
 Xcq1  vq1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
@@ -18,7 +18,7 @@ Xcq1  vq1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * ------------------------------------------------------------------------------
 
 * R2, about 0.81 R1 for equal damping at the lower tank frequency
-Xrq2  t2  vq2 vss sky130_fd_pr__res_high_po w=1.41 l=23.5
+Xrq2  t2  vq2 vss sky130_fd_pr__res_high_po w=1.41 l=25.85
 Xcq2  vq2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * stagger, about 0.45 pF, moves tank 2 down to 189 MHz
