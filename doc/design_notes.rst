@@ -864,3 +864,184 @@ tank" (``signoff sim signoff/arita.toml model``, 2026-12-24). Cause: the
 linear start solved for Cp and 1/L with one column near 1e18 and the other
 near 1, and the solve lost Cp. Fix: both columns are scaled to one at the
 fit's mean frequency.
+
+17 Trim span over the crossings
+===============================
+
+With the codes of section 13 the gm code reached its end stops at the
+crossings, 7 at ss_1v7_m20, tt_rc_high and ff_1v9_m20_rc_high and 0 at
+ss_1v7_85_rc_low, and at ss_1v7_85_rc_low the banks fell to code 2 in some
+mismatch samples (``make crossings``, 2026-12-24). A mismatch sample there
+had no code left to centre it.
+
+Cause: the search keeps gm code 6 only while the mean of the centres at
+gm 6 and gm 7 lies above 200 MHz, and gm code 1 only while the mean at
+gm 0 and gm 1 lies below it, because it picks the code nearest in MHz. The
+27 C crossings do not move with the temperature term of the bias, so they
+set the span, with the tt mismatch spread of -3.5% to +0.7% on top. The
+previous design's gm sweeps (``signoff sim runs/crossings.toml trim
+--corner C --samples 0``, 2026-12-24, extracted tank) gave the centres
+below (MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - gm code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt_rc_high
+     - 93.44
+     - 105.92
+     - 119.75
+     - 134.94
+     - 151.37
+     - 169.27
+     - 188.30
+     - 208.77
+   * - tt_rc_low
+     - 178.23
+     - 199.67
+     - 222.98
+     - 248.25
+     - 274.43
+     - 302.61
+     - 331.99
+     - 361.93
+
+The slow sample at tt_rc_high puts the gm 6 and gm 7 mean at
+0.965 x 198.5 = 191.6 MHz, 4.2% short, and the fast sample at tt_rc_low
+puts the gm 0 and gm 1 mean at 1.0067 x 189.0 = 190.2 MHz, 5.1% inside. The
+span of the DAC was therefore just enough (the two ratios multiply to
+1.007), but it sat about 5% low. The residual after the gm pick is at most
+half a step, and each bank must hold it with the tank-to-tank difference
+(about 2%) two codes away from its stop. The old bank moved the pair's
+centre from 221.9 to 181.3 MHz over its codes at tt_rc_low, +11.1% and
+-9.3% about code 7, so it held only about 6.5% two codes from its stops.
+
+The exponential DAC switches three ratios, so every odd step equals the
+gm0 stage's ratio and the DAC cannot make the steps above tt larger than
+the steps below it. With tt centred on one code, the reach above tt and the
+reach below it differ by about a step. The code currents were therefore
+raised so that tt lies between two codes. Integer unit counts for the
+three stages were searched against the sweeps above (interpolated in
+log current and log frequency), keeping each step that an end crossing
+uses to at most 13% in f0. The stages chosen are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Before
+     - Now
+   * - gm0 (r)
+     - 12/12 or 14/12 (1.167)
+     - 11/11 or 13/11 (1.182)
+   * - gm1 (r^2)
+     - 11/11 or 15/11 (1.364)
+     - 13/13 or 18/13 (1.385)
+   * - gm2 (r^4)
+     - 7/13 or 13/13 (1.857)
+     - 9/16 or 17/16 (1.889)
+   * - Range, times the 10 uA feed
+     - 0.54 to 1.59
+     - 0.56 to 1.74
+
+The prediction was a slow-end mean 1.3% above 200 MHz and a fast-end mean
+1.4% below it, and tt at +4.7% on gm code 4 and -5.3% on gm code 3, so gm
+code 4 stays the nominal code. It now gives 17/16 of the feed.
+
+The bank must then hold half of a 13% step and 2% of tank difference,
+8.5%, two codes from its stops, which needs about +-13% in the pair's
+centre, or about 1.28 times the old effective step. The unit MIM was
+raised from 4.93 to 5.5 um (about 52 to 65 fF), each switch from 8 to 10 um
+per unit to keep its on-state Q, and the pull-ups' L cut from 10 to 8 um
+with the switches' leakage. The 4 by 4 arrangement and the dummy ring are
+unchanged, and the bank pitch grows with the unit. The tank block
+testbench (``signoff sim signoff/arita.toml blk_tank --corner tt``,
+extracted tank, 2026-12-24) gave the cell capacitance below (fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank code
+     - 0
+     - 7
+     - 15
+     - Step
+   * - 4.93 um units, 13.3 um fixed MIM
+     - 916
+     - 1228
+     - 1580
+     - 44.3
+   * - 5.5 um units, 11.7 um fixed MIM
+     - 851
+     - 1248
+     - 1691
+     - 56.0
+
+The fixed MIM was then cut to 11.3 um to take out the 19.5 fF at code 7, so
+each tank's centre stays at bank code 7. At tt_rc_high the pair's centre now
+moves from 232.2 to 172.1 MHz over the bank codes at gm 6, +17.7% and
+-12.7% about code 7, against 237.0 to 186.6 MHz at gm 7 before (``signoff
+sim runs/crossings.toml trim --corner tt_rc_high --samples 0``, 2026-12-24,
+11.7 um fixed MIM, bias before the temperature term).
+
+18 Inductor real part at ss_1v7_85_rc_low
+========================================
+
+ai_re at the crossing ss_1v7_85_rc_low gave a least Re(Z) of -0.35 ohm, at
+gm code 0 and bank code 0, the code that the search used there (``make
+crossings``, 2026-12-24), and -0.36 ohm with the wider banks and the new
+DAC, before the temperature term was merged (``signoff sim
+runs/crossings.toml ai_re --corner ss_1v7_85_rc_low``, 2026-12-24).
+
+Cause: the least Re(Z) lies in the dip below the inductor's self-resonance,
+where the loop still lags. Slow devices at 85 C and the lowest gm code give
+the least margin, and the 35 fF Cff left too little net lead there.
+
+Fix: Cff was raised from a 4.0 to a 4.2 um square (about 38 fF). A scratch
+copy of that ai_re run, restricted to gm code 0 and bank code 0 with the
+extracted Cff resized, gave the least Re(Z) below (bias before the
+temperature term).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cff side (um)
+     - 4.0
+     - 4.12
+     - 4.25
+     - 4.4
+   * - Least Re(Z) (ohm)
+     - -0.36
+     - 1.86
+     - 2.81
+     - 3.33
+
+On the design with the temperature term merged, ai_re at
+ss_1v7_85_rc_low gave 2.18 ohm over every code, least at gm code 3 and bank
+code 0 (``signoff sim runs/crossings.toml ai_re --corner ss_1v7_85_rc_low
+--samples 0 -j 1``, 2026-12-24).
+
+19 Gain at ff_1v9_m20_rc_high
+=============================
+
+The least gain after trim at a crossing was 20.11 dB at ff_1v9_m20_rc_high
+(gm 7, ``make crossings``, 2026-12-24). With the new DAC, the 4.2 um Cff and
+the temperature term merged, the search there took gm 6 and gave 20.67 dB
+(``signoff sim runs/crossings.toml trim --corner ff_1v9_m20_rc_high
+--samples 0 --at ac_only=1``, 2026-12-24).
+
+Cause: the larger Cff raises the inductor's series loss at 200 MHz, which
+lowers each tank's Q, and this crossing has the least stage gm.
+
+Fix: both Q resistors were raised by 10% (R1 from 29.2 to 32.1 um long,
+about 10.5 kohm, and R2 from 23.5 to 25.85 um, keeping R2 at 0.81 R1), so
+that the resistors again carry most of the tank's conductance. The same run
+then gave 21.12 dB at gm 6, ca 9 and cb 7, with 28.93 MHz of bandwidth.

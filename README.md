@@ -127,6 +127,15 @@ signoff/arita.toml typ_ac --corner tt` on 2026-12-24.
 
 The crossings of the supply, temperature and process ranges are in
 `doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
+The trim span was widened after those runs (design notes, sections 17 to
+19). The banks now move the centre by about +-13% (5.5 um units), each gm
+code step is 1.15 to 1.18 in current with 17/16 of the 10 uA feed at gm
+code 4, Cff is a 4.2 um square and both Q resistors are 10% higher, on the
+bias with the temperature term. The tables of this section and
+`doc/crossings.rst` are from the design before that change. The trim
+search's codes on the changed design at every corner and crossing are
+given in section 17 of the design notes.
+
 Trimmed at 27 C with the codes then held, the centre rises with
 temperature, by 0.12 %/K between -20 C and 27 C and by 0.09 %/K between
 27 C and 85 C, so it leaves 200 MHz +-2% after about 20 K either way and the
