@@ -992,6 +992,124 @@ moves from 232.2 to 172.1 MHz over the bank codes at gm 6, +17.7% and
 sim runs/crossings.toml trim --corner tt_rc_high --samples 0``, 2026-12-24,
 11.7 um fixed MIM, bias before the temperature term).
 
+The changed design was trimmed at the three corners and the seven
+crossings with the temperature term merged, the 4.2 um Cff of section 18 and
+the Q resistors of section 19 (``signoff sim runs/crossings.toml trim
+--corner C --samples 0 -j 1 --at ac_only=1``, 2026-12-24, extracted tank in
+both instances). The figures are given below. Each bank code carries its
+distance to the nearer end stop in parentheses. Room is the common shift of
+every centre that the search still takes without leaving gm codes 1 to 6,
+read from the gm sweep. Centre and bandwidth are in MHz and gain in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed (%)
+     - gm
+     - ca
+     - cb
+     - Centre
+     - Bandwidth
+     - Gain
+     - Room (%)
+   * - tt
+     - +3.54
+     - 4
+     - 9 (6)
+     - 9 (6)
+     - 198.72
+     - 29.62
+     - 27.07
+     - -25.8 to +44.4
+   * - ss_1v7_m20
+     - -15.88
+     - 6
+     - 9 (6)
+     - 9 (6)
+     - 201.34
+     - 30.65
+     - 22.94
+     - -9.8 to +80.5
+   * - ff_1v9_85
+     - +26.30
+     - 2
+     - 8 (7)
+     - 8 (7)
+     - 200.52
+     - 31.00
+     - 29.27
+     - -37.8 to +15.0
+   * - ss_1v7_85_rc_high
+     - -14.69
+     - 5
+     - 5 (5)
+     - 4 (4)
+     - 199.69
+     - 30.76
+     - 25.07
+     - -9.2 to +74.2
+   * - ss_1v7_85_rc_low
+     - +37.97
+     - 1
+     - 8 (7)
+     - 9 (6)
+     - 200.21
+     - 28.71
+     - 32.07
+     - -40.4 to +2.5
+   * - ff_1v7_85
+     - -4.38
+     - 4
+     - 5 (5)
+     - 4 (4)
+     - 200.10
+     - 32.96
+     - 25.86
+     - -19.5 to +55.7
+   * - ff_1v9_m20_rc_low
+     - +32.97
+     - 2
+     - 10 (5)
+     - 10 (5)
+     - 199.90
+     - 30.08
+     - 28.50
+     - -43.0 to +14.0
+   * - ff_1v9_m20_rc_high
+     - -19.76
+     - 6
+     - 9 (6)
+     - 7 (7)
+     - 200.43
+     - 28.93
+     - 21.12
+     - -8.4 to +95.1
+   * - tt_rc_high
+     - -18.39
+     - 6
+     - 8 (7)
+     - 8 (7)
+     - 198.93
+     - 32.48
+     - 22.14
+     - -7.3 to +86.0
+   * - tt_rc_low
+     - +33.97
+     - 1
+     - 5 (5)
+     - 5 (5)
+     - 201.08
+     - 32.04
+     - 31.82
+     - -41.6 to +9.3
+
+Every corner and crossing now takes gm codes 1 to 6, with every bank at
+least four codes from its stops. The least room is +2.5% at
+ss_1v7_85_rc_low and -7.3% at tt_rc_high, so the codes sit about 2.4% high
+against the crossings as the temperature term left them. The least gain is
+21.12 dB at ff_1v9_m20_rc_high.
+
 18 Inductor real part at ss_1v7_85_rc_low
 ========================================
 
