@@ -137,6 +137,11 @@ to 8.69%, so a die at those corners must be trimmed again after 15 K
 (`make retrim` on 2026-12-24, schematic with the extracted tank). The
 figures in the tables above are from the release run before this change.
 
+The trim span was widened after those runs as well (design notes, sections 19
+to 21). The banks now move the centre by about +-13% (5.5 um units), each gm
+code step is 1.15 to 1.18 in current with 17/16 of the 10 uA feed at gm
+code 4, Cff is a 4.2 um square and both Q resistors are 10% higher.
+
 The reverse transmission row is the project's own, taken from typ_ac at
 the nominal codes. Every open item is listed in `signoff/pending`.
 
