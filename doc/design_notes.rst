@@ -1110,6 +1110,21 @@ ss_1v7_85_rc_low and -7.3% at tt_rc_high, so the codes sit about 2.4% high
 against the crossings as the temperature term left them. The least gain is
 21.12 dB at ff_1v9_m20_rc_high.
 
+With 8 fixed-seed mismatch samples at ss_1v7_85_rc_low, the crossing with
+the least room, every sample took gm code 1, with ca codes 6 to 10 and cb
+codes 8 to 10 (at least five codes from either stop), and was re-centred to
+199.12 to 201.62 MHz. The untrimmed centres spread from +35.6% to +39.1%,
+and the least room of a sample was +2.2% (``signoff sim
+runs/crossings.toml trim --corner ss_1v7_85_rc_low --samples 8 -j 1 --at
+ac_only=1``, 2026-12-24). Before the temperature term, with the 4.0 um Cff
+and the old Q resistors, 8 samples at tt_rc_high all took gm code 6, with ca
+codes 6 to 8 and cb codes 3 to 7, re-centred to 198.9 to 201.0 MHz
+(``signoff sim runs/crossings.toml trim --corner tt_rc_high --samples 8
+-j 1``, 2026-12-24). The full trim at ss_1v7_m20, with noise and the clock
+transient, gave 14.13 nV/rtHz and 22.53 dB of clock gain at gm 6, ca 9 and
+cb 9 (``signoff sim runs/crossings.toml trim --corner ss_1v7_m20 --samples
+0 -j 1``, 2026-12-24).
+
 18 Inductor real part at ss_1v7_85_rc_low
 ========================================
 
@@ -1145,7 +1160,10 @@ temperature term).
 On the design with the temperature term merged, ai_re at
 ss_1v7_85_rc_low gave 2.18 ohm over every code, least at gm code 3 and bank
 code 0 (``signoff sim runs/crossings.toml ai_re --corner ss_1v7_85_rc_low
---samples 0 -j 1``, 2026-12-24).
+--samples 0 -j 1``, 2026-12-24). At tt the same bench gave 3.53 ohm, least at
+gm code 5 and bank code 0, against 3.30 ohm in the release run before the
+change (``signoff sim runs/crossings.toml ai_re --corner tt --samples 0
+-j 1``, 2026-12-24).
 
 19 Gain at ff_1v9_m20_rc_high
 =============================
