@@ -1119,7 +1119,10 @@ runs/crossings.toml trim --corner ss_1v7_85_rc_low --samples 8 -j 1 --at
 ac_only=1``, 2026-12-24). At ss_1v7_85_rc_high the same run gave gm codes
 5 and 6, ca codes 5 to 9 and cb codes 4 to 10 (at least four codes from
 either stop), re-centred to 199.07 to 202.30 MHz, from untrimmed centres of
--16.2% to -13.7%. Before the temperature term, with the 4.0 um Cff
+-16.2% to -13.7%. At tt_rc_high every sample took gm code 6, with ca codes
+6 to 9 and cb codes 7 and 8 (at least six codes from either stop),
+re-centred to 198.41 to 201.80 MHz, from -20.0% to -17.0% untrimmed.
+Before the temperature term, with the 4.0 um Cff
 and the old Q resistors, 8 samples at tt_rc_high all took gm code 6, with ca
 codes 6 to 8 and cb codes 3 to 7, re-centred to 198.9 to 201.0 MHz
 (``signoff sim runs/crossings.toml trim --corner tt_rc_high --samples 8
