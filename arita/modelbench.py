@@ -30,8 +30,8 @@ MISMATCH_SEED = 7
 # gm spread is the corner's tank current against the first. The fixed MIM was
 # sized so that the extracted tank centres at tt, which takes back the
 # parasitics' shift there (the second), so the budget carries it as a row.
-TANK_CURRENT_TT_UA = 331.83
-PARASITICS_TT_PCT = -7.57
+TANK_CURRENT_TT_UA = 352.64
+PARASITICS_TT_PCT = -7.78
 
 SENSITIVITY_CODES = (3, 4, 5)
 SOURCES = ("vs1", "vs2", "vs3")

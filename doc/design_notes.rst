@@ -835,12 +835,14 @@ through gm_in or through the stage gains. At tt, tank 1 gives 9.9 of the
 added from their fitted admittance.
 
 The error budget splits the centre error at the nominal codes as follows.
-Gm spread is the corner's tank current against tt (331.8 uA) through the
+Gm spread is the corner's tank current against tt (352.6 uA since the
+wider DAC of section 19, 331.8 uA before) through the
 sensitivity d ln f0 / d ln I from gm codes 3 to 5 (0.61 to 0.74).
 Capacitor spread is the shift when the corner's capacitor parameters are
 replaced by the kit's nominal ones. Parasitics are the extracted tank
 against its schematic (-7.4% to -8.2%), and the fixed MIM, sized for the
-drawn tank at tt, takes back the tt part of that (+7.57%). Mismatch is three
+drawn tank at tt, takes back the tt part of that (+7.78% on the design of
+section 19, from the model bench at tt on 2026-12-24). Mismatch is three
 sigma of the centre from 10 block samples with fixed seeds. The model error
 is the transistors against the model. What is left is the devices' own
 change at fixed current, together with the nominal offset at tt. After

@@ -252,3 +252,74 @@ is listed with its fix and the test or run that covers it.
      - A gm step of 16.5% in f0 with +-11% banks.
      - As N2.
      - As N2.
+
+5 Review of the whole-range plan
+================================
+
+The plan for one trim over the whole range, and for a linear second tank,
+was reviewed against the drawn design's run records. Its findings are
+listed below. N9 and N10 belong to the linear second tank, which is not
+built yet, so they have no test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N6
+     - A held-code drift of +-0.03 %/K moves tt_rc_high's trimmed centre
+       from 201.21 to 204.7 MHz between 27 C and 85 C, so one trim cannot
+       hold 200 MHz +-2% with the trim's own residual.
+     - high
+     - The goal is a held-code excursion of at most 1.2% from a trim at
+       -20 C, 27 C or 85 C to anywhere in the range. The bias reference
+       got a temperature term (N7). Met at tt (at most 0.63%), missed at
+       the hot and cold crossings (4.63% and 8.10%), so the datasheet keeps
+       a re-trim rule (design notes, section 17, three attempts).
+     - ``make retrim`` (doc/retrim.rst) trims at -20 C, 27 C and 85 C at
+       tt and the hot and cold crossings and prints each trim's largest
+       excursion. The miss is listed in signoff/pending.
+   * - N7
+     - res_high_po's body rises about 0.05 %/K, so a resistor of the
+       opposite coefficient in the core makes the drift worse.
+     - high
+     - 69% of the beta multiplier's core resistance is n-diffusion
+       (res_generic_nd), so the core current falls as the die warms and
+       the tank devices' gm at a fixed code holds at tt (design notes,
+       section 17). 85% over-corrected. The generic resistor has no
+       mismatch term in these models, which the cell states.
+     - ``make retrim``, ``make crossings`` (saturation margins at every
+       crossing) and the bench blk_temp, which prints the core and tank
+       gm against temperature.
+   * - N8
+     - With +-11% banks no DAC span keeps the gm code off its stops with
+       the banks two codes from theirs at the 27 C crossings.
+     - high
+     - Banks of about +-13% (5.5 um units, 10 um of switch a unit, fixed
+       MIM 11.3 um) and DAC stages 9/16 or 17/16, 13/13 or 18/13 and 11/11
+       or 13/11, nominal gm code still 4 (design notes, section 19). Cff
+       was raised to 4.2 um for the inductor's real part at
+       ss_1v7_85_rc_low and the Q resistors by 10% for the gain at
+       ff_1v9_m20_rc_high (sections 20 and 21).
+     - ``make crossings`` (doc/crossings.rst) with 8 fixed-seed mismatch
+       samples at every crossing, which prints every sample's codes and
+       distance to the stops and judges the goals.
+   * - N9
+     - A degenerated tank 2 raises the noise at ss_1v7_m20 to about 22.5
+       to 24.3 nV/rtHz.
+     - high
+     - gm_mid is to rise by about the degeneration factor, and tank 2's
+       noise is to be budgeted from the model's split before the cell is
+       drawn.
+     - Not built yet: the noise row at every corner with arita_tank_lin.
+   * - N10
+     - A degenerated tank 2 moves its f0 about 7% a gm step against tank
+       1's 10.6%, so cb reaches its stop at ss_1v7_m20.
+     - medium
+     - Tank 2 is to get its own DAC chain on the same pins or switched
+       degeneration segments.
+     - Not built yet: ``make crossings`` with arita_tank_lin.
