@@ -108,9 +108,10 @@ vc0  c0  0 0
 
 * Every ac starts its operating point from ngspice's cold guess, where Newton
 * fails on the bias cells' cascoded mirrors, so source stepping is used from
-* the start. It takes less than half the iterations of gmin stepping. KLU
-* takes about 40% off each one, and this bench runs no .noise, which KLU breaks.
-.option klu
+* the start. It takes less than half the iterations of gmin stepping. The
+* default sparse solver stays, because with KLU source stepping stalled near
+* 0.54 V of supply at ff_1v9_m20_rc_high (gm 3, bank 2) and converged there
+* without it.
 
 .control
 set num_threads=1

@@ -170,8 +170,12 @@ the codes that centre the band, with the untrimmed error.
 
 Two recorded runs stay outside CI. `make crossings JOBS=4` runs the trim
 search, ai_re and the start-up bench at the seven crossings of the supply,
-temperature and process ranges (corners in `runs/crossings.toml`), takes the
-saturation margins at the codes found, and writes `doc/crossings.rst`.
+temperature and process ranges (corners in `runs/crossings.toml`), repeats
+the trim search on 8 fixed-seed mismatch samples at each crossing, takes the
+saturation margins at the codes found, and writes `doc/crossings.rst` with
+every sample's codes, their distance to the end stops and the whole-range
+goals (gm code 1 to 6, banks two or more codes from their stops, least
+Re(Z) at least 1 ohm, gain at least 21 dB).
 `make retrim` trims at -20 C, 27 C and 85 C at tt and at the hot and cold
 crossings (corners in `runs/retrim.toml`), holds each trim's codes over the
 range, and writes `doc/retrim.rst` with each trim's largest excursion and
