@@ -384,9 +384,12 @@ def render(corners, records):
     for name in names:
         result = goals(records[name])
         spread = result["spread"]
-        codes_text = "failed" if not spread["gm"] else (
-            f"{'met' if spread['met'] else 'missed'} (gm {min(spread['gm'])} to {max(spread['gm'])}, "
-            f"banks {spread['bank_steps']})")
+        codes_text = "failed"
+        if spread["gm"]:
+            low, high = min(spread["gm"]), max(spread["gm"])
+            gm_text = f"{low}" if low == high else f"{low} to {high}"
+            codes_text = (f"{'met' if spread['met'] else 'missed'} (gm {gm_text}, "
+                          f"banks {spread['bank_steps']})")
         if spread["failed"]:
             codes_text += f", {spread['failed']} trims failed"
         goal_rows.append([name, codes_text, goal_cell(result["re_ohm"], result["re_met"]),

@@ -1439,3 +1439,20 @@ Fix: both Q resistors were raised by 10% (R1 from 29.2 to 32.1 um long,
 about 10.5 kohm, and R2 from 23.5 to 25.85 um, keeping R2 at 0.81 R1), so
 that the resistors again carry most of the tank's conductance. The same run
 then gave 21.12 dB at gm 6, ca 9 and cb 7, with 28.93 MHz of bandwidth.
+
+22 Source stepping stalled with KLU
+===================================
+
+``make crossings`` on the design of sections 17 to 21 stopped ai_re at
+ff_1v9_m20_rc_high at gm code 3 and bank code 2: source stepping stalled
+with the supply at 0.54 V, and since the benches of section 18 have no
+fallback, the bench withheld its figures.
+
+Cause: the KLU solver that section 18 added to ai_re and tank_re. A copy of
+that run's deck reduced to the failing point stalled the same way with KLU,
+and converged without it to 5.48 ohm at that point, by source stepping alone
+(ngspice with the run's .spiceinit, 2026-12-24). Gmin stepping ahead of
+source stepping converged too, with or without KLU, in about twice the time.
+
+Fix: ai_re and tank_re keep the default sparse solver with source stepping
+from the start. Every crossing's ai_re was run again with them.

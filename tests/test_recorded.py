@@ -246,7 +246,7 @@ def test_crossing_table_holds_samples_and_goals(tmp_path):
                    and "| 13 (2) " in line]
     assert len(sample_rows) == 1
     # gm 7 is at its stop, so the codes goal is missed; Re(Z) 1.25 ohm meets 1 ohm
-    goal_row = next(line for line in lines if line.startswith("| ss_hot") and "missed (gm 7 to 7" in line)
+    goal_row = next(line for line in lines if line.startswith("| ss_hot") and "missed (gm 7, banks 2)" in line)
     assert "met (1.25)" in goal_row and "met (24.20)" in goal_row
 
 
