@@ -1418,7 +1418,11 @@ temperature term).
 On the design with the temperature term merged, ai_re at
 ss_1v7_85_rc_low gave 2.18 ohm over every code, least at gm code 3 and bank
 code 0 (``signoff sim runs/crossings.toml ai_re --corner ss_1v7_85_rc_low
---samples 0 -j 1``, 2026-12-24). At tt the same bench gave 3.53 ohm, least at
+--samples 0 -j 1``, 2026-12-24). It is the least Re(Z) of every crossing in
+``make crossings``, so the stability bench was run there once: the output
+ringing after an input step decays by 64.27 dB at the worst codes (gm 0, ca
+and cb 15), against at least 20 dB (``signoff sim runs/crossings.toml
+stability --corner ss_1v7_85_rc_low --samples 0 -j 1``, 2026-12-24). At tt the same bench gave 3.53 ohm, least at
 gm code 5 and bank code 0, against 3.30 ohm in the release run before the
 change (``signoff sim runs/crossings.toml ai_re --corner tt --samples 0
 -j 1``, 2026-12-24).
