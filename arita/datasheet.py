@@ -891,10 +891,10 @@ def render(context):
 # ------------------------------------------------------------------------------
 
 def build(amplifier_folder, tank_folder, model_folder, crossings_path, retrim_path, out, figures_folder,
-          layout_view=ROOT / "doc" / LAYOUT_VIEW):
+          layout_view=ROOT / "doc" / LAYOUT_VIEW, pending_path=ROOT / PENDING):
     amplifier = SignoffRun(amplifier_folder, AMPLIFIER_CONFIG)
     tank = SignoffRun(tank_folder, TANK_CONFIG)
-    pending = read_pending(ROOT / PENDING)
+    pending = read_pending(pending_path)
     models = read_models(model_folder or Path(amplifier_folder) / "spec" / "model", amplifier.corners)
     crossings = read_crossings(crossings_path)
     retrim = read_retrim(retrim_path)

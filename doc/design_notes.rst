@@ -1029,6 +1029,12 @@ that follows the gm code or the process corner, for example a core device
 at the tank devices' inversion level with its mirrors resized, and a
 re-trim after 15 K remains needed at the crossings until then.
 
+After the trim span was widened (sections 19 to 21), ``make retrim`` was
+run again on the final netlists (2026-12-24, extracted tank in both
+instances): 0.63% at tt, 4.63% at the hot crossing and 8.10% at the cold
+crossing, which leaves 200 MHz +-2% after 11 K. That is the figure that
+``signoff/pending`` and the datasheet carry.
+
 18 Operating points of the code sweeps
 ======================================
 

@@ -63,7 +63,7 @@ def build(tree, **changes):
     paths = {"amplifier_folder": tree / "arita", "tank_folder": tree / "arita_tank",
              "model_folder": tree / "model", "crossings_path": tree / "crossings.rst",
              "retrim_path": tree / "retrim.rst", "out": tree / "doc" / "datasheet.rst",
-             "figures_folder": tree / "doc"}
+             "figures_folder": tree / "doc", "pending_path": tree / "pending"}
     paths.update(changes)
     return datasheet.build(**paths)
 
@@ -249,3 +249,8 @@ def test_retrim_statement_stops_at_the_next_section(tree):
     assert "Centres" not in text
     with pytest.raises(datasheet.DatasheetError):
         datasheet.section_text(tree / "retrim.rst", "9 Absent")
+
+
+def test_missing_open_items_fail(tree):
+    with pytest.raises(DatasheetError):
+        build(tree, pending_path=tree / "absent")

@@ -127,20 +127,28 @@ signoff/arita.toml typ_ac --corner tt` on 2026-12-24.
 
 The crossings of the supply, temperature and process ranges are in
 `doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
-The bias reference's core resistor is mostly n-diffusion, so that the
-tanks' gm at a fixed code holds over temperature (design notes, section
-17). With the codes held after a trim at -20 C, 27 C or 85 C, the centre at
-tt moves at most 0.73% anywhere from -20 C to 85 C, so one trim holds
-200 MHz +-2% there. At the hot crossing (ss, 1.7 V, res and cap low) it
-moves up to 4.95% and at the cold crossing (ff, 1.9 V, res and cap high) up
-to 8.69%, so a die at those corners must be trimmed again after 15 K
-(`make retrim` on 2026-12-24, schematic with the extracted tank). The
-figures in the tables above are from the release run before this change.
+One trim is meant to hold over the whole range. The bias reference's core
+resistor is 69% n-diffusion, so that the tanks' gm at a fixed code holds
+over temperature (design notes, section 17). The banks move the centre by
+about +-13% (5.5 um units), each gm code step is 1.15 to 1.18 in current
+with 17/16 of the 10 uA feed at gm code 4, Cff is a 4.2 um square and both
+Q resistors are 10% higher than in the first drawn tank (sections 19 to 21).
 
-The trim span was widened after those runs as well (design notes, sections 19
-to 21). The banks now move the centre by about +-13% (5.5 um units), each gm
-code step is 1.15 to 1.18 in current with 17/16 of the 10 uA feed at gm
-code 4, Cff is a 4.2 um square and both Q resistors are 10% higher.
+`make crossings` (2026-12-24, schematic with the extracted tank in both
+instances) trimmed each of the seven crossings and 8 fixed-seed mismatch
+samples at each. Every trim picked a gm code from 1 to 6 with every bank at
+least 2 codes from its stops, the least Re(Z) at a crossing is 2.18 ohm
+(ss_1v7_85_rc_low, gm 3, bank 0) and the least gain 21.12 dB
+(ff_1v9_m20_rc_high). At ss_1v7_85_rc_low the ringing after a step decays
+by 64.27 dB.
+
+`make retrim` (2026-12-24, same netlists) trimmed at -20 C, 27 C and 85 C
+and held each trim's codes from -20 C to 85 C. At tt the centre moved at
+most 0.63%, so one trim holds 200 MHz +-2% there. At the hot crossing (ss,
+1.7 V, res and cap low) it moved up to 4.63% and at the cold crossing (ff,
+1.9 V, res and cap high) up to 8.10%, so a die at those corners must be
+trimmed again after its temperature moves 11 K. That goal stays open in
+`signoff/pending`.
 
 The reverse transmission row is the project's own, taken from typ_ac at
 the nominal codes. Every open item is listed in `signoff/pending`.
