@@ -170,7 +170,8 @@ def run_final(setting, codes, ac_only=False):
             "let vn = inoise_spectrum",
             'echo "input_noise_v = $&vn"',
             "destroy all",
-            f"tran 5p {stop:.4e} 0 10p",
+            # 20 ps steps, 250 a cycle: 0.0005 dB from 10 ps at tt (design notes, section 23)
+            f"tran 5p {stop:.4e} 0 20p",
             "wrdata final_tran.txt v(src) v(out)",
         ]
         expect.append("input_noise_v")

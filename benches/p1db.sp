@@ -47,7 +47,9 @@ while index < 14
   let amplitude = amplitudes[index] * 1m
   alter @vsrc[sin] = [ 0 $&amplitude 200e6 ]
   save v(src) v(out) v(xdut.t2)
-  tran 40p 300n 0 40p
+  * 80 ps steps, 62 a cycle, and 250 ns, the last 30 cycles read: within
+  * 0.003 dB of 40 ps and 300 ns at 3 mV (design notes, section 23)
+  tran 80p 250n 0 80p
   linearize v(src) v(out) v(xdut.t2)
   wrdata p1db_{$&index}.txt v(src) v(out) v(xdut.t2)
   destroy all

@@ -1466,3 +1466,38 @@ source stepping converged too, with or without KLU, in about twice the time.
 
 Fix: ai_re and tank_re keep the default sparse solver with source stepping
 from the start. Every crossing's ai_re was run again with them.
+
+23 Sign-off over 30 minutes
+===========================
+
+A clean-clone ``.ci/run`` of e2655a7 on 8 cores (2026-12-24, 17:47 to
+18:24 UTC) passed with SIGNOFF PASS on signoff/arita.toml but took 36.5
+minutes, over the 30-minute aim, with the spec group at 33.2 minutes and
+the planted faults at 2.6.
+
+Cause: signoff starts the runs in the order of the specification's rows, so
+p1db, whose row is the seventh, only started 16.7 minutes in, when a worker
+came free, and its 14 transients (300 ns each at a 40 ps step, every one
+from its own operating point) then ran for 16.5 minutes on their own while
+the other seven cores stood idle. Each transient took 7508 time points,
+every one set by the 40 ps step bound, with 70% of the time in loading the
+device models, so the step bound and the length set the run's time. ai_re,
+whose operating points now converge by source stepping (section 18), ended
+20 minutes in.
+
+Fix: the step and length of p1db's transient were taken from a study on
+copies of the CI run's deck (ngspice with the run's .spiceinit, tt,
+2026-12-24). At 3 mV, the level nearest compression, an 80 ps step moved
+the gain by 0.003 dB from the 40 ps step, and at 16 mV by 0.015 dB; reading
+the last 30 cycles of a 250 ns run in place of a 300 ns run moved the gain
+by at most 0.0006 dB at any level up to 3 mV, and 0.006 dB at 16 mV. The
+bench now runs 250 ns at 80 ps steps. ``signoff sim signoff/arita.toml p1db
+--corner tt`` took 5.5 minutes in place of about 16 and gave 46.52 mV
+output compression against 46.78 mV at 40 ps and 300 ns in the CI run; the
+row is a stretch row and is missed by the same margin either way.
+
+The trim's last transient, which gives the clock gain after trim, ran 300
+ns at a 10 ps step bound (30726 points). On a copy of the same CI run's
+deck at tt, a 20 ps bound gave 25.9580 dB against 25.9585 dB and a 40 ps
+bound 25.9563 dB, with the run's time about halved at 20 ps. The trim now
+uses 20 ps. No limit and no row changed.
