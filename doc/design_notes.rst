@@ -1501,3 +1501,8 @@ ns at a 10 ps step bound (30726 points). On a copy of the same CI run's
 deck at tt, a 20 ps bound gave 25.9580 dB against 25.9585 dB and a 40 ps
 bound 25.9563 dB, with the run's time about halved at 20 ps. The trim now
 uses 20 ps. No limit and no row changed.
+
+The clean-clone ``.ci/run`` of c84f21b (2026-12-24, 19:23 to 19:44 UTC, 8
+cores, empty HOME) then took 21.0 minutes with SIGNOFF PASS: spec group
+18.5 minutes, faults 1.9, the clock gain after trim at tt 25.958 dB and the
+output compression 46.52 mV.

@@ -44,86 +44,84 @@ The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification. Its figures come from
-`signoff run signoff/arita.toml --release` on 2026-12-24, which ended with
-SIGNOFF PASS: all 15 items of its spec check met at every corner, the lock
-equal to the shared copy, and both planted circuit faults caught. It took 27.0 minutes on 8
-cores beside `signoff run signoff/arita_tank.toml`, which ended with
-SIGNOFF OPEN on its one 'tool:' row (listed in `signoff/pending`).
+the clean-clone `.ci/run` of c84f21b on 2026-12-24 (19:23 to 19:44 UTC),
+with an empty HOME and ../shared beside it, on 8 cores. It passed the 136
+pytest tests, and `signoff run signoff/arita.toml` ended with SIGNOFF PASS:
+all 15 items of its spec check met at every corner, the lock equal to the
+shared copy, and both planted circuit faults caught. `signoff run
+signoff/arita_tank.toml`, run beside it, ended with SIGNOFF OPEN on the one
+row listed in `signoff/pending`. The whole `.ci/run` took 21.0 minutes and
+exited 0 (spec group 18.5 minutes, faults 1.9). A run of e2655a7 an hour
+before, with the same circuits, took 36.5 minutes, because the p1db bench,
+started last, ran 16.5 minutes alone; its step and length were then set by
+a study that moved its figures by thousandths of a dB (design notes,
+section 23). This run was not a `--release` run.
 Every figure is from the schematic of the other blocks with the drawn tank
 simulated from its extraction in both instances (signoff labels such a run
 schematic because most of its cells are). Centre, bandwidth, gain,
 rejection, noise and clock gain are taken at the codes that the trim search
 found at each corner. The same figures, with the model's fits, budget and
-plots, are in the datasheet.
-
-`.ci/run` ran twice on a clean clone, with an empty HOME and ../shared
-beside it, on 2026-12-24 on 8 cores: before and after a refactor of the
-model bench and the datasheet generator that dropped unused operating
-points and left every figure the same. Both passed the 112 pytest tests and
-gave the same two verdicts and figures. They took 26.9 minutes (145 CPU
-minutes) and 32.7 minutes (172 CPU minutes). The second exited 0; the
-first's exit code was not recorded. ai_re at ss_1v7_m20 took 25 minutes in
-the second run against 20 in the release run, so the time varies on this
-machine, and 75 to 90 minutes can be expected on 2 cores. `make model
-CORNER=ss_1v7_m20` and `make datasheet` ran from the first clone after its
-`make test`.
+plots, are in the datasheet, which `make datasheet` wrote from that clone's
+run folders after its `.ci/run`.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
-| Centre after trim (MHz) | 196 to 204 | 200.58 | 201.86 | 200.35 |
-| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.47 to 200.95 | | |
-| -3 dB bandwidth after trim (MHz) | 24 to 36 | 29.59 | 30.97 | 29.74 |
-| Midband gain into 200 fF (dB) | at least 20 | 28.61 | 22.35 | 31.91 |
-| Rejection at 100 MHz (dB) | at least 30 | 37.64 | 36.92 | 36.44 |
-| Rejection at 400 MHz (dB) | at least 30 | 37.80 | 36.73 | 36.67 |
-| Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 11.53 | 14.44 | 10.13 |
-| Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 3.30 | 4.04 | 4.99 |
-| Supply power (mW) | at most 7 | 3.56 | | |
-| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 26.49 | | |
-| Clock gain, transient at the trimmed codes (dB) | at least 20 | 27.15 | 22.02 | 29.85 |
-| Ringing decay after a step, every gm code (dB) | at least 20 | 68.06 | 41.84 | 87.51 |
-| Reverse transmission below forward, own row (dB) | at least 30 | 68.73 | 68.48 | 69.19 |
-| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 1.96 | 4.10 | 1.29 |
-| Model against transistors, midband gain (dB) | at most 1 | 0.12 | 0.08 | 0.02 |
-| Centre error before trim, stretch (%) | none | -0.25 | -27.18 | 39.83 |
-| Output 1 dB compression, stretch (mV peak) | at least 100 | 42.6 (missed) | | |
-| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 0.96 | | |
+| Centre after trim (MHz) | 196 to 204 | 198.72 | 201.34 | 200.52 |
+| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.31 to 200.72 | | |
+| -3 dB bandwidth after trim (MHz) | 24 to 36 | 29.62 | 30.65 | 31.00 |
+| Midband gain into 200 fF (dB) | at least 20 | 27.07 | 22.94 | 29.27 |
+| Rejection at 100 MHz (dB) | at least 30 | 37.32 | 37.59 | 35.52 |
+| Rejection at 400 MHz (dB) | at least 30 | 38.00 | 37.50 | 35.69 |
+| Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 12.28 | 14.13 | 11.40 |
+| Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 3.53 | 3.43 | 4.79 |
+| Supply power (mW) | at most 7 | 3.65 | | |
+| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 25.61 | | |
+| Clock gain, transient at the trimmed codes (dB) | at least 20 | 25.96 | 22.53 | 28.02 |
+| Ringing decay after a step, every gm code (dB) | at least 20 | 65.22 | 43.74 | 81.42 |
+| Reverse transmission below forward, own row (dB) | at least 30 | 72.70 | 66.37 | 70.44 |
+| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 1.85 | 3.83 | 1.15 |
+| Model against transistors, midband gain (dB) | at most 1 | 0.01 | 0.01 | 0.03 |
+| Centre error before trim, stretch (%) | none | 3.54 | -15.88 | 26.30 |
+| Output 1 dB compression, stretch (mV peak) | at least 100 | 46.52 (missed) | | |
+| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 1.07 | | |
 
-The codes found by the same run were gm 4, ca 7, cb 6 at tt, gm 7, ca 7,
-cb 6 at ss_1v7_m20 and gm 1, ca 9, cb 9 at ff_1v9_85, each bank six or more
+The codes found by the same run were gm 4, ca 9, cb 9 at tt, gm 6, ca 9,
+cb 9 at ss_1v7_m20 and gm 2, ca 8, cb 8 at ff_1v9_85, each bank six or more
 codes from its end stop. Over the 8 mismatch samples at tt the untrimmed
-centre spread from -3.51% to +0.67% (the first cut's schematic spread from
--10.3% to +8.4%), and the search picked gm 4 and bank codes 4 to 8 in every
-sample. The drawn-tank configuration, signed off beside it, passed DRC
-(Magic and KLayout), LVS and extraction, caught the planted layout fault,
-and measured the tank's own Re(Z) row as listed in `signoff/pending`.
+centre spread from +1.46% to +4.83% (the first cut's schematic spread from
+-10.3% to +8.4%), and the search picked gm 4 and bank codes 6 to 10 in every
+sample. The reverse transmission figures are read from the typ_ac run logs
+of each corner. The drawn-tank configuration, signed off beside it, passed
+DRC (Magic and KLayout), LVS and extraction, caught the planted layout
+fault, and measured the tank's own Re(Z) row as listed in `signoff/pending`.
 
 The least inductor Re(Z) before and after extraction is given below. The
 schematic figures are from `signoff sim signoff/arita.toml ai_re` at each
 corner on 2026-12-24 with the 35 fF Cff, the first cut's bias cell and the
 17 um fixed MIM (the fixed MIM does not enter the inductor's impedance). The
-extracted ones are from the sign-off runs above, on the final design.
+extracted ones are from the `.ci/run` of c84f21b above, on the final design.
 
 | Least Re(Z) (ohm) | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|
 | Schematic, ai_re | 3.01 | 3.53 | 4.75 |
-| Extracted tank, ai_re | 3.30 | 4.04 | 4.99 |
-| Extracted tank alone, tank_re | 3.30 | 4.04 | 4.99 |
+| Extracted tank, ai_re | 3.53 | 3.43 | 4.79 |
+| Extracted tank alone, tank_re | 3.53 | 3.43 | 4.79 |
 
 The second table gives the figures of `make typ` (typ_ac) at tt and the
-nominal codes (gm 4, ca 7, cb 7), with the extracted tank, from `signoff sim
-signoff/arita.toml typ_ac --corner tt` on 2026-12-24.
+nominal codes (gm 4, ca 7, cb 7), with the extracted tank, from the typ_ac
+run at tt of the same `.ci/run` (the same deck as `make typ`). At these
+codes the centre is 3.5% high; the trim brings it back (first table).
 
 | Figure | Value |
 |---|---|
-| Midband gain (dB) | 27.98 |
-| Centre, mean of the -3 dB edges (MHz) | 199.59 |
-| -3 dB bandwidth (MHz) | 31.83 |
-| Stage 1 alone, centre and bandwidth (MHz) | 210.62, 29.24 |
-| Stage 2 alone, centre and bandwidth (MHz) | 188.25, 25.44 |
-| Rejection at 100 and 400 MHz (dB) | 36.95, 37.40 |
-| Reverse transmission, tank 2 to tank 1, below forward (dB) | 68.73 |
-| Input noise at 200 MHz (nV/rtHz) | 11.53 |
+| Midband gain (dB) | 26.89 |
+| Centre, mean of the -3 dB edges (MHz) | 207.05 |
+| -3 dB bandwidth (MHz) | 33.12 |
+| Stage 1 alone, centre and bandwidth (MHz) | 218.59, 31.78 |
+| Stage 2 alone, centre and bandwidth (MHz) | 195.44, 27.24 |
+| Rejection at 100 and 400 MHz (dB) | 37.59, 35.89 |
+| Reverse transmission, tank 2 to tank 1, below forward (dB) | 72.70 |
+| Input noise at 200 MHz (nV/rtHz) | 12.85 |
 
 The crossings of the supply, temperature and process ranges are in
 `doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
@@ -160,9 +158,9 @@ noise in nV/rtHz).
 
 | Corner | Codes (gm, ca, cb) | Centre, model / transistors | Gain, model / transistors | Noise, model / transistors |
 |---|---|---|---|---|
-| tt | 4, 7, 6 | 200.44 / 200.58 | 28.73 / 28.61 | 11.74 / 11.53 |
-| ss_1v7_m20 | 7, 7, 6 | 201.70 / 201.86 | 22.43 / 22.35 | 14.90 / 14.44 |
-| ff_1v9_85 | 1, 9, 9 | 200.43 / 200.35 | 31.89 / 31.91 | 10.48 / 10.13 |
+| tt | 4, 9, 9 | 198.92 / 198.72 | 27.06 / 27.07 | 12.81 / 12.28 |
+| ss_1v7_m20 | 6, 9, 9 | 201.55 / 201.34 | 22.93 / 22.94 | 14.62 / 14.13 |
+| ff_1v9_85 | 2, 8, 8 | 200.89 / 200.52 | 29.24 / 29.27 | 11.98 / 11.40 |
 
 ## 3 Set-up
 
