@@ -49,29 +49,30 @@ retrim: $(VENV)/stamp layout-draw
 	python3 -m arita.retrim --jobs $(RETRIM_JOBS)
 
 # ------------------------------------------------------------------------------
-# Tank layout
+# Layout
 # ------------------------------------------------------------------------------
 
 TANK_CONFIG := signoff/arita_tank.toml
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY  ?= $(PYTHON_EXE)
 
-TANK_GDS    := build/layout/arita_tank.gds
+BLOCKS := arita_tank
+DRAWN  := $(BLOCKS:%=build/layout/%.gds)
 
-# Redrawn only when the script changes, so that runs which read the GDS are
+# Redrawn only when a script changes, so that runs which read the GDS are
 # not left without it while another target draws.
-layout-draw: $(TANK_GDS)
+layout-draw: $(DRAWN)
 
-# Magic returns 0 even when the script stops on an error, so the GDS is
+# Magic returns 0 even when a script stops on an error, so the GDS is
 # removed first and must exist afterwards.
-$(TANK_GDS): layout/arita_tank.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/arita_tank.tcl < /dev/null > build/layout/magic.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.magic.log 2>&1
 	test -s $@
 
 layout: layout-draw
-	$(KLAYOUT_PY) layout/plot.py $(TANK_GDS) doc/arita_tank_layout.png
+	$(KLAYOUT_PY) layout/plot.py build/layout/arita_tank.gds doc/arita_tank_layout.png
 	signoff run $(TANK_CONFIG) --only drc,lvs,pex
 	signoff extract $(TANK_CONFIG) arita_tank
 	signoff sim $(TANK_CONFIG) tank_re --corner $(CORNER)
