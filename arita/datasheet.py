@@ -25,9 +25,22 @@ GENERATOR = "python3 -m arita.datasheet"
 AMPLIFIER_CONFIG = "signoff/arita.toml"
 TANK_CONFIG      = "signoff/arita_tank.toml"
 PENDING          = "signoff/pending"
-TANK_GDS         = "build/layout/arita_tank.gds"
-LAYOUT_VIEW      = "arita_tank_layout.png"
+CELL_GDS         = "build/layout/{cell}.gds"
+LAYOUT_VIEW      = "{cell}_layout.png"
 DRAWN_TANK_WORDS = "schematic blocks with the extracted tank"
+
+# Leaf cells in signal order, with their instances in the amplifier. Each one
+# but the tank has its own configuration; the tank's is TANK_CONFIG.
+CELLS = {
+    "arita_bias":      1,
+    "arita_gm_in":     1,
+    "arita_tank":      2,
+    "arita_tank_bias": 2,
+    "arita_loads":     1,
+    "arita_gm_mid":    1,
+    "arita_buffer":    1,
+}
+BLOCK_CONFIG = "signoff/{cell}.toml"
 
 PLOTS = {
     "response":    "datasheet_response.png",
@@ -96,7 +109,9 @@ def read_config(path):
         rows += part["rows"]
     corners += data.get("corner", [])
     rows += data.get("spec", [])
-    return {"name": data.get("name", path.stem), "path": path, "corners": corners, "rows": rows}
+    cells = list(dict.fromkeys(data.get("library", {}).get("cells", [])
+                               + [cell["name"] for cell in data.get("cell", [])]))
+    return {"name": data.get("name", path.stem), "path": path, "corners": corners, "rows": rows, "cells": cells}
 
 
 def read_pending(path):
@@ -211,7 +226,9 @@ class SignoffRun:
         self.items = {item["name"]: item for item in self.report["checks"]["spec"]["items"]}
         self.stretch = stretch_notes(self.report["checks"]["spec"].get("notes", []))
         self.date = utc((self.folder / "report.json").stat().st_mtime)
-        self.drawn_tank = TANK_GDS in self.report["inputs"]
+        self.drawn = tuple(cell for cell in self.config["cells"]
+                           if CELL_GDS.format(cell=cell) in self.report["inputs"])
+        self.drawn_tank = "arita_tank" in self.drawn
 
     @property
     def command(self):
@@ -222,7 +239,14 @@ class SignoffRun:
         kinds = self.netlists.get(row)
         if not kinds:
             return "not measured"
-        return "/".join(sorted(label(kind, self.drawn_tank) for kind in kinds))
+        return "/".join(sorted(label(kind, self.drawn, self.config["cells"]) for kind in kinds))
+
+    def figure(self, name):
+        """A figure of the report, failing where the run did not give it."""
+        value = self.report.get("figures", {}).get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise DatasheetError(f"{self.folder / 'report.json'} gives no figure {name}")
+        return float(value)
 
     def bench_folder(self, bench, corner):
         folder = self.folder / "spec" / bench / corner
@@ -241,13 +265,22 @@ def stretch_notes(notes):
     return found
 
 
-def label(kind, drawn_tank):
-    """Netlist words for a run; signoff calls a run schematic while any of its cells is."""
-    if kind == "schematic" and drawn_tank:
+def drawn_words(drawn, cells):
+    """Netlist words for a run whose drawn cells are simulated from their extraction."""
+    if not drawn:
+        return "schematic"
+    if set(drawn) >= set(cells):
+        return "extracted"
+    if set(drawn) == {"arita_tank"}:
         return DRAWN_TANK_WORDS
-    # the model bench names the tank's netlist; the other blocks stay schematic
-    if kind == "extracted":
-        return DRAWN_TANK_WORDS
+    return f"schematic blocks with extracted {', '.join(drawn)}"
+
+
+def label(kind, drawn, cells):
+    """Netlist words for a run; signoff calls a run schematic while any of its cells is,
+    and a model record says extracted where its netlist holds any extraction."""
+    if kind in ("schematic", "extracted") and drawn:
+        return drawn_words(drawn, cells)
     return kind
 
 
@@ -673,28 +706,26 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def render(context):
-    amplifier, tank = context["amplifier"], context["tank"]
-    models, rows = context["models"], context["rows"]
-    codes, crossings, retrim = context["codes"], context["crossings"], context["retrim"]
-    corners = amplifier.corners
-    conditions = {corner["name"]: corner for corner in amplifier.config["corners"]}
+def run_words(amplifier, models):
     model_date = sorted({record["date"] for record in models.values()})
     model_date = model_date[0] if len(model_date) == 1 else f"{model_date[0]} to {model_date[-1]}"
-    model_netlist = "/".join(sorted({label(record["netlist"], amplifier.drawn_tank)
+    model_netlist = "/".join(sorted({label(record["netlist"], amplifier.drawn, amplifier.config["cells"])
                                      for record in models.values()}))
-    trim_netlist = amplifier.netlist("centre_mhz")
-    crossings_netlist = "/".join(sorted({entry["netlist"] for entry in crossings["crossings"].values()}))
+    return model_date, model_netlist
 
-    lines = [
+
+def header_lines(context):
+    amplifier, tank = context["amplifier"], context["tank"]
+    return [
         ".. ==============================================================================",
         ".. datasheet.rst   Generated ARITA datasheet, do not edit",
         ".. ==============================================================================",
         "",
         f".. This file is generated by ``{GENERATOR}`` (make datasheet) from the sign-off",
-        f".. folders {shown(amplifier.folder)} and {shown(tank.folder)}, the model records in",
-        f".. {shown(context['model_folder'])} and the tables {shown(context['crossings_path'])} and",
-        f".. {shown(context['retrim_path'])}. Edits are lost at the next run.",
+        f".. folders {shown(amplifier.folder)} and {shown(tank.folder)}, the block folders in",
+        f".. {shown(context['blocks_folder'])}, the model records in {shown(context['model_folder'])}",
+        f".. and the tables {shown(context['crossings_path'])} and {shown(context['retrim_path'])}.",
+        ".. Edits are lost at the next run.",
         "",
         "=================",
         "ARITA datasheet",
@@ -702,43 +733,59 @@ def render(context):
         "",
     ]
 
-    # description
-    lines += heading("1 Description")
-    lines += [paragraph(
+
+def description_section(context):
+    amplifier = context["amplifier"]
+    drawn = amplifier.drawn
+    if set(drawn) >= set(CELLS):
+        netlist = ("Every leaf cell is drawn, and every figure of the amplifier is taken with all "
+                   "seven cells simulated from their extraction, joined by the top level's estimated "
+                   "wire loads.")
+    elif drawn:
+        netlist = (f"The drawn cells ({', '.join(drawn)}) are simulated from their extraction in "
+                   "every instance, and the other blocks stay schematic.")
+    else:
+        netlist = "Every figure is taken from the schematic."
+    return heading("1 Description") + [paragraph(
         "ARITA is a tuned amplifier for the 200 MHz forwarded reference clock of an optical-link "
         "transceiver, built on SKY130 1.8 V devices without an inductor. It gives at least 20 dB of "
         "gain into a 200 fF load and strips harmonics and spurs before the clock reaches the "
         "multiplier. Each of its two stages is loaded by a tank of a differential-cascode active "
         "inductor and a 4-bit capacitor bank, and the two tanks are stagger-tuned into a maximally "
         "flat pair about 30 MHz wide. A 3-bit code shared by both tanks sets the gyrator bias, and "
-        "the host trims it together with both bank codes at power-up. The tank core is drawn, and "
-        "every figure of the amplifier is taken with the tank simulated from its extraction in both "
-        "instances while the other blocks stay schematic."), ""]
+        "the host trims it together with both bank codes at power-up. " + netlist), ""]
 
-    # ports
-    lines += heading("2 Ports")
-    lines += [paragraph("The ports of the top-level cell, arita, are listed below in netlist order. "
-                        "The code inputs are static CMOS levels (vss or vdd)."), "",
-              list_table(["Port", "Direction", "Function"], PORTS, [14, 10, 76]), ""]
 
-    # conditions
-    lines += heading("3 Operating conditions")
-    lines += [paragraph("Every row of section 6 is judged at the three corners below. Temperature "
-                        "is in degrees C and the supply in V."), "",
-              rst_table(["Corner", "Process", "vdd", "Temp", "res", "cap"],
-                        [[name, corner["process"], f"{corner['vdd']:.1f}", f"{corner['temp']}",
-                          corner.get("res", "typical"), corner.get("cap", "typical")]
-                         for name, corner in conditions.items()]), "",
-              "The conditions of use are given below.", "",
-              rst_table(["Condition", "Value"],
-                        [["Supply", "1.7 V to 1.9 V"],
-                         ["Temperature", "-20 C to 85 C"],
-                         ["Clock", "200 MHz"],
-                         ["Source resistance", "200 ohm"],
-                         ["Load", "200 fF"]]), ""]
+def ports_section():
+    return heading("2 Ports") + [
+        paragraph("The ports of the top-level cell, arita, are listed below in netlist order. "
+                  "The code inputs are static CMOS levels (vss or vdd)."), "",
+        list_table(["Port", "Direction", "Function"], PORTS, [14, 10, 76]), ""]
 
-    # trim
-    lines += heading("4 Trim")
+
+def conditions_section(context):
+    conditions = {corner["name"]: corner for corner in context["amplifier"].config["corners"]}
+    return heading("3 Operating conditions") + [
+        paragraph("Every row of section 6 is judged at the three corners below. Temperature "
+                  "is in degrees C and the supply in V."), "",
+        rst_table(["Corner", "Process", "vdd", "Temp", "res", "cap"],
+                  [[name, corner["process"], f"{corner['vdd']:.1f}", f"{corner['temp']}",
+                    corner.get("res", "typical"), corner.get("cap", "typical")]
+                   for name, corner in conditions.items()]), "",
+        "The conditions of use are given below.", "",
+        rst_table(["Condition", "Value"],
+                  [["Supply", "1.7 V to 1.9 V"],
+                   ["Temperature", "-20 C to 85 C"],
+                   ["Clock", "200 MHz"],
+                   ["Source resistance", "200 ohm"],
+                   ["Load", "200 fF"]]), ""]
+
+
+def trim_section(context):
+    amplifier, codes, crossings = context["amplifier"], context["codes"], context["crossings"]
+    trim_netlist = amplifier.netlist("centre_mhz")
+    crossings_netlist = "/".join(sorted({entry["netlist"] for entry in crossings["crossings"].values()}))
+    lines = heading("4 Trim")
     lines += ["The three codes and their ranges are given below.", "",
               rst_table(["Code", "Bits", "Range", "Nominal", "Sets"], CODE_RANGES), "",
               paragraph("The host trims at power-up from swept responses, in three steps. The centre "
@@ -762,22 +809,27 @@ def render(context):
                  for corner, entry in codes.items()]
     trim_rows += [[name, "crossing"] + [code_cell(entry["codes"][key]) for key in CODE_NAMES] + [entry["centre"]]
                   for name, entry in crossings["crossings"].items()]
-    lines += [rst_table(["Corner or crossing", "Run", "gm", "ca", "cb", "Centre"], trim_rows), ""]
+    return lines + [rst_table(["Corner or crossing", "Run", "gm", "ca", "cb", "Centre"], trim_rows), ""]
 
-    # re-trim
+
+def retrim_section(context):
+    retrim = context["retrim"]
     largest = retrim["largest"]
     largest_text = "not measured" if isinstance(largest, str) else f"{largest:.2f}%"
-    lines += heading("5 Re-trim")
-    lines += [paragraph("The trim search ran at -20 C, 27 C and 85 C and its codes were held over "
-                        "the range. The largest move of the held centre from its trimmed value is "
-                        f"listed below for each trim (make retrim, {retrim['dates']}, "
-                        f"{retrim['netlist']})."), "",
-              rst_table(["Setup", "Trim (C)", "Codes (gm, ca, cb)", "Excursion (%)",
-                         "Leaves +-2% after (K)"], retrim["trims"]), "",
-              paragraph(f"The largest excursion is {largest_text}. {retrim['statement']}"), ""]
+    return heading("5 Re-trim") + [
+        paragraph("The trim search ran at -20 C, 27 C and 85 C and its codes were held over "
+                  "the range. The largest move of the held centre from its trimmed value is "
+                  f"listed below for each trim (make retrim, {retrim['dates']}, "
+                  f"{retrim['netlist']})."), "",
+        rst_table(["Setup", "Trim (C)", "Codes (gm, ca, cb)", "Excursion (%)",
+                   "Leaves +-2% after (K)"], retrim["trims"]), "",
+        paragraph(f"The largest excursion is {largest_text}. {retrim['statement']}"), ""]
 
-    # specification
-    lines += heading("6 Specification")
+
+def spec_section(context):
+    amplifier, tank, rows = context["amplifier"], context["tank"], context["rows"]
+    corners = amplifier.corners
+    lines = heading("6 Specification")
     lines += [paragraph(
         f"Every row of the specification is listed below with its limit, its figure at each "
         f"corner, the corner nearest or furthest past its limit, and its status. Figures are from "
@@ -797,60 +849,132 @@ def render(context):
         lines += [paragraph("The open items that name a row are listed below as they stand in the "
                             "sign-off's list of open items."), "",
                   list_table(["Row", "Open item", "Reason"], reasons, [18, 18, 64]), ""]
+    return lines
 
-    # model
-    lines += heading("7 Model")
+
+def fit_table(models):
+    rows = []
+    for corner, record in models.items():
+        for tank_name, words in (("tank1", "tank 1"), ("tank2", "tank 2")):
+            fit = record["fits"][tank_name]
+            rows.append([corner, words] + [number(fit[key]) for key, _ in FIT_KEYS])
+    return rst_table(["Corner", "Tank"] + [heading_text for _, heading_text in FIT_KEYS], rows)
+
+
+def model_figure_table(models):
+    rows = []
+    for key, words, unit in MODEL_FIGURES:
+        cells = []
+        for record in models.values():
+            cells += [number(record["figures"]["model"][key]), number(record["figures"]["transistor"][key])]
+        rows.append([f"{words} ({unit})"] + cells)
+    rows.append(["Gain error (dB)"] + sum([[number(record["gain_err_db"]), ""] for record in models.values()], []))
+    rows.append(["Worst centre error after trim, 200 mismatch samples (%)"]
+                + sum([[number(record["mc_worst_err_pct"]) if record["mc_worst_err_pct"] is not None
+                        else "", ""] for record in models.values()], []))
+    return rst_table(["Figure"] + [f"{corner} {side}" for corner in models for side in ("model", "transistors")],
+                     rows)
+
+
+def noise_table(models):
+    parts = list(dict.fromkeys(entry["part"] for record in models.values() for entry in record["noise"]))
+    rows = []
+    for part in parts:
+        cells = []
+        for record in models.values():
+            found = [entry["nv"] for entry in record["noise"] if entry["part"] == part]
+            cells.append(number(found[0]) if found else "")
+        rows.append([part] + cells)
+    return rst_table(["Part"] + list(models), rows)
+
+
+def model_section(context):
+    amplifier, models, codes = context["amplifier"], context["models"], context["codes"]
+    model_date, model_netlist = run_words(amplifier, models)
+    lines = heading("7 Model")
     lines += [paragraph(
         f"The model fits each tank to an inductance L with series loss Rs, a parallel resistance "
         f"Rp and a capacitance Cp, and predicts the amplifier's response, noise and trim from "
         f"them. Its records are from the model bench of {amplifier.command} at each corner "
         f"({model_date}), and its transistor figures are from the {model_netlist} netlist. The "
-        "fits are listed below."), ""]
-    fit_rows = []
-    for corner, record in models.items():
-        for tank_name, words in (("tank1", "tank 1"), ("tank2", "tank 2")):
-            fit = record["fits"][tank_name]
-            fit_rows.append([corner, words] + [number(fit[key]) for key, _ in FIT_KEYS])
-    lines += [rst_table(["Corner", "Tank"] + [heading_text for _, heading_text in FIT_KEYS], fit_rows), ""]
+        "fits are listed below."), "", fit_table(models), ""]
     lines += [paragraph("The codes in the model's records are compared below with those of the "
                         "sign-off's trim bench."), "",
               rst_table(["Corner", "Model trim", "Sign-off trim", "Nominal"],
                         [[corner, codes_text(record["codes"]), codes_text(codes[corner]["codes"]),
                           codes_text(record["nominal_codes"])] for corner, record in models.items()]), "",
               paragraph("The model's predictions are given below beside the transistor figures of "
-                        "the same record."), ""]
-    figure_rows = []
-    for key, words, unit in MODEL_FIGURES:
-        cells = []
-        for record in models.values():
-            cells += [number(record["figures"]["model"][key]), number(record["figures"]["transistor"][key])]
-        figure_rows.append([f"{words} ({unit})"] + cells)
-    figure_rows.append(["Gain error (dB)"] + sum([[number(record["gain_err_db"]), ""] for record in models.values()], []))
-    figure_rows.append(["Worst centre error after trim, 200 mismatch samples (%)"]
-                       + sum([[number(record["mc_worst_err_pct"]) if record["mc_worst_err_pct"] is not None
-                               else "", ""] for record in models.values()], []))
-    lines += [rst_table(["Figure"] + [f"{corner} {side}" for corner in models for side in ("model", "transistors")],
-                        figure_rows), ""]
+                        "the same record."), "", model_figure_table(models), ""]
     lines += [paragraph("The model's budget of the centre error, by source, is given below in % of "
-                        "200 MHz."), ""]
-    lines += [rst_table(["Corner", "Source", "Untrimmed (%)", "Trimmed (%)"],
+                        "200 MHz."), "",
+              rst_table(["Corner", "Source", "Untrimmed (%)", "Trimmed (%)"],
                         [[corner, entry["source"], f"{entry['untrimmed_pct']:+.2f}", f"{entry['trimmed_pct']:+.2f}"]
                          for corner, record in models.items() for entry in record["budget"]]), ""]
-    parts = list(dict.fromkeys(entry["part"] for record in models.values() for entry in record["noise"]))
-    noise_rows = []
-    for part in parts:
-        cells = []
-        for record in models.values():
-            found = [entry["nv"] for entry in record["noise"] if entry["part"] == part]
-            cells.append(number(found[0]) if found else "")
-        noise_rows.append([part] + cells)
     lines += ["The model's input noise at 200 MHz is split by part below, in nV/rtHz.", "",
-              rst_table(["Part"] + list(models), noise_rows), ""]
+              noise_table(models), ""]
+    return lines
 
-    # plots
+
+def cell_run(context, cell):
+    return context["tank"] if cell == "arita_tank" else context["blocks"][cell]
+
+
+def layout_rows(context):
+    """Area and wiring of each cell from its own configuration's run, and the amplifier's sum."""
+    rows, total, complete = [], 0.0, True
+    for cell, count in CELLS.items():
+        run = cell_run(context, cell)
+        if cell not in run.drawn:
+            rows.append([cell, str(count), "not drawn", "not drawn"])
+            complete = False
+            continue
+        area = run.figure(f"{cell}.area_um2")
+        wiring = run.figure(f"{cell}.wiring_fF")
+        total += count * area
+        rows.append([cell, str(count), f"{area:.0f}", f"{wiring:.1f}"])
+    rows.append(["arita, sum of the instances", "", f"{total:.0f}" if complete else "incomplete", ""])
+    return rows
+
+
+def layout_section(context):
+    corners = context["amplifier"].corners
+    lines = heading("8 Layout")
+    lines += [paragraph(
+        "Each leaf cell is drawn by its own Magic script from the kit's device generators and "
+        "signed off by its own configuration (DRC in Magic and KLayout, LVS in netgen and a "
+        "capacitance-only extraction). The area of each cell is its drawn bounding box and its "
+        "wiring is the extracted capacitance of its nets. The top level only joins the cells, so "
+        "the amplifier's area is given as the sum of its cell instances, without the wiring "
+        "between them. The figures are listed below with the run that gave each."), "",
+              list_table(["Cell", "Instances", "Area (um2)", "Wiring (fF)"], layout_rows(context),
+                         [40, 20, 20, 20]), ""]
+    runs = [cell_run(context, cell) for cell in CELLS]
+    lines += ["The runs are listed below.", "",
+              rst_table(["Cell", "Run", "Date", "Verdict"],
+                        [[cell, run.command, run.date, run.report["verdict"]]
+                         for cell, run in zip(CELLS, runs)]), ""]
+    block_rows = context["block_rows"]
+    if block_rows:
+        lines += [paragraph("Each block's own row is judged on that block alone by a short block "
+                            "bench at the three corners, on its extraction where the block is drawn. "
+                            "The rows are the project's own, with limits from the blocks' budgets."), "",
+                  list_table(["Cell", "Row", "Figure", "Limit"] + corners + ["Status", "Netlist"],
+                             [[row["config"], row["name"],
+                               f"{row['about']} ({row['unit']})" if row["unit"] else row["about"],
+                               row["limit"]] + [row["cells"][corner] for corner in corners]
+                              + [row["status"], row["netlist"]] for row in block_rows],
+                             [12, 10, 26, 8, 8, 8, 8, 8, 12]), ""]
+    return lines
+
+
+def figures_section(context):
+    amplifier, tank, crossings = context["amplifier"], context["tank"], context["crossings"]
+    model_date, model_netlist = run_words(amplifier, context["models"])
+    trim_netlist = amplifier.netlist("centre_mhz")
+    crossings_netlist = "/".join(sorted({entry["netlist"] for entry in crossings["crossings"].values()}))
     p1db_netlist = amplifier.netlist("output_p1db_mv")
     tank_netlist = tank.netlist("tank_inductor_re_ohm")
-    lines += heading("8 Figures")
+    lines = heading("9 Figures")
     lines += [figure(PLOTS["response"],
                      f"Figure 1. Response at each corner as the model bench recorded it: model "
                      f"(dashed) and transistors, {model_netlist} (solid). From {amplifier.command}, "
@@ -867,22 +991,44 @@ def render(context):
               figure(PLOTS["trim_codes"],
                      f"Figure 4. Trim codes at the three corners, {trim_netlist} ({amplifier.command}, "
                      f"trim bench, {amplifier.date}), and at the {len(crossings['crossings'])} crossings "
-                     f"right of the rule, {crossings_netlist} (make crossings, {crossings['dates']})."), "",
-              figure(LAYOUT_VIEW,
-                     f"Figure 5. Layout view of the drawn tank, arita_tank, the cell that is extracted "
-                     f"for every run above ({TANK_GDS}, as read by {tank.command}). View drawn by make "
-                     f"layout, dated {context['layout_date']}.", width="70%"), ""]
+                     f"right of the rule, {crossings_netlist} (make crossings, {crossings['dates']})."), ""]
+    for number_, (cell, view) in enumerate(context["layout_views"].items(), 5):
+        run = cell_run(context, cell)
+        lines += [figure(LAYOUT_VIEW.format(cell=cell),
+                         f"Figure {number_}. Layout view of {cell}, the cell that is extracted for every "
+                         f"run above ({CELL_GDS.format(cell=cell)}, as read by {run.command}). View "
+                         f"drawn by make layout, dated {view['date']}.", width="70%"), ""]
+    return lines
 
-    # runs
-    lines += heading("9 Runs")
-    lines += ["The runs behind this datasheet are listed below with what was read of each.", "",
-              rst_table(["Run", "Date", "Read", "Verdict"],
-                        [[amplifier.command, amplifier.date, shown(amplifier.folder), amplifier.report["verdict"]],
-                         [tank.command, tank.date, shown(tank.folder), tank.report["verdict"]],
-                         [f"model bench of {amplifier.command}", model_date,
-                          shown(context["model_folder"]), ""],
-                         ["make crossings", crossings["dates"], shown(context["crossings_path"]), ""],
-                         ["make retrim", retrim["dates"], shown(context["retrim_path"]), ""]]), ""]
+
+def runs_section(context):
+    amplifier, tank = context["amplifier"], context["tank"]
+    crossings, retrim = context["crossings"], context["retrim"]
+    model_date, _ = run_words(amplifier, context["models"])
+    rows = [[amplifier.command, amplifier.date, shown(amplifier.folder), amplifier.report["verdict"]],
+            [tank.command, tank.date, shown(tank.folder), tank.report["verdict"]]]
+    rows += [[run.command, run.date, shown(run.folder), run.report["verdict"]]
+             for run in context["blocks"].values()]
+    rows += [[f"model bench of {amplifier.command}", model_date, shown(context["model_folder"]), ""],
+             ["make crossings", crossings["dates"], shown(context["crossings_path"]), ""],
+             ["make retrim", retrim["dates"], shown(context["retrim_path"]), ""]]
+    return heading("10 Runs") + [
+        "The runs behind this datasheet are listed below with what was read of each.", "",
+        rst_table(["Run", "Date", "Read", "Verdict"], rows), ""]
+
+
+def render(context):
+    lines = header_lines(context)
+    lines += description_section(context)
+    lines += ports_section()
+    lines += conditions_section(context)
+    lines += trim_section(context)
+    lines += retrim_section(context)
+    lines += spec_section(context)
+    lines += model_section(context)
+    lines += layout_section(context)
+    lines += figures_section(context)
+    lines += runs_section(context)
     return "\n".join(lines)
 
 
@@ -890,29 +1036,49 @@ def render(context):
 # Command line
 # ------------------------------------------------------------------------------
 
+def read_blocks(folder):
+    """Each drawn block's own sign-off run, by cell."""
+    return {cell: SignoffRun(Path(folder) / cell, BLOCK_CONFIG.format(cell=cell))
+            for cell in CELLS if cell != "arita_tank"}
+
+
+def copy_layout_views(runs, views_folder, figures_folder):
+    """The layout view of each drawn cell, copied beside the plots; a drawn cell needs one."""
+    views = {}
+    for cell in CELLS:
+        if cell not in runs[cell].drawn:
+            continue
+        view = Path(views_folder) / LAYOUT_VIEW.format(cell=cell)
+        if not view.exists():
+            raise DatasheetError(f"missing layout view {view}")
+        beside = Path(figures_folder) / view.name
+        if not beside.exists() or not beside.samefile(view):
+            shutil.copyfile(view, beside)
+        views[cell] = {"date": layout_date(view)}
+    return views
+
+
 def build(amplifier_folder, tank_folder, model_folder, crossings_path, retrim_path, out, figures_folder,
-          layout_view=ROOT / "doc" / LAYOUT_VIEW, pending_path=ROOT / PENDING):
+          blocks_folder=ROOT / "build" / "signoff", views_folder=ROOT / "doc", pending_path=ROOT / PENDING):
     amplifier = SignoffRun(amplifier_folder, AMPLIFIER_CONFIG)
     tank = SignoffRun(tank_folder, TANK_CONFIG)
+    blocks = read_blocks(blocks_folder)
     pending = read_pending(pending_path)
-    models = read_models(model_folder or Path(amplifier_folder) / "spec" / "model", amplifier.corners)
+    model_folder = model_folder or Path(amplifier_folder) / "spec" / "model"
+    models = read_models(model_folder, amplifier.corners)
     crossings = read_crossings(crossings_path)
     retrim = read_retrim(retrim_path)
     codes = signoff_codes(amplifier)
     rows = spec_rows([amplifier, tank], pending)
-    layout = Path(layout_view)
-    if not layout.exists():
-        raise DatasheetError(f"missing layout view {layout}")
+    block_rows = spec_rows(list(blocks.values()), pending)
     Path(figures_folder).mkdir(parents=True, exist_ok=True)
-    beside = Path(figures_folder) / LAYOUT_VIEW
-    if not beside.exists() or not beside.samefile(layout):
-        shutil.copyfile(layout, beside)
+    views = copy_layout_views({**blocks, "arita_tank": tank}, views_folder, figures_folder)
     p1db_v = draw_plots(figures_folder, models, amplifier, tank, codes, crossings)
-    text = render({"amplifier": amplifier, "tank": tank, "models": models, "rows": rows, "codes": codes,
-                   "model_folder": model_folder or Path(amplifier_folder) / "spec" / "model",
-                   "crossings_path": crossings_path, "retrim_path": retrim_path,
-                   "crossings": crossings, "retrim": retrim, "p1db_v": p1db_v,
-                   "layout_date": layout_date(layout)})
+    text = render({"amplifier": amplifier, "tank": tank, "blocks": blocks, "models": models, "rows": rows,
+                   "block_rows": block_rows, "codes": codes, "model_folder": model_folder,
+                   "blocks_folder": blocks_folder, "crossings_path": crossings_path,
+                   "retrim_path": retrim_path, "crossings": crossings, "retrim": retrim,
+                   "p1db_v": p1db_v, "layout_views": views})
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     return text
@@ -923,17 +1089,19 @@ def main(argv=None):
     parser.add_argument("--amplifier", default="build/signoff/arita", help="sign-off folder of signoff/arita.toml")
     parser.add_argument("--tank", default="build/signoff/arita_tank",
                         help="sign-off folder of signoff/arita_tank.toml")
+    parser.add_argument("--blocks", default="build/signoff",
+                        help="folder holding each block configuration's sign-off folder")
     parser.add_argument("--model", help="folder of the model bench's corner folders "
                                         "(default: the amplifier's spec/model)")
     parser.add_argument("--crossings", default="doc/crossings.rst")
     parser.add_argument("--retrim", default="doc/retrim.rst")
     parser.add_argument("--out", default="doc/datasheet.rst")
     parser.add_argument("--figures", help="folder of the plots (default: beside --out)")
-    parser.add_argument("--layout", default=f"doc/{LAYOUT_VIEW}", help="layout view, copied beside the plots")
+    parser.add_argument("--views", default="doc", help="folder of the layout views, copied beside the plots")
     args = parser.parse_args(argv)
     try:
         build(args.amplifier, args.tank, args.model, args.crossings, args.retrim, args.out,
-              args.figures or Path(args.out).parent, args.layout)
+              args.figures or Path(args.out).parent, args.blocks, args.views)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -34,6 +34,11 @@ TANK_CURRENT_TT_UA = 352.64
 PARASITICS_TT_PCT = -7.78
 
 SENSITIVITY_CODES = (3, 4, 5)
+
+CELLS = ("arita_bias", "arita_gm_in", "arita_tank_bias", "arita_tank", "arita_loads",
+         "arita_gm_mid", "arita_buffer")
+SCHEMATIC_SUFFIX = "_schematic"
+EXTRACTED_CELL = re.compile(r"^\*\s*(\w+), extracted by Magic", re.MULTILINE)
 SOURCES = ("vs1", "vs2", "vs3")
 PROBES = ("ip1", "ip2")
 
@@ -46,14 +51,16 @@ class BenchError(RuntimeError):
 # Block deck: the amplifier cut open at t1 and t2
 # ------------------------------------------------------------------------------
 
-def block_deck(setting, title, body, header=None, tank="arita_tank", extra="", loaded=False):
+def block_deck(setting, title, body, header=None, schematic=(), extra="", loaded=False):
     """One bias feeds every block, as in the amplifier, but each stage has its
     own source so that tank, driver, next input and buffer are measured apart.
-    A loaded deck hangs the Q resistors on the tanks instead."""
+    A loaded deck hangs the Q resistors on the tanks instead. Cells named in
+    schematic are taken from their renamed schematic copies."""
+    cell = {name: name + SCHEMATIC_SUFFIX if name in schematic else name for name in CELLS}
     if loaded:
-        loads = "xloads t1 t2 0 arita_loads"
+        loads = f"xloads t1 t2 0 {cell['arita_loads']}"
     else:
-        loads = "vl1 l1 0 dc 0.9 ac 1\nvl2 l2 0 dc 0.9 ac 1\nxloads l1 l2 0 arita_loads"
+        loads = f"vl1 l1 0 dc 0.9 ac 1\nvl2 l2 0 dc 0.9 ac 1\nxloads l1 l2 0 {cell['arita_loads']}"
     return f"""* ARITA model blocks, {title}
 .include {header or setting.header}
 .include {setting.netlist}
@@ -65,31 +72,31 @@ def block_deck(setting, title, body, header=None, tank="arita_tank", extra="", l
 * stepping.
 
 vdd vdd 0 dc {setting.vdd}
-xbias vdd 0 gm2 gm1 gm0 vcm ib_in ib_mid ib_buf ibn1 ibp1 ica1 icb1 ibn2 ibp2 ica2 icb2 arita_bias
+xbias vdd 0 gm2 gm1 gm0 vcm ib_in ib_mid ib_buf ibn1 ibp1 ica1 icb1 ibn2 ibp2 ica2 icb2 {cell['arita_bias']}
 
 * stage 1, from the source as in the amplifier
 vs1 s1 0 dc 0 ac 1
 rs1 s1 in1 200 noisy=0
 cw1 in1 0 10f
-xgmin in1 d1 ib_in vdd 0 arita_gm_in
+xgmin in1 d1 ib_in vdd 0 {cell['arita_gm_in']}
 va1 d1 t1 dc 0
 ip1 0 t1 dc 0 ac 0
-xtb1 vcm ibn1 ibp1 ica1 icb1 vref1 vdd 0 arita_tank_bias
+xtb1 vcm ibn1 ibp1 ica1 icb1 vref1 vdd 0 {cell['arita_tank_bias']}
 vq1 vdd vdd1 dc 0
-xtank1 t1 vref1 ibn1 ibp1 ica1 icb1 ca3 ca2 ca1 ca0 vdd1 0 {tank}
+xtank1 t1 vref1 ibn1 ibp1 ica1 icb1 ca3 ca2 ca1 ca0 vdd1 0 {cell['arita_tank']}
 
 * stage 2, driven at its own input
 vs2 in2 0 dc 0 ac 1
-xgmmid in2 d2 ib_mid vdd 0 arita_gm_mid
+xgmmid in2 d2 ib_mid vdd 0 {cell['arita_gm_mid']}
 va2 d2 t2 dc 0
 ip2 0 t2 dc 0 ac 0
-xtb2 vcm ibn2 ibp2 ica2 icb2 vref2 vdd 0 arita_tank_bias
+xtb2 vcm ibn2 ibp2 ica2 icb2 vref2 vdd 0 {cell['arita_tank_bias']}
 vq2 vdd vdd2 dc 0
-xtank2 t2 vref2 ibn2 ibp2 ica2 icb2 ca3 ca2 ca1 ca0 vdd2 0 {tank}
+xtank2 t2 vref2 ibn2 ibp2 ica2 icb2 ca3 ca2 ca1 ca0 vdd2 0 {cell['arita_tank']}
 
 * buffer into the amplifier's load
 vs3 in3 0 dc 0 ac 1
-xbuf in3 out ib_buf vdd 0 arita_buffer
+xbuf in3 out ib_buf vdd 0 {cell['arita_buffer']}
 cload out 0 200f
 cw_out out 0 10f
 
@@ -343,25 +350,32 @@ def mismatch_header(text, seed):
     return re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.MULTILINE)
 
 
-def schematic_tank(netlist_text):
-    """The schematic tank renamed beside an extracted one, or None if the netlist is schematic."""
-    if "extracted by Magic" not in netlist_text:
-        return None
-    source = (ROOT / "cells" / "arita_tank.spice").read_text()
-    renamed, count = re.subn(r"^(\.subckt|\.ends)\s+arita_tank\b", r"\1 arita_tank_schematic",
-                             source, flags=re.MULTILINE | re.IGNORECASE)
-    if count != 2:
-        raise BenchError("cells/arita_tank.spice does not hold one arita_tank subcircuit")
-    return renamed
+def extracted_cells(netlist_text):
+    """Cells of the amplifier that the netlist holds as Magic extractions."""
+    found = set(EXTRACTED_CELL.findall(netlist_text))
+    return tuple(cell for cell in CELLS if cell in found)
+
+
+def schematic_copies(cells):
+    """Each cell's schematic renamed, to sit beside its extraction in one deck."""
+    copies = []
+    for cell in cells:
+        source = (ROOT / "cells" / f"{cell}.spice").read_text()
+        renamed, count = re.subn(rf"^(\.subckt|\.ends)\s+{cell}\b", rf"\1 {cell}{SCHEMATIC_SUFFIX}",
+                                 source, flags=re.MULTILINE | re.IGNORECASE)
+        if count != 2:
+            raise BenchError(f"cells/{cell}.spice does not hold one {cell} subcircuit")
+        copies.append(renamed)
+    return "\n".join(copies)
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def nominal_run(setting, name, amplifier, parts, header=None, tank="arita_tank", extra=""):
+def nominal_run(setting, name, amplifier, parts, header=None, schematic=(), extra=""):
     """Loaded tank resonances at the nominal codes from one block run."""
-    deck = block_deck(setting, name, nominal_body(setting.vdd, name), header, tank, extra)
+    deck = block_deck(setting, name, nominal_body(setting.vdd, name), header, schematic, extra)
     run_deck(deck, setting.workdir, name, expect=["iref_ua"])
     freq, record = read_complex(setting.workdir / f"{name}.txt", 4)
     return loaded_resonances(freq, record, amplifier, parts)
@@ -466,25 +480,20 @@ def log_ratio_pct(ratio):
     return 100.0 * float(np.mean(np.log(ratio)))
 
 
-def run(setting, temp):
-    workdir = setting.workdir
-    nominal = dict(search.NOMINAL)
-    header_text = Path(setting.header).read_text()
-    netlist_text = Path(setting.netlist).read_text()
-
-    # block fits
+def fit_step(setting, temp, netlist):
+    """Block runs over every code, and the stages fitted from them."""
+    nominal = search.NOMINAL
     names = [f"tank{k}_ua_gm{gm}" for k in (1, 2) for gm in SENSITIVITY_CODES]
-    figures = run_deck(block_deck(setting, "fits", fit_body(setting.vdd)), workdir, "blocks_fit",
+    figures = run_deck(block_deck(setting, "fits", fit_body(setting.vdd)), setting.workdir, "blocks_fit",
                        expect=["iref_ua"] + names)
     currents = [{gm: figure(figures, f"tank{k}_ua_gm{gm}") for gm in SENSITIVITY_CODES} for k in (1, 2)]
-    amplifier, parts, residual = build_stages(workdir, temp)
-    freq_fit, record = read_complex(workdir / f"gm{nominal['gm']}.txt", 4)
-    resonances = loaded_resonances(freq_fit, record, amplifier, parts)
-
-    netlist = "extracted" if "extracted by Magic" in netlist_text else "schematic"
+    amplifier, parts, residual = build_stages(setting.workdir, temp)
+    freq, record = read_complex(setting.workdir / f"gm{nominal['gm']}.txt", 4)
+    resonances = loaded_resonances(freq, record, amplifier, parts)
     fits = {f"tank{k + 1}": stage.tanks[nominal["gm"]].as_dict()
             for k, stage in enumerate((amplifier.stage1, amplifier.stage2))}
-    print_table(f"Tank fits at gm code {nominal['gm']}, bank code {nominal['ca']} ({netlist} tank, driver attached)",
+
+    print_table(f"Tank fits at gm code {nominal['gm']}, bank code {nominal['ca']} ({netlist}, driver attached)",
                 ["tank", "L (nH)", "Rs (ohm)", "Rp (kohm)", "Cp (fF)", "f0 (MHz)", "loaded f0 (MHz)", "current (uA)"],
                 [[name, f"{fit['l_nh']:.1f}", f"{fit['rs_ohm']:.2f}", f"{fit['rp_kohm']:.2f}",
                   f"{fit['cp_ff']:.1f}", f"{fit['f0_mhz']:.2f}", f"{resonances[k] / 1e6:.2f}",
@@ -493,78 +502,108 @@ def run(setting, temp):
     print(f"iref_ua = {figures['iref_ua']:.4f}")
     print(f"tank1_current_ua = {currents[0][nominal['gm']]:.3f}")
     print(f"tank2_current_ua = {currents[1][nominal['gm']]:.3f}")
+    return dict(amplifier=amplifier, parts=parts, currents=currents, resonances=resonances, fits=fits)
 
-    load_check(setting, amplifier, parts)
 
-    # trim on the model
+def model_trim_step(amplifier):
     codes, _, _ = model.trim(amplifier)
-    print(f"model_gm_code = {codes['gm']}")
-    print(f"model_ca_code = {codes['ca']}")
-    print(f"model_cb_code = {codes['cb']}")
+    for name in ("gm", "ca", "cb"):
+        print(f"model_{name}_code = {codes[name]}")
+    return codes
 
-    # transistors at the model's codes
+
+def transistor_step(setting, amplifier, codes):
+    """The whole amplifier on transistors at the model's codes, against the model."""
+    nominal = search.NOMINAL
     amp, sim_noise = amplifier_run(setting, codes)
     freq, sim_trimmed_db = amp["trimmed"]
-    sim = measure.passband(freq, sim_trimmed_db)
-    sim_nominal = measure.passband(*amp["nominal"])
     model_db = 20 * np.log10(np.abs(amplifier.response(freq, codes)))
-    predicted = measure.passband(freq, model_db)
-    model_nominal = measure.passband(freq, 20 * np.log10(np.abs(amplifier.response(freq, nominal))))
+    return dict(freq=freq, sim_db=sim_trimmed_db, model_db=model_db, sim_noise=sim_noise,
+                sim=measure.passband(freq, sim_trimmed_db),
+                sim_nominal=measure.passband(*amp["nominal"]),
+                predicted=measure.passband(freq, model_db),
+                model_nominal=measure.passband(freq, 20 * np.log10(np.abs(amplifier.response(freq, nominal)))))
 
-    # noise
-    noise_deck = block_deck(setting, "noise", noise_body(codes, setting.vdd))
-    run_deck(noise_deck, workdir, "blocks_noise", expect=["iref_ua"])
-    groups = noise_groups((workdir / "blocks_noise.log").read_text())
-    model_noise, noise_parts, noise_sources = noise_model(amplifier, parts, codes, groups)
 
-    # budget: parasitics, capacitor and gm spread
-    schematic = schematic_tank(netlist_text)
-    if schematic is None:
-        parasitics = 0.0
-    else:
-        (workdir / "tank_schematic.spice").write_text(schematic)
-        unextracted = nominal_run(setting, "schematic_tank", amplifier, parts,
-                                     tank="arita_tank_schematic",
-                                     extra=f".include {workdir / 'tank_schematic.spice'}")
-        parasitics = log_ratio_pct(resonances / unextracted)
+def noise_step(setting, amplifier, parts, codes):
+    run_deck(block_deck(setting, "noise", noise_body(codes, setting.vdd)), setting.workdir, "blocks_noise",
+             expect=["iref_ua"])
+    groups = noise_groups((setting.workdir / "blocks_noise.log").read_text())
+    return noise_model(amplifier, parts, codes, groups)
+
+
+def parasitics_step(setting, fitted, drawn):
+    """Shift of the loaded resonances by extraction, the tank alone and every drawn cell.
+
+    Each drawn cell's schematic is renamed and included beside its extraction,
+    so one block run per row swaps cells without a second netlist.
+    """
+    if not drawn:
+        print("Every cell is schematic, so the extraction shift is 0.")
+        return 0.0
+    path = setting.workdir / "cells_schematic.spice"
+    path.write_text(schematic_copies(drawn))
+    extra = f".include {path}"
+    amplifier, parts, resonances = fitted["amplifier"], fitted["parts"], fitted["resonances"]
+    schematic = nominal_run(setting, "cells_schematic", amplifier, parts, schematic=drawn, extra=extra)
+    rows = [("every cell schematic", schematic)]
+    if "arita_tank" in drawn and len(drawn) > 1:
+        others = tuple(cell for cell in drawn if cell != "arita_tank")
+        rows.append(("tank drawn", nominal_run(setting, "tank_drawn", amplifier, parts, schematic=others,
+                                                extra=extra)))
+    rows.append((f"{len(drawn)} cells drawn", resonances))
+    print_table(f"Loaded resonances at the nominal codes, drawn cells {', '.join(drawn)}",
+                ["netlist", "tank 1 (MHz)", "tank 2 (MHz)", "tank 1 shift (%)", "tank 2 shift (%)"],
+                [[name, f"{f[0] / 1e6:.2f}", f"{f[1] / 1e6:.2f}",
+                  f"{100 * math.log(f[0] / schematic[0]):+.2f}", f"{100 * math.log(f[1] / schematic[1]):+.2f}"]
+                 for name, f in rows])
+    parasitics = log_ratio_pct(resonances / schematic)
+    print(f"parasitics_pct = {parasitics:.3f}")
+    return parasitics
+
+
+def spread_step(setting, fitted, header_text):
+    """Centre shift of the corner's capacitors and of its tank current."""
+    amplifier, parts, currents = fitted["amplifier"], fitted["parts"], fitted["currents"]
     cap_header = nominal_cap_header(header_text)
     if cap_header is None:
         cap_spread = 0.0
     else:
-        (workdir / "header_cap_nominal.spice").write_text(cap_header)
+        (setting.workdir / "header_cap_nominal.spice").write_text(cap_header)
         cap_nominal = nominal_run(setting, "cap_nominal", amplifier, parts,
-                                     header=workdir / "header_cap_nominal.spice")
-        cap_spread = log_ratio_pct(resonances / cap_nominal)
+                                  header=setting.workdir / "header_cap_nominal.spice")
+        cap_spread = log_ratio_pct(fitted["resonances"] / cap_nominal)
+    nominal = search.NOMINAL["gm"]
     sensitivity = current_sensitivity(amplifier, currents)
-    current_now = 0.5 * (currents[0][nominal["gm"]] + currents[1][nominal["gm"]])
+    current_now = 0.5 * (currents[0][nominal] + currents[1][nominal])
     gm_spread = 100.0 * sensitivity * math.log(current_now / TANK_CURRENT_TT_UA)
+    return cap_spread, gm_spread, sensitivity
 
-    # mismatch: block samples, then a population trimmed on the model
+
+def mismatch_step(setting, fitted, header_text):
+    """Centre sigma from fixed-seed block samples, and a population trimmed on the model."""
     shifts = []
     for sample in range(1, MISMATCH_BLOCK_SAMPLES + 1):
-        path = workdir / f"header_mismatch_{sample}.spice"
+        path = setting.workdir / f"header_mismatch_{sample}.spice"
         path.write_text(mismatch_header(header_text, sample))
-        sampled = nominal_run(setting, f"mismatch_{sample}", amplifier, parts, header=path)
-        shifts.append(np.log(sampled / resonances))
-    shifts = np.array(shifts)
-    covariance = np.cov(shifts, rowvar=False)
+        sampled = nominal_run(setting, f"mismatch_{sample}", fitted["amplifier"], fitted["parts"], header=path)
+        shifts.append(np.log(sampled / fitted["resonances"]))
+    covariance = np.cov(np.array(shifts), rowvar=False)
     centre_sigma = 100.0 * math.sqrt(0.25 * np.sum(covariance))
     population = model.mismatch_population(covariance, MISMATCH_POPULATION, MISMATCH_SEED)
-    errors = model.trimmed_errors(amplifier, population)
-    worst = float(np.max(np.abs(errors)))
+    errors = model.trimmed_errors(fitted["amplifier"], population)
+    return centre_sigma, errors
 
-    # figures
-    untrimmed_sim = search.error_pct(sim_nominal["centre"] / 1e6)
-    untrimmed_pred = search.error_pct(model_nominal["centre"] / 1e6)
-    trimmed_sim = search.error_pct(sim["centre"] / 1e6)
-    trimmed_pred = search.error_pct(predicted["centre"] / 1e6)
-    gain_err = abs(predicted["peak_db"] - sim["peak_db"])
+
+def print_figures(check, codes, model_noise):
+    nominal = search.NOMINAL
+    predicted, sim = check["predicted"], check["sim"]
     rows = [
         ("centre (MHz)", predicted["centre"] / 1e6, sim["centre"] / 1e6),
         ("bandwidth (MHz)", predicted["bandwidth"] / 1e6, sim["bandwidth"] / 1e6),
         ("gain (dB)", predicted["peak_db"], sim["peak_db"]),
-        ("noise (nV/rtHz)", model_noise * 1e9, sim_noise * 1e9),
-        ("untrimmed centre (MHz)", model_nominal["centre"] / 1e6, sim_nominal["centre"] / 1e6),
+        ("noise (nV/rtHz)", model_noise * 1e9, check["sim_noise"] * 1e9),
+        ("untrimmed centre (MHz)", check["model_nominal"]["centre"] / 1e6, check["sim_nominal"]["centre"] / 1e6),
     ]
     print_table(f"Model against transistors at gm {codes['gm']}, ca {codes['ca']}, cb {codes['cb']}"
                 f" (untrimmed at gm {nominal['gm']}, ca {nominal['ca']}, cb {nominal['cb']})",
@@ -575,9 +614,13 @@ def run(setting, temp):
     print(f"model_gain_db = {predicted['peak_db']:.4f}")
     print(f"sim_gain_db = {sim['peak_db']:.4f}")
     print(f"model_noise_nv = {model_noise * 1e9:.4f}")
-    print(f"sim_noise_nv = {sim_noise * 1e9:.4f}")
+    print(f"sim_noise_nv = {check['sim_noise'] * 1e9:.4f}")
+    gain_err = abs(predicted["peak_db"] - sim["peak_db"])
     print(f"gain_err_db = {gain_err:.4f}")
+    return gain_err
 
+
+def print_noise(noise_parts, noise_sources):
     def at_node(name):
         density, stage = noise_sources[name]
         if stage == "buffer":
@@ -588,6 +631,14 @@ def run(setting, temp):
                 [[name, at_node(name), f"{value * 1e9:.3f}"] for name, value in
                  sorted(noise_parts.items(), key=lambda item: -item[1])])
 
+
+def budget_step(check, spreads, parasitics, centre_sigma, worst):
+    """Untrimmed and trimmed centre error of the worst die, split by source."""
+    cap_spread, gm_spread, sensitivity = spreads
+    untrimmed_sim = search.error_pct(check["sim_nominal"]["centre"] / 1e6)
+    untrimmed_pred = search.error_pct(check["model_nominal"]["centre"] / 1e6)
+    trimmed_sim = search.error_pct(check["sim"]["centre"] / 1e6)
+    trimmed_pred = search.error_pct(check["predicted"]["centre"] / 1e6)
     sign = 1.0 if untrimmed_sim >= 0 else -1.0
     extra = worst - abs(trimmed_pred)
     untrimmed_rows, untrimmed_total = model.budget([
@@ -609,30 +660,63 @@ def run(setting, temp):
                  for row in budget] + [["total", f"{untrimmed_total:+.2f}", f"{trimmed_total:+.2f}"]])
     print(f"  sensitivity d ln f0 / d ln I {sensitivity:.3f}, mismatch sigma of the centre "
           f"{centre_sigma:.2f} % from {MISMATCH_BLOCK_SAMPLES} block samples")
+    return budget
 
-    print(f"mc_worst_err_pct = {worst:.4f}")
-    print(f"  {MISMATCH_POPULATION} model samples (seed {MISMATCH_SEED}) trimmed on the model: "
-          f"worst centre error {worst:.2f} %, mean {float(np.mean(errors)):+.2f} %")
 
+def write_record(setting, netlist, codes, fitted, check, model_noise, noise_parts, gain_err, worst, budget):
+    predicted, sim = check["predicted"], check["sim"]
     record = {
-        "corner": setting.corner, "netlist": netlist, "codes": codes, "nominal_codes": nominal,
-        "fits": fits,
+        "corner": setting.corner, "netlist": netlist, "codes": codes, "nominal_codes": dict(search.NOMINAL),
+        "fits": fitted["fits"],
         "figures": {
             "model": {"fc_mhz": predicted["centre"] / 1e6, "bw_mhz": predicted["bandwidth"] / 1e6,
                       "gain_db": predicted["peak_db"], "noise_nv": model_noise * 1e9,
-                      "fc_untrimmed_mhz": model_nominal["centre"] / 1e6},
+                      "fc_untrimmed_mhz": check["model_nominal"]["centre"] / 1e6},
             "transistor": {"fc_mhz": sim["centre"] / 1e6, "bw_mhz": sim["bandwidth"] / 1e6,
-                           "gain_db": sim["peak_db"], "noise_nv": sim_noise * 1e9,
-                           "fc_untrimmed_mhz": sim_nominal["centre"] / 1e6}},
+                           "gain_db": sim["peak_db"], "noise_nv": check["sim_noise"] * 1e9,
+                           "fc_untrimmed_mhz": check["sim_nominal"]["centre"] / 1e6}},
         "gain_err_db": gain_err,
         "mc_worst_err_pct": worst,
-        "response": {"freq_hz": freq.tolist(), "model_db": model_db.tolist(),
-                     "transistor_db": sim_trimmed_db.tolist()},
+        "response": {"freq_hz": check["freq"].tolist(), "model_db": check["model_db"].tolist(),
+                     "transistor_db": check["sim_db"].tolist()},
         "budget": budget,
         "noise": [{"part": name, "nv": value * 1e9} for name, value in noise_parts.items()],
-        "noise_model_nv": model_noise * 1e9, "noise_transistor_nv": sim_noise * 1e9,
+        "noise_model_nv": model_noise * 1e9, "noise_transistor_nv": check["sim_noise"] * 1e9,
     }
-    (workdir / "model.json").write_text(json.dumps(record, indent=1))
+    (setting.workdir / "model.json").write_text(json.dumps(record, indent=1))
+
+
+def netlist_words(drawn):
+    if not drawn:
+        return "schematic"
+    if set(drawn) == set(CELLS):
+        return "extracted"
+    return f"extracted {', '.join(drawn)}"
+
+
+def run(setting, temp):
+    header_text = Path(setting.header).read_text()
+    drawn = extracted_cells(Path(setting.netlist).read_text())
+    netlist = netlist_words(drawn)
+
+    fitted = fit_step(setting, temp, netlist)
+    load_check(setting, fitted["amplifier"], fitted["parts"])
+    codes = model_trim_step(fitted["amplifier"])
+    check = transistor_step(setting, fitted["amplifier"], codes)
+    model_noise, noise_parts, noise_sources = noise_step(setting, fitted["amplifier"], fitted["parts"], codes)
+
+    parasitics = parasitics_step(setting, fitted, drawn)
+    spreads = spread_step(setting, fitted, header_text)
+    centre_sigma, errors = mismatch_step(setting, fitted, header_text)
+    worst = float(np.max(np.abs(errors)))
+
+    gain_err = print_figures(check, codes, model_noise)
+    print_noise(noise_parts, noise_sources)
+    budget = budget_step(check, spreads, parasitics, centre_sigma, worst)
+    print(f"mc_worst_err_pct = {worst:.4f}")
+    print(f"  {MISMATCH_POPULATION} model samples (seed {MISMATCH_SEED}) trimmed on the model: "
+          f"worst centre error {worst:.2f} %, mean {float(np.mean(errors)):+.2f} %")
+    write_record(setting, netlist, codes, fitted, check, model_noise, noise_parts, gain_err, worst, budget)
 
 
 def main():

@@ -40,3 +40,40 @@ def test_block_deck_uses_source_stepping_without_transient_fallback():
     assert "noopiter" not in text
     lines = control_lines(text)
     assert lines.index("optran 0 0 1 0 0 0") < lines.index("op")
+
+
+# ------------------------------------------------------------------------------
+# Drawn cells in the model bench
+# ------------------------------------------------------------------------------
+
+EXTRACTED = """* arita_tank, extracted by Magic
+.subckt arita_tank tank vref ngate pgate ncas pcas c3 c2 c1 c0 vdd vss
+.ends
+* arita_loads, extracted by Magic
+.subckt arita_loads t1 t2 vss
+.ends
+.subckt arita_bias vdd vss
+.ends
+"""
+
+
+def test_extracted_cells_are_read_from_the_netlist():
+    assert modelbench.extracted_cells(EXTRACTED) == ("arita_tank", "arita_loads")
+    assert modelbench.extracted_cells(".subckt arita_tank a b\n.ends\n") == ()
+
+
+def test_block_deck_swaps_only_the_named_cells():
+    setting = SimpleNamespace(header="header.spice", netlist="netlist.spice", vdd=1.8)
+    text = modelbench.block_deck(setting, "test", "", schematic=("arita_tank", "arita_loads"))
+    assert re.search(r"^xtank1 .* arita_tank_schematic$", text, re.MULTILINE)
+    assert re.search(r"^xtank2 .* arita_tank_schematic$", text, re.MULTILINE)
+    assert re.search(r"^xloads .* arita_loads_schematic$", text, re.MULTILINE)
+    assert re.search(r"^xbias .* arita_bias$", text, re.MULTILINE)
+    assert re.search(r"^xgmin .* arita_gm_in$", text, re.MULTILINE)
+
+
+def test_schematic_copies_rename_each_cell():
+    text = modelbench.schematic_copies(("arita_loads", "arita_buffer"))
+    assert re.search(r"^\.subckt arita_loads_schematic t1 t2 vss", text, re.MULTILINE)
+    assert re.search(r"^\.ends arita_buffer_schematic", text, re.MULTILINE)
+    assert not re.search(r"^\.subckt arita_loads\s", text, re.MULTILINE)

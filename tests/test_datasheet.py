@@ -12,7 +12,8 @@ import pytest
 from arita import datasheet
 from arita.datasheet import DatasheetError
 
-CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "datasheet"
 CORNERS = ["tt", "ss_1v7_m20", "ff_1v9_85"]
 
 
@@ -50,12 +51,46 @@ def write_trim_outputs(tree):
         shutil.copy(tree / "trim" / f"{corner}.txt", folder / "command.log")
 
 
+# each block's own row, its figure at the three corners and its cell's layout figures
+BLOCKS = {
+    "arita_bias":      ("iref_ua", "uA", (10.3, 8.1, 13.9), 2400.0, 310.5),
+    "arita_gm_in":     ("gm_ms", "mS", (4.52, 3.91, 5.02), 3100.0, 420.2),
+    "arita_tank_bias": ("tank_ua", "uA", (352.6, 301.2, 431.0), 1500.0, 95.1),
+    "arita_loads":     ("r2_over_r1", "", (0.811, 0.809, 0.812), 4200.0, 160.0),
+    "arita_gm_mid":    ("gm_ms", "mS", (0.80, 0.70, 0.88), 1800.0, 150.3),
+    "arita_buffer":    ("loss_db", "dB", (1.91, 2.40, 1.70), 1300.0, 120.7),
+}
+
+
+def write_blocks(tree, drawn=()):
+    """Sign-off folders of the block configurations; the cells in drawn have a layout."""
+    for cell, (row, unit, values, area, wiring) in BLOCKS.items():
+        folder = tree / "blocks" / cell
+        (folder / "spec").mkdir(parents=True, exist_ok=True)
+        inputs = {f"cells/{cell}.spice": "0"}
+        figures = {f"spec.{row}": values[0]}
+        inputs.update({f"build/layout/{name}.gds": "0" for name in drawn})
+        if cell in drawn:
+            figures.update({f"{cell}.area_um2": area, f"{cell}.wiring_fF": wiring})
+        report = {"name": cell, "verdict": "PASS", "release": False, "figures": figures, "inputs": inputs,
+                  "checks": {"spec": {"items": [{"name": row, "status": "pass", "text": "met"}]}}}
+        (folder / "report.json").write_text(json.dumps(report))
+        kind = "extracted" if cell in drawn else "schematic"
+        (folder / "spec" / "values.csv").write_text(
+            "row,where,value,unit,netlist\n"
+            + "".join(f"{row},{corner},{value},{unit},{kind}\n" for corner, value in zip(CORNERS, values)))
+
+
 @pytest.fixture
 def tree(tmp_path):
     shutil.copytree(CASES, tmp_path / "cases")
     tree = tmp_path / "cases"
     write_waveforms(tree)
     write_trim_outputs(tree)
+    write_blocks(tree)
+    views = tree / "views"
+    views.mkdir()
+    shutil.copy(ROOT / "doc" / "arita_tank_layout.png", views)
     return tree
 
 
@@ -63,7 +98,8 @@ def build(tree, **changes):
     paths = {"amplifier_folder": tree / "arita", "tank_folder": tree / "arita_tank",
              "model_folder": tree / "model", "crossings_path": tree / "crossings.rst",
              "retrim_path": tree / "retrim.rst", "out": tree / "doc" / "datasheet.rst",
-             "figures_folder": tree / "doc", "pending_path": tree / "pending"}
+             "figures_folder": tree / "doc", "pending_path": tree / "pending",
+             "blocks_folder": tree / "blocks", "views_folder": tree / "views"}
     paths.update(changes)
     return datasheet.build(**paths)
 
@@ -156,7 +192,7 @@ def test_open_items_name_their_rows(tree):
 
 def test_figures_name_their_runs(tree):
     text = build(tree)
-    block = text.split("8 Figures", 1)[1].split("9 Runs", 1)[0].replace("\n   ", " ")
+    block = text.split("9 Figures", 1)[1].split("10 Runs", 1)[0].replace("\n   ", " ")
     captions = [line.strip() for line in block.splitlines() if line.strip().startswith("Figure")]
     assert len(captions) == 5
     for caption in captions[:4]:
@@ -254,3 +290,57 @@ def test_retrim_statement_stops_at_the_next_section(tree):
 def test_missing_open_items_fail(tree):
     with pytest.raises(DatasheetError):
         build(tree, pending_path=tree / "absent")
+
+
+# ------------------------------------------------------------------------------
+# Drawn blocks
+# ------------------------------------------------------------------------------
+
+def layout_rows(text):
+    return list_rows(text, ["Cell", "Instances", "Area (um2)", "Wiring (fF)"])
+
+
+def test_blocks_not_drawn_are_named(tree):
+    rows = layout_rows(build(tree))
+    assert rows["arita_gm_in"][2:] == ["not drawn", "not drawn"]
+    assert rows["arita_tank"][1:] == ["2", "11682", "726.9"]
+    assert rows["arita, sum of the instances"][2] == "incomplete"
+
+
+def test_every_block_drawn_gives_areas_and_own_rows(tree):
+    write_blocks(tree, drawn=tuple(BLOCKS))
+    for cell in BLOCKS:
+        shutil.copy(ROOT / "doc" / "arita_tank_layout.png", tree / "views" / f"{cell}_layout.png")
+    text = build(tree)
+    rows = layout_rows(text)
+    assert rows["arita_bias"][2:] == ["2400", "310.5"]
+    total = 2 * 11682.410775 + 2 * 1500 + 2400 + 3100 + 4200 + 1800 + 1300
+    assert rows["arita, sum of the instances"][2] == f"{total:.0f}"
+    own = list_rows(text, ["Cell", "Row", "Figure", "Limit"])
+    assert own["arita_buffer"][4:7] == ["1.91", "2.40", "1.70"]
+    assert own["arita_buffer"][8] == "extracted"
+    block = text.split("9 Figures", 1)[1].split("10 Runs", 1)[0]
+    assert block.count("Layout view of") == 7
+
+
+def test_drawn_block_without_area_fails(tree):
+    write_blocks(tree, drawn=("arita_buffer",))
+    shutil.copy(ROOT / "doc" / "arita_tank_layout.png", tree / "views" / "arita_buffer_layout.png")
+    path = tree / "blocks" / "arita_buffer" / "report.json"
+    report = json.loads(path.read_text())
+    del report["figures"]["arita_buffer.area_um2"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="no figure arita_buffer.area_um2"):
+        build(tree)
+
+
+def test_drawn_block_without_layout_view_fails(tree):
+    write_blocks(tree, drawn=("arita_loads",))
+    with pytest.raises(DatasheetError, match="missing layout view .*arita_loads_layout.png"):
+        build(tree)
+
+
+def test_missing_block_run_fails(tree):
+    shutil.rmtree(tree / "blocks" / "arita_gm_mid")
+    with pytest.raises(DatasheetError, match="arita_gm_mid"):
+        build(tree)
