@@ -52,12 +52,20 @@ retrim: $(VENV)/stamp layout-draw
 # Layout
 # ------------------------------------------------------------------------------
 
-TANK_CONFIG := signoff/arita_tank.toml
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY  ?= $(PYTHON_EXE)
 
-BLOCKS := arita_tank
+# Every leaf cell has its own script, configuration and block bench.
+BLOCKS := arita_bias arita_gm_in arita_tank_bias arita_tank arita_loads arita_gm_mid arita_buffer
 DRAWN  := $(BLOCKS:%=build/layout/%.gds)
+
+BENCH_arita_bias      := bias_ref
+BENCH_arita_gm_in     := gm_in_gm
+BENCH_arita_tank_bias := tank_current
+BENCH_arita_tank      := tank_re
+BENCH_arita_loads     := loads_ratio
+BENCH_arita_gm_mid    := gm_mid_gm
+BENCH_arita_buffer    := buffer_loss
 
 # Redrawn only when a script changes, so that runs which read the GDS are
 # not left without it while another target draws.
@@ -71,26 +79,36 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.magic.log 2>&1
 	test -s $@
 
-layout: layout-draw
-	$(KLAYOUT_PY) layout/plot.py build/layout/arita_tank.gds doc/arita_tank_layout.png
-	signoff run $(TANK_CONFIG) --only drc,lvs,pex
-	signoff extract $(TANK_CONFIG) arita_tank
-	signoff sim $(TANK_CONFIG) tank_re --corner $(CORNER)
+# Each block: its view, DRC, LVS and extraction, and its bench at CORNER on
+# the extraction. The amplifier's ai_re then runs on every drawn cell.
+layout: $(BLOCKS:%=layout-%)
 	signoff sim $(CONFIG) ai_re --corner $(CORNER)
+
+layout-%: build/layout/%.gds
+	$(KLAYOUT_PY) layout/plot.py $< doc/$*_layout.png
+	signoff run signoff/$*.toml --only drc,lvs,pex
+	signoff extract signoff/$*.toml $*
+	signoff sim signoff/$*.toml $(BENCH_$*) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-# Both configurations are signed off side by side, and each is judged even
-# when the other fails, so that CI shows every open item.
+# Every configuration is signed off side by side, and each is judged even
+# when another fails, so that CI shows every open item. The amplifier's run
+# prints to the console and the others' logs follow it.
+SIDE_CONFIGS := $(BLOCKS:%=signoff/%.toml)
+
 test: $(VENV)/stamp layout-draw
 	python3 -m pytest -q tests
-	status=0; \
-	signoff run $(TANK_CONFIG) > build/signoff_tank.log 2>&1 & tank=$$!; \
+	mkdir -p build/logs
+	status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
 	signoff run $(CONFIG) || status=1; \
-	wait $$tank || status=1; \
-	cat build/signoff_tank.log; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
 $(VENV)/stamp: requirements.txt
