@@ -8,8 +8,8 @@
 * Local bias
 * ------------------------------------------------------------------------------
 
-Xn1      ib        ib        vss       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.25 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ unit of the sink, 4 uA/um
-Xn2      mirror_p  ib        vss       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.25 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ 10 uA leg
+Xn1      ib        ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.25 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 m=2 $ two fingers of the sink's width, 4 uA/um
+Xn2      mirror_p  ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.25 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 m=2 $ 10 uA leg
 Xp1      mirror_p  mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.5  ad=0.58    as=0.58    pd=4.58   ps=4.58 $ 10 uA diode
 
 * replica follower, source lifted by I*R so the output sits near 0.5 V
@@ -34,7 +34,7 @@ Xrg      bias      gate      vss  sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 k
 * ------------------------------------------------------------------------------
 
 * follower, 8 units
-Xf_1     vdd       gate      out       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ 470 uA in all, gm near 5 mS
+Xf_1     vdd       gate      out       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ about 390 uA in all from the sink
 Xf_2     vdd       gate      out       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
 Xf_3     vdd       gate      out       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
 Xf_4     vdd       gate      out       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
@@ -43,16 +43,11 @@ Xf_6     vdd       gate      out       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.
 Xf_7     vdd       gate      out       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
 Xf_8     vdd       gate      out       vss  sky130_fd_pr__nfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
 
-* sink, 10 units
-Xs_1     out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58 $ 40 times Xn1 by width
-Xs_2     out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58
-Xs_3     out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58
-Xs_4     out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58
-Xs_5     out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58
-Xs_6     out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58
-Xs_7     out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58
-Xs_8     out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58
-Xs_9     out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58
-Xs_10    out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=10    l=0.25 ad=2.9     as=2.9     pd=20.58  ps=20.58
+* sink, in the fingers of Xn1
+*
+* The sink copies Xn1 by width only when both have the same finger width.
+* With 10 um fingers against Xn1's 2.5 um the narrow-width effect raised the
+* sink current from 390 to 479 uA.
+Xs       out       ib        vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.25 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 m=80 $ 40 times Xn1, about 390 uA
 
 .ends arita_buffer

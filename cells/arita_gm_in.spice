@@ -51,7 +51,12 @@ Xp3_9    rep_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.
 
 * decoupling
 Xc1      ib        vss       sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the gate bias quiet
-Xc2      mirror_p  vdd       sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, shorts mirror noise at 200 MHz
+* 2 pF, shorts mirror noise at 200 MHz. Four 16 um units in parallel give
+* the area of one 32 um MIM, which is beyond the generator's 30 um limit.
+Xc2_1    mirror_p  vdd       sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xc2_2    mirror_p  vdd       sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xc2_3    mirror_p  vdd       sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xc2_4    mirror_p  vdd       sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xc3      cas_n     vss       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 Xc4      cas_p     vdd       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
@@ -59,7 +64,12 @@ Xc4      cas_p     vdd       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 * Input coupling and gate bias
 * ------------------------------------------------------------------------------
 
-Xcin     in        gate      sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, loses little to the gate capacitance
+* 2.9 pF, loses little to the gate capacitance. Four 19 um units in parallel
+* give the area of one 38 um MIM, which is beyond the generator's 30 um limit.
+Xcin_1   in        gate      sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xcin_2   in        gate      sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xcin_3   in        gate      sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xcin_4   in        gate      sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 Xrg      ib        gate      vss  sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, corner near 1 MHz with Xcin
 
 * ------------------------------------------------------------------------------

@@ -11,7 +11,11 @@
 * R1, about 10.5 kohm, sets the damping of stage 1 with the 38 fF Cff of the tank
 Xrq1  t1  vq1 vss sky130_fd_pr__res_high_po w=1.41 l=32.1
 * AC ground of R1, about 3.2 pF (250 ohm at 200 MHz)
-Xcq1  vq1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* as four 20 um units in parallel, because the MIM generator stops at 30 um
+Xcq1a vq1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcq1b vq1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcq1c vq1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcq1d vq1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
 * Tank 2
@@ -19,7 +23,11 @@ Xcq1  vq1 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * R2, about 0.81 R1 for equal damping at the lower tank frequency
 Xrq2  t2  vq2 vss sky130_fd_pr__res_high_po w=1.41 l=25.85
-Xcq2  vq2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* four 20 um units, as for vq1
+Xcq2a vq2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcq2b vq2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcq2c vq2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xcq2d vq2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * stagger, about 0.45 pF, moves tank 2 down to 189 MHz
 Xcst  t2  vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 
 * tail mirror input
-Xn_td   ibn     ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 1:10 of the tail
+Xn_td   ibn     ibn     vss     vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58 m=2 $ 1:10 of the tail by width, two fingers as drawn
 Xc_ibn  ibn     vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
 * ------------------------------------------------------------------------------
@@ -39,6 +39,11 @@ Xc_ica  ica     vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
 * filtered from the shared vcm, so no tank signal reaches the other tank
 Xr_ref  vcm     vref    vss     sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm
-Xc_ref  vref    vss     sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+* The 2 pF MIM would be 32 um a side, past the generator's 30 um, so it is
+* four 16 um units of the same total area.
+Xc_ref1 vref    vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 2 pF in all
+Xc_ref2 vref    vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xc_ref3 vref    vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Xc_ref4 vref    vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends arita_tank_bias
