@@ -32,7 +32,8 @@ Xcore2n pcore   ncas  core2_m vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9  as=
 * mismatch run leaves Xrcnd's own spread out. That is a gap in the models,
 * not a matched part. Its sheet corner is +-10% against poly's +-15%, so the
 * sum moves about +-13% at the res corners.
-Xrcore  rtop    rcore_m vss sky130_fd_pr__res_high_po     w=2.82 l=29.8   $ 3.58 kohm, wide for low mismatch
+* drawn at the kit's 2.85 um width, length scaled to keep 10.57 squares
+Xrcore  rtop    rcore_m vss sky130_fd_pr__res_high_po     w=2.85 l=30.12  $ 3.58 kohm, wide for low mismatch
 Xrcnd   rcore_m vss     vss sky130_fd_pr__res_generic_nd  w=2    l=135.4  $ 8.06 kohm, 68 squares at 120 ohm
 
 * Wide mirrors leave room for Xcore2n at 1.7 V, cascodes as in the legs. They
@@ -290,7 +291,11 @@ Xcmfp4  vcm_s  pcas cmf2_m vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 
 * about 8.5 kohm, keeps vcm near 1.0 V at ss_1v7_m20 code 7
 Xrcm    vcm_s vss vss sky130_fd_pr__res_high_po w=1.41 l=35
 
-* decoupling, about 2.2 pF
-Xccm    vcm vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+* decoupling, about 2.2 pF, as four 16.5 um units because the MIM generator
+* stops at 30 um
+Xccma   vcm vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+Xccmb   vcm vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+Xccmc   vcm vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+Xccmd   vcm vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
 .ends arita_bias

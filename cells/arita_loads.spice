@@ -8,7 +8,7 @@
 * Tank 1
 * ------------------------------------------------------------------------------
 
-* R1, about 10.5 kohm, sets the damping of stage 1 with the 38 fF Cff of the tank
+* R1, about 7.7 kohm, sets the damping of stage 1 with the 38 fF Cff of the tank
 Xrq1  t1  vq1 vss sky130_fd_pr__res_high_po w=1.41 l=32.1
 * AC ground of R1, about 3.2 pF (250 ohm at 200 MHz)
 * as four 20 um units in parallel, because the MIM generator stops at 30 um

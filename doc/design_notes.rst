@@ -1446,7 +1446,7 @@ Cause: the larger Cff raises the inductor's series loss at 200 MHz, which
 lowers each tank's Q, and this crossing has the least stage gm.
 
 Fix: both Q resistors were raised by 10% (R1 from 29.2 to 32.1 um long,
-about 10.5 kohm, and R2 from 23.5 to 25.85 um, keeping R2 at 0.81 R1), so
+about 7.7 kohm, and R2 from 23.5 to 25.85 um, keeping R2 at 0.81 R1), so
 that the resistors again carry most of the tank's conductance. The same run
 then gave 21.12 dB at gm 6, ca 9 and cb 7, with 28.93 MHz of bandwidth.
 

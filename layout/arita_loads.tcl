@@ -50,11 +50,11 @@ proc free_mim {cell side} {
 # Device sizes
 # ------------------------------------------------------------------------------
 
-# res_high_po width and body lengths in um
-set res_w 1.41
-array set res_l {
-    r1   32.1
-    r2   25.85
+# res_high_po width and body length in um
+#              w      l
+array set size {
+    r1     { 1.41   32.1  }
+    r2     { 1.41   25.85 }
 }
 
 # MIM sides in um
@@ -68,7 +68,7 @@ array set mim {
 # ------------------------------------------------------------------------------
 
 foreach name {r1 r2} {
-    device loads_$name sky130_fd_pr__res_high_po_1p41 w $res_w l $res_l($name) guard 0
+    device loads_$name sky130_fd_pr__res_high_po_1p41 w [w $name] l [l $name] guard 0
 }
 foreach name {vq stagger} {
     device loads_$name sky130_fd_pr__cap_mim_m3_1 w $mim($name) l $mim($name)
@@ -82,18 +82,19 @@ load $top
 # ------------------------------------------------------------------------------
 
 # R1 and R2 side by side, each with a dummy of its own length outside it
+set res_w     [w r1]
 set res_pitch [expr {$res_w + 0.48}]
 set res_cells {loads_r1 loads_r1 loads_r2 loads_r2}
 set res_names {r1 r1 r2 r2}
 for {set i 0} {$i < 4} {incr i} {
     set res_x($i) [expr {$i * $res_pitch}]
     place [lindex $res_cells $i] $res_x($i) 0
-    set pad($i) [expr {$res_l([lindex $res_names $i]) / 2.0 + 1.0}]
+    set pad($i) [expr {[l [lindex $res_names $i]] / 2.0 + 1.0}]
 }
 
 set ring_x1 [expr {-$res_w / 2.0 - 0.75}]
 set ring_x2 [expr {$res_x(3) + $res_w / 2.0 + 0.75}]
-set ring_y  [expr {$res_l(r1) / 2.0 + 2.08 + 0.75}]
+set ring_y  [expr {[l r1] / 2.0 + 2.08 + 0.75}]
 tap_ring p $ring_x1 -$ring_y $ring_x2 $ring_y
 
 # dummy ends on the ring

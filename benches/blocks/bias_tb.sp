@@ -121,11 +121,11 @@ let x = @r.xloads.xrq2.rbody[resistance] + @r.xloads.xrq2.rhead[resistance]
 echo "r2_ohm = $&x"
 let x = @r.xbias.xrcm.rbody[resistance] + @r.xbias.xrcm.rhead[resistance]
 echo "rvcm_ohm = $&x"
-let x = @c.xloads.xcq1.c1[capacitance]*1e12
+let x = (@c.xloads.xcq1a.c1[capacitance] + @c.xloads.xcq1b.c1[capacitance] + @c.xloads.xcq1c.c1[capacitance] + @c.xloads.xcq1d.c1[capacitance])*1e12
 echo "cq_pf = $&x"
 let x = @c.xloads.xcst.c1[capacitance]*1e12
 echo "cstagger_pf = $&x"
-let x = @c.xbias.xccm.c1[capacitance]*1e12
+let x = (@c.xbias.xccma.c1[capacitance] + @c.xbias.xccmb.c1[capacitance] + @c.xbias.xccmc.c1[capacitance] + @c.xbias.xccmd.c1[capacitance])*1e12
 echo "cvcm_pf = $&x"
 print v(xbias.ncore) v(xbias.pcore) v(xbias.rtop) v(xbias.kick) v(xbias.pcas) v(xbias.ncas)
 print v(xbias.pref) v(xbias.nref) v(xbias.pcode) v(xbias.ncode) v(xbias.dac2) v(xbias.dac1) v(xbias.dac0)
