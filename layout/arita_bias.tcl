@@ -84,30 +84,12 @@ proc diode {key k j side} {
     rect m1 [expr {$x - 0.115}] [expr {min($py, $strip)}] [expr {$x + 0.115}] [expr {max($py, $strip)}]
 }
 
-# via stack with a landing of minimum area on each metal it passes
-proc stack {x y from to} {
-    via $x $y $from $to
-    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
-        rect m$n [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    }
-}
-
 # m1 over a gate pad that nothing else reaches, for the minimum area
 proc pad_fill {key side} {
     set y [pad_y $key $side]
     set x [gx $key 0]
     rect m1 [expr {$x - 0.15}] [expr {min($y - $side * 0.115, $y + $side * 0.2)}] \
         [expr {$x + 0.15}] [expr {max($y - $side * 0.115, $y + $side * 0.2)}]
-}
-
-# tap ring on the centre lines x1 y1 x2 y2, well p for the substrate or n
-proc tap_ring {well x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    if {$well eq "p"} {
-        sky130::guard_ring_draw psc psd
-    } else {
-        sky130::guard_ring_draw nsc nsd
-    }
 }
 
 # Diffusion nets of a DAC unit row, V for the supply: a single finger may sit
@@ -142,18 +124,6 @@ proc unit_track {key nets net dy {reach ""}} {
         across $y [dx $key $near] $reach
     }
     return $y
-}
-
-# The MIM generator lifts the bottom plate to m4 at the right edge. That
-# strip is removed so that m4 is free for the top plates, and the bottom plate
-# is reached on m3 instead.
-proc free_mim {cell side} {
-    set right [expr {$side / 2.0 - 0.73}]
-    set half [expr {$side / 2.0 + 0.5}]
-    load $cell
-    box values [expr {$right + 1.1}]um -${half}um [expr {$right + 1.7}]um ${half}um
-    erase m4
-    erase via3
 }
 
 # vertical and horizontal wires on m3
@@ -211,7 +181,6 @@ set d0b_nets [unit_nets "" {i o i o o} o]
 # leg mirror rows: a reference between two mirrors
 set ncode_nets [unit_nets "" {p1 n p2} ""]
 set nref_nets  [unit_nets "" {a n b} ""]
-
 
 # ------------------------------------------------------------------------------
 # Device cells
@@ -962,7 +931,6 @@ foreach x [list $out(cmf1) $out(cmf2)] {
 }
 via $vcms_x $vcms_y 3 4
 across $vcms_y $out(cmf1) $out(cmf2) m4
-
 
 # four units in a row under the DAC, top plates joined on m4 and bottom
 # plates merged on m3, kept 1.34 um clear of every other m3

@@ -45,42 +45,11 @@ set ref_pairs {1 7 12 18}
 # Local helpers
 # ------------------------------------------------------------------------------
 
-# Diffusion centre of a single-finger device. With one finger the kit's
-# generator does not stretch the pitch of a short gate, so sd does not apply.
-proc sd1 {x l j} {expr {$x + ($j - 0.5) * ($l + 0.29)}}
-proc ring1 {l} {expr {($l + 0.29) / 2.0 + 0.57}}
-
-# li from a dummy's gate contact at height y to the diffusion strip at xd,
-# which lies below the contact for dir 1 and above it for dir -1
-proc gate_tie {xd xg y dir} {
-    rect li [expr {min($xd, $xg) - 0.085}] [expr {$y - 0.085}] \
-        [expr {max($xd, $xg) + 0.085}] [expr {$y + 0.085}]
-    set inner [expr {$y - $dir * 0.5}]
-    rect li [expr {$xd - 0.085}] [expr {min($y, $inner) - 0.085}] \
-        [expr {$xd + 0.085}] [expr {max($y, $inner) + 0.085}]
-}
-
 # m1 from a single finger's drain strip at xd to its gate contact at (xg, y)
 proc diode_join {xd xg yc y} {
     rect m1 [expr {$xd - 0.115}] $yc [expr {$xd + 0.115}] [expr {$y + 0.115}]
     rect m1 [expr {min($xd, $xg)}] [expr {$y - 0.115}] [expr {max($xd, $xg) + 0.115}] [expr {$y + 0.115}]
 }
-
-# centre of a res_high_po end contact, end 1 the top and -1 the bottom one
-proc contact_y {yc l end} {expr {$yc + $end * ($l / 2.0 + 1.0075)}}
-
-# li from a res_high_po end contact to its guard ring
-proc res_tie {x yc l end} {
-    set inner [expr {$yc + $end * ($l / 2.0 + 2.08)}]
-    set outer [expr {$yc + $end * ($l / 2.0 + 2.645)}]
-    rect li [expr {$x - 0.175}] [expr {min($inner, $outer)}] [expr {$x + 0.175}] [expr {max($inner, $outer)}]
-}
-
-# m1 on a lone gate contact, up to the minimum area
-proc pad_m1 {x y} {rect m1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]}
-
-# m3 around a stacked via, up to the minimum area
-proc m3_patch {x y} {rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
 
 # ------------------------------------------------------------------------------
 # Device cells

@@ -16,36 +16,6 @@ proc contact {x y {to 1}} {
     if {$to > 1} {stack $x $y 1 $to}
 }
 
-# via stack with a landing of minimum area on each metal it passes
-proc stack {x y from to} {
-    via $x $y $from $to
-    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
-        rect m$n [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    }
-}
-
-# tap ring on the centre lines x1 y1 x2 y2, well p for the substrate or n
-proc tap_ring {well x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    if {$well eq "p"} {
-        sky130::guard_ring_draw psc psd
-    } else {
-        sky130::guard_ring_draw nsc nsd
-    }
-}
-
-# The generator lifts the bottom plate to m4 at the right edge. That strip is
-# removed so that m4 is free for the top plates, and the bottom plate is
-# reached on m3 instead.
-proc free_mim {cell side} {
-    set right [expr {$side / 2.0 - 0.73}]
-    set half [expr {$side / 2.0 + 0.5}]
-    load $cell
-    box values [expr {$right + 1.1}]um -${half}um [expr {$right + 1.7}]um ${half}um
-    erase m4
-    erase via3
-}
-
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------

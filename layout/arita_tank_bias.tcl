@@ -34,20 +34,6 @@ set unit 16.0
 # Local helpers
 # ------------------------------------------------------------------------------
 
-# Heads and ring sides of a res_high_po_0p35 cell from the kit's generator,
-# placed turned by 90 degrees, so that its segments run along x.
-proc head_x {x l side} {expr {$x + $side * ($l / 2.0 + 1.0)}}
-proc ring_side_x {x l side} {expr {$x + $side * ($l / 2.0 + 2.645)}}
-proc segment_y {y n k} {expr {$y + ($k - ($n - 1) / 2.0) * 0.83}}
-
-# m1 from a segment's head to the ring's side strip, for dummies and vss ends
-proc tie_head {x l y side} {
-    set inner [expr {$x + $side * ($l / 2.0 + 1.5)}]
-    set outer [expr {[ring_side_x $x $l $side] + $side * 0.115}]
-    rect m1 [expr {min($inner, $outer)}] [expr {$y - 0.125}] \
-        [expr {max($inner, $outer)}] [expr {$y + 0.125}]
-}
-
 # A gate pad that no wire reaches is widened away from its device, to meet the
 # minimum area of m1.
 proc widen_pad {x y sign} {

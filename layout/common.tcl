@@ -95,3 +95,93 @@ proc place_mim {cell side x y {orient ""}} {
     if {$orient eq "h"} {set dx [expr {-$dx}]}
     place $cell [expr {$x - $dx}] [expr {$y - $dy}] $orient
 }
+
+# ------------------------------------------------------------------------------
+# Tap rings, via stacks and MIMs (bias, loads)
+# ------------------------------------------------------------------------------
+
+# via stack with a landing of minimum area on each metal it passes
+proc stack {x y from to} {
+    via $x $y $from $to
+    for {set n [expr {$from + 1}]} {$n < $to} {incr n} {
+        rect m$n [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+}
+
+# tap ring on the centre lines x1 y1 x2 y2, well p for the substrate or n
+proc tap_ring {well x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    if {$well eq "p"} {
+        sky130::guard_ring_draw psc psd
+    } else {
+        sky130::guard_ring_draw nsc nsd
+    }
+}
+
+# The MIM generator lifts the bottom plate to m4 at the right edge. That
+# strip is removed so that m4 is free for the top plates, and the bottom plate
+# is reached on m3 instead.
+proc free_mim {cell side} {
+    set right [expr {$side / 2.0 - 0.73}]
+    set half [expr {$side / 2.0 + 0.5}]
+    load $cell
+    box values [expr {$right + 1.1}]um -${half}um [expr {$right + 1.7}]um ${half}um
+    erase m4
+    erase via3
+}
+
+# ------------------------------------------------------------------------------
+# Resistor heads in segments (buffer, tank bias)
+# ------------------------------------------------------------------------------
+
+# Centre of the head of a res_high_po_0p35 segment drawn by the kit's generator
+# and placed turned by 90 degrees, so that its segments run along x.
+proc head_x {x l side} {expr {$x + $side * ($l / 2.0 + 1.0)}}
+
+proc ring_side_x {x l side} {expr {$x + $side * ($l / 2.0 + 2.645)}}
+
+proc segment_y {y n k} {expr {$y + ($k - ($n - 1) / 2.0) * 0.83}}
+
+# m1 from a segment's head to the ring's side strip, for dummies and vss ends
+proc tie_head {x l y side} {
+    set inner [expr {$x + $side * ($l / 2.0 + 1.5)}]
+    set outer [expr {[ring_side_x $x $l $side] + $side * 0.115}]
+    rect m1 [expr {min($inner, $outer)}] [expr {$y - 0.125}] \
+        [expr {max($inner, $outer)}] [expr {$y + 0.125}]
+}
+
+# ------------------------------------------------------------------------------
+# Single-finger rows, diodes and resistor ties (both transconductors)
+# ------------------------------------------------------------------------------
+
+# Diffusion centre of a single-finger device. With one finger the kit's
+# generator does not stretch the pitch of a short gate, so sd does not apply.
+proc sd1 {x l j} {expr {$x + ($j - 0.5) * ($l + 0.29)}}
+
+proc ring1 {l} {expr {($l + 0.29) / 2.0 + 0.57}}
+
+# li from a dummy's gate contact at height y to the diffusion strip at xd,
+# which lies below the contact for dir 1 and above it for dir -1
+proc gate_tie {xd xg y dir} {
+    rect li [expr {min($xd, $xg) - 0.085}] [expr {$y - 0.085}] \
+        [expr {max($xd, $xg) + 0.085}] [expr {$y + 0.085}]
+    set inner [expr {$y - $dir * 0.5}]
+    rect li [expr {$xd - 0.085}] [expr {min($y, $inner) - 0.085}] \
+        [expr {$xd + 0.085}] [expr {max($y, $inner) + 0.085}]
+}
+
+# centre of a res_high_po end contact, end 1 the top and -1 the bottom one
+proc contact_y {yc l end} {expr {$yc + $end * ($l / 2.0 + 1.0075)}}
+
+# li from a res_high_po end contact to its guard ring
+proc res_tie {x yc l end} {
+    set inner [expr {$yc + $end * ($l / 2.0 + 2.08)}]
+    set outer [expr {$yc + $end * ($l / 2.0 + 2.645)}]
+    rect li [expr {$x - 0.175}] [expr {min($inner, $outer)}] [expr {$x + 0.175}] [expr {max($inner, $outer)}]
+}
+
+# m1 on a lone gate contact, up to the minimum area
+proc pad_m1 {x y} {rect m1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]}
+
+# m3 around a stacked via, up to the minimum area
+proc m3_patch {x y} {rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
