@@ -1506,3 +1506,66 @@ The clean-clone ``.ci/run`` of c84f21b (2026-12-24, 19:23 to 19:44 UTC, 8
 cores, empty HOME) then took 21.0 minutes with SIGNOFF PASS: spec group
 18.5 minutes, faults 1.9, the clock gain after trim at tt 25.958 dB and the
 output compression 46.52 mV.
+
+24 Buffer sink off its mirror ratio once drawn
+==============================================
+
+The first drawing of arita_buffer put the sink, ten 10 um devices, beside
+Xn1, one 2.5 um device, as the schematic had them. The block bench on the
+schematic gave a sink current of 479 uA against the 390 uA that the 40:1
+width ratio of a 10 uA leg stands for.
+
+Cause: the sink copies Xn1 by width only when both have the same finger
+width. With 10 um fingers against 2.5 um, the narrow-width effect of the
+short (0.25 um) devices leaves Xn1 with a higher threshold per unit width
+than the sink, and the sink runs about 23% high.
+
+Fix: the sink, Xn1 and Xn2 are all drawn from 1.25 um fingers (sink m=80,
+Xn1 and Xn2 m=2) in one row, and the schematic gives them as drawn. The
+buffer_loss bench (``signoff sim signoff/arita_buffer.toml buffer_loss
+--corner tt``, 2026-12-25) then gave about 388 uA and a loss of 2.03 dB
+into 200 fF on the schematic and 2.28 dB on the extraction.
+
+25 Tank-bias tail mirror in its drawn fingers
+=============================================
+
+Drawing arita_tank_bias split the 8 um tail diode Xn_td into two 4 um
+fingers, so that it sits in the tail's row with the tail's finger width.
+The schematic was changed to match (w=4, m=2), which the LVS match needs.
+
+Effect: the tank current rose by 3.0% on the schematic, from 342.7 to
+352.9 uA at tt (``signoff sim signoff/arita_tank_bias.toml tank_current
+--corner tt --schematic``, on a copy with the old single finger and on the
+design, 2026-12-25), and to 357.3 uA on the extraction. The cause is the
+same narrow-width effect as in section 24: the mirror ratio now holds
+finger for finger. The higher current raises both tanks' gm and lowers
+their inductance, which moves the centre at the nominal codes up (section
+28); the trim takes it back.
+
+26 Core resistor at the kit's width
+===================================
+
+The kit's res_high_po cell comes in fixed widths, and the core resistor of
+the beta multiplier was 2.82 um wide in the schematic, a width that the
+generator does not draw and LVS would not match. It is now drawn and given
+at 2.85 um, with the length scaled from 29.8 to 30.12 um to keep its 10.57
+squares. The extracted reference current at tt is 9.92 uA against 9.87 uA
+on the schematic (``signoff sim signoff/arita_bias.toml bias_ref --corner
+tt``, with and without ``--schematic``, 2026-12-25); the 0.5% is within the
+block row's window of 6.5 to 15 uA, which is the constant-gm spread of the
+res corners with 10% on each side.
+
+27 MIMs over the generator's side
+=================================
+
+Five MIMs of the schematic were wider than the 30 um side to which the
+kit's MIM generator draws: Cq1 and Cq2 of arita_loads (about 3.2 pF each),
+the vcm decoupling of arita_bias (33 um), the vref filter of
+arita_tank_bias (32 um) and two capacitors of arita_gm_in. Each is now four
+equal units of the same total area in the schematic and in the layout, so
+that LVS matches unit for unit. Four units have twice the perimeter of one
+square of the same area, so the perimeter term of the kit's MIM model adds a
+little capacitance: the blk_bias bench (``signoff sim signoff/arita.toml
+blk_bias --corner tt --schematic``, 2026-12-25) gives 3.25 pF for Cq1 and
+2.22 pF for the vcm decoupling. None of these capacitors (decoupling,
+filters and the Q resistors' AC grounds) sets a frequency of the band.

@@ -20,7 +20,7 @@ generates from the sign-off runs.
           v               v                          v              v
 in --> arita_gm_in ==> t1 ----------> arita_gm_mid ==> t2 --> arita_buffer --> out (200 fF)
        (gm 4.5 mS)      |                (gm 0.8 mS)    |     (source follower)
-                   arita_tank (drawn)              arita_tank (drawn)
+                   arita_tank                      arita_tank
                    arita_tank_bias                 arita_tank_bias
                    ca3..ca0                        cb3..cb0
                         |                               |
@@ -29,14 +29,25 @@ in --> arita_gm_in ==> t1 ----------> arita_gm_mid ==> t2 --> arita_buffer --> o
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/`, one a file, on
-kit devices only (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1).
-`cells/arita.spice` holds the top level and its estimated wire loads on the
-bias legs. The tank core, arita_tank, is drawn in Magic by
-`layout/arita_tank.tcl` from the kit's device generators and is simulated
-from its extraction in both instances. Its local bias, arita_tank_bias,
-stays schematic. The layout view below is made by `layout/plot.py`.
+kit devices only (nfet_01v8, pfet_01v8, res_high_po, res_generic_nd,
+cap_mim_m3_1). `cells/arita.spice` holds the top level and its estimated
+wire loads between the blocks. Each of the seven leaf cells is drawn in
+Magic by its own script in `layout/` from the kit's device generators, with
+the helpers that two scripts share in `layout/common.tcl`, and every
+figure of the amplifier is simulated from the seven extractions joined by
+the top level's wire loads (arita_tank and arita_tank_bias in both
+instances). Each block also has its own sign-off configuration,
+`signoff/<cell>.toml`, with one row on that block alone from a short bench
+in `benches/blocks/`. The layout views below are made by `layout/plot.py`
+(KLayout), one a block.
 
-![arita_tank layout](doc/arita_tank_layout.png)
+| arita_bias | arita_gm_in | arita_tank |
+|---|---|---|
+| ![arita_bias layout](doc/arita_bias_layout.png) | ![arita_gm_in layout](doc/arita_gm_in_layout.png) | ![arita_tank layout](doc/arita_tank_layout.png) |
+
+| arita_tank_bias | arita_gm_mid | arita_loads | arita_buffer |
+|---|---|---|---|
+| ![arita_tank_bias layout](doc/arita_tank_bias_layout.png) | ![arita_gm_mid layout](doc/arita_gm_mid_layout.png) | ![arita_loads layout](doc/arita_loads_layout.png) | ![arita_buffer layout](doc/arita_buffer_layout.png) |
 
 ## 2 Results
 
@@ -169,7 +180,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | Does |
 |---|---|
 | `make typ` | Runs the whole amplifier on transistors at typical: AC response, .noise and the 300-cycle clock transient |
-| `make test` | Installs the Python packages in `build/venv`, draws the tank, runs pytest, then `signoff run` on `signoff/arita_tank.toml` and `signoff/arita.toml` side by side |
+| `make test` | Installs the Python packages in `build/venv`, draws the seven cells, runs pytest, then `signoff run` on `signoff/arita.toml` and on each block's configuration side by side |
 
 `make trim CORNER=ss_1v7_m20` runs the trim search at one corner and prints
 the codes that centre the band, with the untrimmed error.
@@ -185,10 +196,13 @@ Re(Z) at least 1 ohm, gain at least 21 dB).
 `make retrim` trims at -20 C, 27 C and 85 C at tt and at the hot and cold
 crossings (corners in `runs/retrim.toml`), holds each trim's codes over the
 range, and writes `doc/retrim.rst` with each trim's largest excursion and
-the re-trim interval (`RETRIM_JOBS=2` runs at once). `make layout` draws the tank, runs Magic and
-KLayout DRC, netgen LVS and capacitance-only extraction through signoff,
-renews the layout view and reruns tank_re and ai_re on the extracted tank at
-`CORNER` (tt by default). GDS and extracted netlists stay in `build/`.
+the re-trim interval (`RETRIM_JOBS=2` runs at once). `make layout` draws every
+block, renews its layout view in `doc/`, runs Magic and KLayout DRC, netgen
+LVS and capacitance-only extraction through `signoff run
+signoff/<cell>.toml --only drc,lvs,pex`, and runs the block's own bench on
+its extraction at `CORNER` (tt by default); ai_re then runs on the whole
+amplifier from every extraction. GDS and extracted netlists stay in
+`build/`.
 `make model CORNER=ss_1v7_m20` runs the model bench at one corner. It fits
 each tank's L, Rs, Rp and Cp from block runs on the real bias with the
 driving transconductor attached, trims on the model, simulates the whole
@@ -212,9 +226,9 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 |---|---|
 | `cells/` | Leaf subcircuits and the top level |
 | `benches/` | ngspice decks; `benches/blocks/` holds the block benches |
-| `layout/` | Magic Tcl of the tank core and its PNG view |
+| `layout/` | Magic Tcl of each leaf cell, their shared helpers, and the plot script of the views |
 | `arita/` | ngspice runner, measurements, trim search, model and its bench, post-processing, datasheet |
-| `signoff/` | Locked limits, configuration, open items |
+| `signoff/` | Locked limits, the amplifier's configuration, one configuration a block, the corners of the block configurations, open items |
 | `runs/` | Configurations of the recorded runs outside CI |
 | `tests/` | pytest, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet and its plots, design review table, design notes, crossing and re-trim tables, layout view |
+| `doc/` | Datasheet and its plots, design review table, design notes, crossing and re-trim tables, layout views |
