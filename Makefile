@@ -96,7 +96,9 @@ layout-%: build/layout/%.gds
 
 # Every configuration is signed off side by side, and each is judged even
 # when another fails, so that CI shows every open item. The amplifier's run
-# prints to the console and the others' logs follow it.
+# prints to the console and the others' logs follow it. The block runs are
+# niced, so that the amplifier's long runs (ai_re above all) keep their
+# cores and the blocks take the cores that it leaves idle.
 SIDE_CONFIGS := $(BLOCKS:%=signoff/%.toml)
 
 test: $(VENV)/stamp layout-draw
@@ -104,7 +106,7 @@ test: $(VENV)/stamp layout-draw
 	mkdir -p build/logs
 	status=0; pids=""; \
 	for config in $(SIDE_CONFIGS); do \
-		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		nice -n 10 signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	signoff run $(CONFIG) || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

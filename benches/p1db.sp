@@ -29,6 +29,12 @@ vcb0 cb0 0 {vdd}
 .control
 set num_threads=1
 
+* Each run starts its operating point from ngspice's cold guess, where Newton
+* fails on the bias cell's cascoded mirrors, so source stepping is used from
+* the start, with no transient fallback, as in ai_re. It takes about half the
+* time of the direct iteration and gmin stepping that it replaces.
+optran 0 0 1 0 0 0
+
 * source amplitudes in mV, peak; loop vectors live in the const plot
 compose amplitudes values 0.05 0.1 0.2 0.3 0.5 0.7 1 1.5 2 3 5 8 12 16
 let index = 0

@@ -29,6 +29,12 @@ vcb0 cb0 0 0
 .control
 set num_threads=1
 
+* Each run starts its operating point from ngspice's cold guess, where Newton
+* fails on the bias cell's cascoded mirrors, so source stepping is used from
+* the start, with no transient fallback, as in ai_re. It takes about half the
+* time of the direct iteration and gmin stepping that it replaces.
+optran 0 0 1 0 0 0
+
 * loop vectors live in the const plot, which destroy leaves alone
 let high = @vdd[dc]
 let bank = 0
