@@ -276,10 +276,16 @@ def drawn_words(drawn, cells):
     return f"schematic blocks with extracted {', '.join(drawn)}"
 
 
+# Words that signoff and the model records give a run's netlists: schematic
+# while any cell is, configured for the amplifier's runs on its configured
+# netlists, layout for a block's run on its drawn cells, and extracted where a
+# model record's netlist holds any extraction.
+NETLIST_KINDS = ("schematic", "extracted", "configured", "layout")
+
+
 def label(kind, drawn, cells):
-    """Netlist words for a run; signoff calls a run schematic while any of its cells is,
-    and a model record says extracted where its netlist holds any extraction."""
-    if kind in ("schematic", "extracted") and drawn:
+    """Netlist words for a run, from the cells that its configuration draws."""
+    if kind in NETLIST_KINDS and drawn:
         return drawn_words(drawn, cells)
     return kind
 

@@ -83,8 +83,9 @@ cload out 0 200f
 
 * Every analysis starts its operating point from ngspice's cold guess, where
 * Newton fails on the bias cell's cascoded mirrors, so source stepping is used
-* from the start (optran below), as in the model bench. It takes about half
-* the time of the direct iteration and gmin stepping that it replaces.
+* from the start (optran below), as in the model bench. It took 57% of the
+* time of the direct iteration and gmin stepping that it replaces (design
+* notes, section 29).
 
 .control
 set num_threads=1

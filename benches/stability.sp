@@ -31,8 +31,9 @@ set num_threads=1
 
 * Each run starts its operating point from ngspice's cold guess, where Newton
 * fails on the bias cell's cascoded mirrors, so source stepping is used from
-* the start, with no transient fallback, as in ai_re. It takes about half the
-* time of the direct iteration and gmin stepping that it replaces.
+* the start, with no transient fallback, as in ai_re. On the trim's first deck
+* it took 57% of the time of the direct iteration and gmin stepping that it
+* replaces (design notes, section 29).
 optran 0 0 1 0 0 0
 
 * loop vectors live in the const plot, which destroy leaves alone

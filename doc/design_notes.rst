@@ -1569,3 +1569,65 @@ little capacitance: the blk_bias bench (``signoff sim signoff/arita.toml
 blk_bias --corner tt --schematic``, 2026-12-25) gives 3.25 pF for Cq1 and
 2.22 pF for the vcm decoupling. None of these capacitors (decoupling,
 filters and the Q resistors' AC grounds) sets a frequency of the band.
+
+28 Centre shift with every block drawn
+======================================
+
+With the tank alone drawn, the centre at tt and the nominal codes (gm 4, ca
+7, cb 7) was 207.05 MHz (typ_ac in the clean-clone ``.ci/run`` of
+c84f21b). With every cell but arita_bias and arita_gm_in drawn it was 211.71
+MHz, and with all seven drawn 213.09 MHz (``signoff sim signoff/arita.toml
+typ_ac --corner tt``, 2026-12-25), 6.5% above 200 MHz.
+
+Cause: not the wiring. The model bench of the final run (``make model``,
+2026-12-25, and the model bench of the clean-clone ``.ci/run`` of c815dc2)
+gives each tank's loaded resonance at the nominal codes with every cell
+schematic, with the tank drawn and with all seven drawn: drawing the other
+six cells moves tank 1 by a further -0.39% and tank 2 by -0.37%. The upward
+shift comes from the tank current, which the centre follows as I^0.68 (the
+model's sensitivity): the tail mirror in its drawn fingers (section 25)
+raised it by 3.0% on the schematic and the extraction of arita_tank_bias by
+1.3% more, to 359.2 uA at tt in the amplifier, about +2.9% of centre in all.
+
+Fix: none needed in the cells. The trim takes the centre back at every
+corner, at gm 3, ca 6, cb 5 at tt (gm 4, ca 9, cb 9 before), gm 5, ca 7,
+cb 6 at ss_1v7_m20 and gm 2, ca 9, cb 9 at ff_1v9_85, with every bank five
+or more codes from its end stops, and over the 8 mismatch samples at tt four
+or more. Every row of the specification holds (README, section 2). The
+crossing and re-trim tables (``make crossings``, ``make retrim``) were taken
+before the other blocks were drawn and were not run again.
+
+29 Sign-off time with every block drawn
+=======================================
+
+The first clean-clone ``.ci/run`` with every cell drawn (9df959f,
+2026-12-25, 01:40 to 02:22 UTC, 8 cores) took 42.1 minutes, over the
+30-minute aim, with the spec group of signoff/arita.toml at 38.8 minutes.
+All 15 items of its spec check passed; the run failed only on the loads
+configuration, whose row had no reason for a cell without a supply (the
+reason was added).
+
+Cause: the extractions hold each finger and dummy as a device of its own
+(arita_bias 285 transistors against 166 schematic lines), so every operating
+point costs more, and the trim, stability and p1db decks found theirs by the
+direct iteration and then gmin stepping, as the other decks no longer did.
+The three trim runs and the 8 mismatch samples, which signoff starts first,
+then held the workers for 7 to 16 minutes, so ai_re, the longest run (129
+operating points with four bias cells each), only started 8 to 14 minutes
+into the spec group and ended 34 minutes into it. The block configurations,
+run beside it, took cores from it in the first 11 minutes.
+
+Fix: the trim, stability and p1db decks use source stepping from the start,
+as ai_re and the model bench did (``optran 0 0 1 0 0 0``). On a copy of the
+trim's first deck at tt, with the run's .spiceinit, an operating point and
+two AC sweeps took 4.84 s of analysis in place of 8.57 s and moved no gain
+by more than 0.0013 dB, and ``signoff sim signoff/arita.toml
+trim --corner tt`` gave the same codes and the same figures to four digits
+(centre 197.92 MHz, gain 29.281 dB, clock gain 27.607 dB) in 5.2 minutes
+with its 8 samples. The block configurations run niced, so that they take
+the cores that the amplifier's runs leave idle. The clean-clone ``.ci/run``
+of c815dc2 then took 28.7 minutes with SIGNOFF PASS on every configuration
+(spec group 25.3 minutes, faults 2.5); ai_re started 3.2 to 5.1 minutes
+into the spec group and took 16.8 to 22.0 minutes. The margin to 30 minutes
+is small, so a further run added to the specification needs ai_re or the
+trim to be shortened first.

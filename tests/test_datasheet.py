@@ -344,3 +344,12 @@ def test_missing_block_run_fails(tree):
     shutil.rmtree(tree / "blocks" / "arita_gm_mid")
     with pytest.raises(DatasheetError, match="arita_gm_mid"):
         build(tree)
+
+
+@pytest.mark.parametrize("kind", ["schematic", "extracted", "configured", "layout"])
+def test_runs_on_every_drawn_cell_read_extracted(kind):
+    cells = ["arita_bias", "arita_tank"]
+    assert datasheet.label(kind, tuple(cells), cells) == "extracted"
+    assert datasheet.label(kind, ("arita_tank",), cells) == datasheet.DRAWN_TANK_WORDS
+    assert datasheet.label(kind, (), cells) == kind
+    assert datasheet.label("model", tuple(cells), cells) == "model"

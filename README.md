@@ -55,123 +55,162 @@ The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification. Its figures come from
-the clean-clone `.ci/run` of c84f21b on 2026-12-24 (19:23 to 19:44 UTC),
-with an empty HOME and ../shared beside it, on 8 cores. It passed the 136
-pytest tests, and `signoff run signoff/arita.toml` ended with SIGNOFF PASS:
-all 15 items of its spec check met at every corner, the lock equal to the
-shared copy, and both planted circuit faults caught. `signoff run
-signoff/arita_tank.toml`, run beside it, ended with SIGNOFF OPEN on the one
-row listed in `signoff/pending`. The whole `.ci/run` took 21.0 minutes and
-exited 0 (spec group 18.5 minutes, faults 1.9). A run of e2655a7 an hour
-before, with the same circuits, took 36.5 minutes, because the p1db bench,
-started last, ran 16.5 minutes alone; its step and length were then set by
-a study that moved its figures by thousandths of a dB (design notes,
-section 23). This run was not a `--release` run.
-Every figure is from the schematic of the other blocks with the drawn tank
-simulated from its extraction in both instances (signoff labels such a run
-schematic because most of its cells are). Centre, bandwidth, gain,
-rejection, noise and clock gain are taken at the codes that the trim search
-found at each corner. The same figures, with the model's fits, budget and
-plots, are in the datasheet, which `make datasheet` wrote from that clone's
-run folders after its `.ci/run`.
+the clean-clone `.ci/run` of c815dc2 on 2026-12-25 (03:03 to 03:32 UTC),
+with an empty HOME and ../shared beside it, on 8 cores. It passed the 144
+pytest tests, and `signoff run` ended with SIGNOFF PASS on
+`signoff/arita.toml` (all 15 items of its spec check met at every corner,
+the lock equal to the shared copy, both planted circuit faults caught) and
+on each of the seven block configurations, `signoff/arita_tank.toml` with
+its tank_re row judged on the extracted tank and bias cells and its planted
+layout fault caught. The whole `.ci/run` took 28.7 minutes and exited 0
+(spec group of the amplifier 25.3 minutes, faults 2.5). This run was not a
+`--release` run. Every figure is taken with all seven leaf cells simulated
+from their extraction (Magic, capacitance only), joined by the top level's
+estimated wire loads. Centre, bandwidth, gain, rejection, noise and clock
+gain are taken at the codes that the trim search found at each corner. The
+same figures, with the model's fits, budget, the layout table and plots,
+are in the datasheet, which `make datasheet` wrote from that clone's run
+folders after its `.ci/run`.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
-| Centre after trim (MHz) | 196 to 204 | 198.72 | 201.34 | 200.52 |
-| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.31 to 200.72 | | |
-| -3 dB bandwidth after trim (MHz) | 24 to 36 | 29.62 | 30.65 | 31.00 |
-| Midband gain into 200 fF (dB) | at least 20 | 27.07 | 22.94 | 29.27 |
-| Rejection at 100 MHz (dB) | at least 30 | 37.32 | 37.59 | 35.52 |
-| Rejection at 400 MHz (dB) | at least 30 | 38.00 | 37.50 | 35.69 |
-| Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 12.28 | 14.13 | 11.40 |
-| Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 3.53 | 3.43 | 4.79 |
-| Supply power (mW) | at most 7 | 3.65 | | |
-| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 25.61 | | |
-| Clock gain, transient at the trimmed codes (dB) | at least 20 | 25.96 | 22.53 | 28.02 |
-| Ringing decay after a step, every gm code (dB) | at least 20 | 65.22 | 43.74 | 81.42 |
-| Reverse transmission below forward, own row (dB) | at least 30 | 72.70 | 66.37 | 70.44 |
-| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 1.85 | 3.83 | 1.15 |
-| Model against transistors, midband gain (dB) | at most 1 | 0.01 | 0.01 | 0.03 |
-| Centre error before trim, stretch (%) | none | 3.54 | -15.88 | 26.30 |
-| Output 1 dB compression, stretch (mV peak) | at least 100 | 46.52 (missed) | | |
-| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 1.07 | | |
+| Centre after trim (MHz) | 196 to 204 | 197.92 | 200.66 | 199.31 |
+| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.23 to 201.73 | | |
+| -3 dB bandwidth after trim (MHz) | 24 to 36 | 30.15 | 31.62 | 31.34 |
+| Midband gain into 200 fF (dB) | at least 20 | 29.28 | 25.78 | 29.09 |
+| Rejection at 100 MHz (dB) | at least 30 | 37.60 | 38.99 | 36.23 |
+| Rejection at 400 MHz (dB) | at least 30 | 38.59 | 39.25 | 36.77 |
+| Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 10.30 | 11.51 | 11.29 |
+| Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 3.16 | 2.97 | 4.63 |
+| Supply power (mW) | at most 7 | 3.51 | | |
+| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 25.41 | | |
+| Clock gain, transient at the trimmed codes (dB) | at least 20 | 27.61 | 24.84 | 27.79 |
+| Ringing decay after a step, every gm code (dB) | at least 20 | 57.51 | 34.92 | 63.21 |
+| Reverse transmission below forward, own row (dB) | at least 30 | 72.44 | 58.95 | 67.74 |
+| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 2.09 | 4.00 | 1.21 |
+| Model against transistors, midband gain (dB) | at most 1 | 0.10 | 0.18 | 0.03 |
+| Centre error before trim, stretch (%) | none | 6.57 | -11.13 | 27.28 |
+| Output 1 dB compression, stretch (mV peak) | at least 100 | 53.50 (missed) | | |
+| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 1.15 | | |
 
-The codes found by the same run were gm 4, ca 9, cb 9 at tt, gm 6, ca 9,
-cb 9 at ss_1v7_m20 and gm 2, ca 8, cb 8 at ff_1v9_85, each bank six or more
-codes from its end stop. Over the 8 mismatch samples at tt the untrimmed
-centre spread from +1.46% to +4.83% (the first cut's schematic spread from
--10.3% to +8.4%), and the search picked gm 4 and bank codes 6 to 10 in every
+The codes found by the same run were gm 3, ca 6, cb 5 at tt, gm 5, ca 7,
+cb 6 at ss_1v7_m20 and gm 2, ca 9, cb 9 at ff_1v9_85, each bank five or
+more codes from its end stop. Over the 8 mismatch samples at tt the
+untrimmed centre spread from +3.91% to +8.82%, and the search picked gm 3
+or 4 and bank codes 4 to 10, four or more codes from the stops, in every
 sample. The reverse transmission figures are read from the typ_ac run logs
-of each corner. The drawn-tank configuration, signed off beside it, passed
-DRC (Magic and KLayout), LVS and extraction, caught the planted layout
-fault, and measured the tank's own Re(Z) row as listed in `signoff/pending`.
+of each corner, at the nominal codes. Every open item is listed in
+`signoff/pending`.
 
-The least inductor Re(Z) before and after extraction is given below. The
-schematic figures are from `signoff sim signoff/arita.toml ai_re` at each
-corner on 2026-12-24 with the 35 fF Cff, the first cut's bias cell and the
-17 um fixed MIM (the fixed MIM does not enter the inductor's impedance). The
-extracted ones are from the `.ci/run` of c84f21b above, on the final design.
+### Each block on its own
 
-| Least Re(Z) (ohm) | tt | ss_1v7_m20 | ff_1v9_85 |
-|---|---|---|---|
-| Schematic, ai_re | 3.01 | 3.53 | 4.75 |
-| Extracted tank, ai_re | 3.53 | 3.43 | 4.79 |
-| Extracted tank alone, tank_re | 3.53 | 3.43 | 4.79 |
+Each leaf cell has its own configuration, `signoff/<cell>.toml`, which
+passed DRC (Magic and KLayout), LVS (netgen) and extraction and judged one
+row on that block alone from its extraction, in the same `.ci/run`. The
+limits are the project's own, from the budgets of the plan. The area is the
+drawn bounding box and the wiring the extracted capacitance of the cell's
+nets; the amplifier's area is the sum of its cell instances (arita_tank and
+arita_tank_bias twice), without the wiring between them.
+
+| Cell | Area (um2) | Wiring (fF) | Own row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
+|---|---|---|---|---|---|---|---|
+| arita_bias | 35907 | 4146.4 | Reference current at gm code 4 (uA) | 6.5 to 15 | 9.92 | 7.37 | 13.80 |
+| arita_gm_in | 11180 | 701.9 | Transconductance at 200 MHz into tank 1's level (mS) | 3.4 to 5.6 | 4.35 | 3.87 | 4.90 |
+| arita_tank_bias | 5249 | 277.7 | Tank current at gm code 4 (uA) | 230 to 560 | 359.2 | 269.9 | 496.2 |
+| arita_tank | 11429 | 733.5 | Least inductor Re(Z), tank_re (ohm) | at least 0 | 3.16 | 2.97 | 4.63 |
+| arita_loads | 5123 | 335.7 | R2/R1 at 200 MHz | 0.78 to 0.84 | 0.813 | 0.813 | 0.813 |
+| arita_gm_mid | 10372 | 274.3 | Transconductance at 200 MHz into tank 2's level (mS) | 0.6 to 1.0 | 0.808 | 0.724 | 0.911 |
+| arita_buffer | 3013 | 204.2 | Loss at 200 MHz into 200 fF (dB) | at most 3 | 2.28 | 2.34 | 2.24 |
+| arita (sum of instances) | 98951 | 7685.1 | | | | | |
+
+### Before and after drawing the other blocks
+
+The least Re(Z), the centre after trim and the midband gain after trim at
+each corner, with only the tank drawn (clean-clone `.ci/run` of c84f21b,
+2026-12-24) and with every cell drawn (the run above):
+
+| Figure | Netlist | tt | ss_1v7_m20 | ff_1v9_85 |
+|---|---|---|---|---|
+| Least Re(Z), ai_re (ohm) | tank drawn | 3.53 | 3.43 | 4.79 |
+| Least Re(Z), ai_re (ohm) | every cell drawn | 3.16 | 2.97 | 4.63 |
+| Centre after trim (MHz) | tank drawn | 198.72 | 201.34 | 200.52 |
+| Centre after trim (MHz) | every cell drawn | 197.92 | 200.66 | 199.31 |
+| Midband gain after trim (dB) | tank drawn | 27.07 | 22.94 | 29.27 |
+| Midband gain after trim (dB) | every cell drawn | 29.28 | 25.78 | 29.09 |
+| Trim codes (gm, ca, cb) | tank drawn | 4, 9, 9 | 6, 9, 9 | 2, 8, 8 |
+| Trim codes (gm, ca, cb) | every cell drawn | 3, 6, 5 | 5, 7, 6 | 2, 9, 9 |
+
+Drawing the other six cells added little load to the tanks (-0.4% on each
+tank's loaded resonance at the nominal codes, from the model bench), but the
+tank-bias tail mirror, drawn and then given in the schematic in equal
+fingers, raised the tank current by 3.0% on the schematic and its
+extraction by 1.3% more, which moved the untrimmed centre at tt from +3.5%
+to +6.5% (design notes, sections 25 and 28). The trim takes that back with
+one gm code less at tt and ss_1v7_m20, where the gain after trim is 2.2 and
+2.8 dB higher. The least Re(Z), taken over every code, fell by 0.16 to 0.46
+ohm and stays 2.97 ohm or more. The failures met in drawing (buffer sink
+ratio, tank-bias tail fingers, the core resistor's width, MIMs over the
+generator's side, sign-off time) are in the design notes, sections 24 to
+29.
+
+### Nominal codes
 
 The second table gives the figures of `make typ` (typ_ac) at tt and the
-nominal codes (gm 4, ca 7, cb 7), with the extracted tank, from the typ_ac
-run at tt of the same `.ci/run` (the same deck as `make typ`). At these
-codes the centre is 3.5% high; the trim brings it back (first table).
+nominal codes (gm 4, ca 7, cb 7), from the typ_ac run at tt of the same
+`.ci/run` (the same deck as `make typ`). At these codes the centre is 6.5%
+high; the trim brings it back (first table).
 
 | Figure | Value |
 |---|---|
-| Midband gain (dB) | 26.89 |
-| Centre, mean of the -3 dB edges (MHz) | 207.05 |
-| -3 dB bandwidth (MHz) | 33.12 |
-| Stage 1 alone, centre and bandwidth (MHz) | 218.59, 31.78 |
-| Stage 2 alone, centre and bandwidth (MHz) | 195.44, 27.24 |
-| Rejection at 100 and 400 MHz (dB) | 37.59, 35.89 |
-| Reverse transmission, tank 2 to tank 1, below forward (dB) | 72.70 |
-| Input noise at 200 MHz (nV/rtHz) | 12.85 |
+| Midband gain (dB) | 26.87 |
+| Centre, mean of the -3 dB edges (MHz) | 213.09 |
+| -3 dB bandwidth (MHz) | 36.53 |
+| Stage 1 alone, centre and bandwidth (MHz) | 226.01, 27.34 |
+| Stage 2 alone, centre and bandwidth (MHz) | 199.89, 23.29 |
+| Rejection at 100 and 400 MHz (dB) | 39.41, 36.13 |
+| Reverse transmission, tank 2 to tank 1, below forward (dB) | 72.44 |
+| Input noise at 200 MHz (nV/rtHz) | 13.50 |
+
+### Range and drift
 
 The crossings of the supply, temperature and process ranges are in
 `doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
-One trim is meant to hold over the whole range. The bias reference's core
-resistor is 69% n-diffusion, so that the tanks' gm at a fixed code holds
-over temperature (design notes, section 17). The banks move the centre by
-about +-13% (5.5 um units), each gm code step is 1.15 to 1.18 in current
-with 17/16 of the 10 uA feed at gm code 4, Cff is a 4.2 um square and both
-Q resistors are 10% higher than in the first drawn tank (sections 19 to 21).
+Both were run on 2026-12-24 with the tank drawn and the other six cells
+schematic, and were not run again once those cells were drawn. One trim is
+meant to hold over the whole range. The bias reference's core resistor is
+69% n-diffusion, so that the tanks' gm at a fixed code holds over
+temperature (design notes, section 17). The banks move the centre by about
++-13% (5.5 um units), each gm code step is 1.15 to 1.18 in current with
+17/16 of the 10 uA feed at gm code 4, Cff is a 4.2 um square and both Q
+resistors are 10% higher than in the first drawn tank (sections 19 to 21).
 
-`make crossings` (2026-12-24, schematic with the extracted tank in both
-instances) trimmed each of the seven crossings and 8 fixed-seed mismatch
-samples at each. Every trim picked a gm code from 1 to 6 with every bank at
-least 2 codes from its stops, the least Re(Z) at a crossing is 2.18 ohm
-(ss_1v7_85_rc_low, gm 3, bank 0) and the least gain 21.12 dB
-(ff_1v9_m20_rc_high). At ss_1v7_85_rc_low the ringing after a step decays
+`make crossings` trimmed each of the seven crossings and 8 fixed-seed
+mismatch samples at each. Every trim picked a gm code from 1 to 6 with
+every bank at least 2 codes from its stops, the least Re(Z) at a crossing
+was 2.18 ohm (ss_1v7_85_rc_low, gm 3, bank 0) and the least gain 21.12 dB
+(ff_1v9_m20_rc_high). At ss_1v7_85_rc_low the ringing after a step decayed
 by 64.27 dB.
 
-`make retrim` (2026-12-24, same netlists) trimmed at -20 C, 27 C and 85 C
-and held each trim's codes from -20 C to 85 C. At tt the centre moved at
-most 0.63%, so one trim holds 200 MHz +-2% there. At the hot crossing (ss,
-1.7 V, res and cap low) it moved up to 4.63% and at the cold crossing (ff,
-1.9 V, res and cap high) up to 8.10%, so a die at those corners must be
-trimmed again after its temperature moves 11 K. That goal stays open in
-`signoff/pending`.
+`make retrim` trimmed at -20 C, 27 C and 85 C and held each trim's codes
+from -20 C to 85 C. At tt the centre moved at most 0.63%, so one trim holds
+200 MHz +-2% there. At the hot crossing (ss, 1.7 V, res and cap low) it
+moved up to 4.63% and at the cold crossing (ff, 1.9 V, res and cap high) up
+to 8.10%, so a die at those corners must be trimmed again after its
+temperature moves 11 K. That goal stays open in `signoff/pending`.
 
-The reverse transmission row is the project's own, taken from typ_ac at
-the nominal codes. Every open item is listed in `signoff/pending`.
+### Model
 
-The model picked the same codes as the transistor trim at all three
-corners. Its predicted centre, gain and noise beside the transistors' are
-given below from the same run's model bench (centre in MHz, gain in dB,
-noise in nV/rtHz).
+The model picked the transistor trim's codes at tt and ss_1v7_m20; at
+ff_1v9_85 it picked cb 8 where the transistor search picked cb 9. Its
+predicted centre, gain and noise beside the transistors' at the model's
+codes are given below from the same run's model bench (centre in MHz, gain
+in dB, noise in nV/rtHz).
 
-| Corner | Codes (gm, ca, cb) | Centre, model / transistors | Gain, model / transistors | Noise, model / transistors |
+| Corner | Model's codes (gm, ca, cb) | Centre, model / transistors | Gain, model / transistors | Noise, model / transistors |
 |---|---|---|---|---|
-| tt | 4, 9, 9 | 198.92 / 198.72 | 27.06 / 27.07 | 12.81 / 12.28 |
-| ss_1v7_m20 | 6, 9, 9 | 201.55 / 201.34 | 22.93 / 22.94 | 14.62 / 14.13 |
-| ff_1v9_85 | 2, 8, 8 | 200.89 / 200.52 | 29.24 / 29.27 | 11.98 / 11.40 |
+| tt | 3, 6, 5 | 198.24 / 197.92 | 29.38 / 29.28 | 10.94 / 10.30 |
+| ss_1v7_m20 | 5, 7, 6 | 200.60 / 200.66 | 25.96 / 25.78 | 11.84 / 11.51 |
+| ff_1v9_85 | 2, 9, 8 | 200.92 / 200.59 | 29.81 / 29.77 | 11.93 / 11.29 |
 
 ## 3 Set-up
 
