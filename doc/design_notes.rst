@@ -1629,5 +1629,18 @@ the cores that the amplifier's runs leave idle. The clean-clone ``.ci/run``
 of c815dc2 then took 28.7 minutes with SIGNOFF PASS on every configuration
 (spec group 25.3 minutes, faults 2.5); ai_re started 3.2 to 5.1 minutes
 into the spec group and took 16.8 to 22.0 minutes. The margin to 30 minutes
-is small, so a further run added to the specification needs ai_re or the
-trim to be shortened first.
+is small: the clean-clone ``.ci/run`` of 3d77fa5, with the final circuits,
+benches and code and the same figures to the last digit, took 31.2 minutes
+(2026-12-25, 03:38 to 04:09 UTC; spec group 27.7 minutes, faults 2.8), with ai_re at ss_1v7_m20 ending 26.4 minutes into the spec group. The
+aim is missed on that run and listed in ``signoff/pending``.
+
+One attempt to shorten ai_re was made and dropped: its twin set-up took vcm
+as a copy of set-up A's (an ideal voltage-controlled source) in place of a
+bias cell of its own, about a sixth fewer devices. ``signoff sim
+signoff/arita.toml ai_re --corner tt`` on the machine otherwise idle had
+solved 65 of its 129 operating points after 7 minutes, against 74 in the
+same time before, so the bias cells are not what sets the time, and the
+bench was left as it was. The cost is in the cold start of each operating
+point; a warm start (nodesets of the bias nodes alone did not let the direct
+iteration converge on a copy of the deck) or an extraction with parallel
+fingers merged are the routes left.

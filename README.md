@@ -55,22 +55,29 @@ The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification. Its figures come from
-the clean-clone `.ci/run` of c815dc2 on 2026-12-25 (03:03 to 03:32 UTC),
-with an empty HOME and ../shared beside it, on 8 cores. It passed the 144
-pytest tests, and `signoff run` ended with SIGNOFF PASS on
+the clean-clone `.ci/run` of 3d77fa5 on 2026-12-25 (03:38 to 04:09 UTC),
+whose circuits, benches and code are the final ones (the commit after it
+changes only this README, the datasheet, the design notes and the open
+items), with an empty HOME and ../shared beside it, on 8 cores. It
+passed the 148 pytest tests, and `signoff run` ended with SIGNOFF PASS on
 `signoff/arita.toml` (all 15 items of its spec check met at every corner,
 the lock equal to the shared copy, both planted circuit faults caught) and
 on each of the seven block configurations, `signoff/arita_tank.toml` with
 its tank_re row judged on the extracted tank and bias cells and its planted
-layout fault caught. The whole `.ci/run` took 28.7 minutes and exited 0
-(spec group of the amplifier 25.3 minutes, faults 2.5). This run was not a
-`--release` run. Every figure is taken with all seven leaf cells simulated
-from their extraction (Magic, capacitance only), joined by the top level's
-estimated wire loads. Centre, bandwidth, gain, rejection, noise and clock
-gain are taken at the codes that the trim search found at each corner. The
-same figures, with the model's fits, budget, the layout table and plots,
-are in the datasheet, which `make datasheet` wrote from that clone's run
-folders after its `.ci/run`.
+layout fault caught. That `.ci/run` exited 0 but took 31.2 minutes (spec
+group of the amplifier 27.7 minutes, faults 2.8), 1.2 minutes over the
+30-minute aim, which is listed in `signoff/pending` (ci_time). The
+clean-clone `.ci/run` of c815dc2 an hour before, with the same circuits and
+benches, gave the same figures to the last digit in every configuration and
+took 28.7 minutes (spec group 25.3, faults 2.5); the critical path in both
+is ai_re (design notes, section 29). Neither was a `--release` run. Every
+figure is taken with all seven leaf cells simulated from their extraction
+(Magic, capacitance only), joined by the top level's estimated wire loads.
+Centre, bandwidth, gain, rejection, noise and clock gain are taken at the
+codes that the trim search found at each corner. The same figures, with the
+model's fits, budget, the layout table and plots, are in the datasheet,
+which `make datasheet` wrote from the final clone's run folders after its
+`.ci/run`.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
