@@ -22,12 +22,10 @@ proc gx {key k} {gate [geo $key x] [geo $key nf] [geo $key l] $k}
 
 # gate pad and guard ring heights, side 1 top and -1 bottom
 proc pad_y {key side} {
-    set inset [expr {[geo $key kind] eq "n" ? 0.275 : 0.32}]
-    expr {[geo $key y] + $side * ([geo $key fw] / 2.0 + $inset)}
+    expr {[geo $key y] + $side * [pad_dy [geo $key kind] [geo $key fw]]}
 }
 proc rim_y {key side} {
-    set inset [expr {[geo $key kind] eq "n" ? 0.785 : 0.83}]
-    expr {[geo $key y] + $side * ([geo $key fw] / 2.0 + $inset)}
+    expr {[geo $key y] + $side * [ring_dy [geo $key kind] [geo $key fw]]}
 }
 proc rim_x {key side} {
     expr {[geo $key x] + $side * [ring [geo $key nf] [geo $key l]]}

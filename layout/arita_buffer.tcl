@@ -78,8 +78,8 @@ load $top
 # diffusions: vss at both ends and on every odd one, drains on the even ones,
 # ib (Xn1) and mirror_p (Xn2) either side of the row centre
 set sink_l    [l sink]
-set sink_pad  [expr {[fw sink] / 2.0 + 0.275}]
-set sink_ring [expr {[fw sink] / 2.0 + 0.785}]
+set sink_pad  [pad_dy n [fw sink]]
+set sink_ring [ring_dy n [fw sink]]
 set sink_r    [ring $row_nf $sink_l]
 set ib_j      [expr {$row_nf / 2 - 1}]
 set mirror_j  [expr {$row_nf / 2 + 1}]
@@ -154,8 +154,8 @@ set row_y   6.2
 set fol_x   $mim_x(coupling)
 set fol_nf  [nf follower]
 set fol_l   [l follower]
-set fol_pad [expr {[fw follower] / 2.0 + 0.275}]
-set fol_ring [expr {[fw follower] / 2.0 + 0.785}]
+set fol_pad [pad_dy n [fw follower]]
+set fol_ring [ring_dy n [fw follower]]
 set fol_r   [ring $fol_nf $fol_l]
 set join_x  [expr {$fol_x - $fol_r - 0.6}]
 set vdd_y   [expr {$row_y + 2.5}]

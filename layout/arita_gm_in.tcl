@@ -92,8 +92,8 @@ load $top
 # ------------------------------------------------------------------------------
 
 set in_l    [l unit_n]
-set in_pad  [expr {[fw unit_n] / 2.0 + 0.275}]
-set in_ring [expr {[fw unit_n] / 2.0 + 0.785}]
+set in_pad  [pad_dy n [fw unit_n]]
+set in_ring [ring_dy n [fw unit_n]]
 set in_r    [ring $in_nf $in_l]
 set sn_y    0.2
 set rc_y    1.0
@@ -158,8 +158,8 @@ foreach k $ib_fingers {via [in_gate $k] -$in_pad 1 2}
 # ------------------------------------------------------------------------------
 
 set cn_l    [l cas_n]
-set cn_pad  [expr {[fw cas_n] / 2.0 + 0.275}]
-set cn_ring [expr {[fw cas_n] / 2.0 + 0.785}]
+set cn_pad  [pad_dy n [fw cas_n]]
+set cn_ring [ring_dy n [fw cas_n]]
 set gap     0.8
 set cn_y    [expr {$in_ring + 0.085 + 0.735 + $cn_ring + 0.085}]
 set ra      [ring1 $cn_l]
@@ -217,8 +217,8 @@ foreach x [list [expr {$xa - $ra + 0.4}] [expr {$xb + $rb - 0.4}]] {
 # ------------------------------------------------------------------------------
 
 set cp_l    [l cas_p]
-set cp_pad  [expr {[fw cas_p] / 2.0 + 0.32}]
-set cp_ring [expr {[fw cas_p] / 2.0 + 0.83}]
+set cp_pad  [pad_dy p [fw cas_p]]
+set cp_ring [ring_dy p [fw cas_p]]
 set cp_y    [expr {$cn_y + $cn_ring + 0.085 + 1.4 + $cp_ring + 0.085}]
 set cp_src  [expr {$cp_y + 0.6}]
 set cp_drn  [expr {$cp_y - 0.6}]
@@ -252,8 +252,8 @@ vbar m1 $cas_p_x [expr {$cp_y - $cp_pad}] [expr {$cp_y + $cp_pad}] 0.23
 # ------------------------------------------------------------------------------
 
 set sp_l    [l unit_p]
-set sp_pad  [expr {[fw unit_p] / 2.0 + 0.32}]
-set sp_ring [expr {[fw unit_p] / 2.0 + 0.83}]
+set sp_pad  [pad_dy p [fw unit_p]]
+set sp_ring [ring_dy p [fw unit_p]]
 set sp_r    [ring $src_nf $sp_l]
 set sp_y    [expr {$cp_y + $cp_ring + $gap + $sp_ring}]
 set srcp_y  [expr {$sp_y - 1.6}]

@@ -80,8 +80,8 @@ load $top
 # ------------------------------------------------------------------------------
 
 set in_l    [l unit_n]
-set in_pad  [expr {[fw unit_n] / 2.0 + 0.275}]
-set in_ring [expr {[fw unit_n] / 2.0 + 0.785}]
+set in_pad  [pad_dy n [fw unit_n]]
+set in_ring [ring_dy n [fw unit_n]]
 set in_r    [ring $in_nf $in_l]
 set up_y    0.32
 set dn_y    -0.32
@@ -125,8 +125,8 @@ foreach k [list 0 [expr {$in_nf - 1}]] {
 # ------------------------------------------------------------------------------
 
 set cn_l    [l cas_n]
-set cn_pad  [expr {[fw cas_n] / 2.0 + 0.275}]
-set cn_ring [expr {[fw cas_n] / 2.0 + 0.785}]
+set cn_pad  [pad_dy n [fw cas_n]]
+set cn_ring [ring_dy n [fw cas_n]]
 set gap     0.8
 set cn_y    [expr {$in_ring + 0.085 + 0.735 + $cn_ring + 0.085}]
 set ra      [ring1 $cn_l]
@@ -186,8 +186,8 @@ foreach x [list [expr {-$in_r + 0.4}] [expr {$in_r - 0.4}]] {
 # ------------------------------------------------------------------------------
 
 set cp_l    [l cas_p]
-set cp_pad  [expr {[fw cas_p] / 2.0 + 0.32}]
-set cp_ring [expr {[fw cas_p] / 2.0 + 0.83}]
+set cp_pad  [pad_dy p [fw cas_p]]
+set cp_ring [ring_dy p [fw cas_p]]
 set cp_y    [expr {$cn_y + $cn_ring + 0.085 + 1.4 + $cp_ring + 0.085}]
 set cp_src  [expr {$cp_y + 0.6}]
 set cp_drn  [expr {$cp_y - 0.6}]
@@ -224,8 +224,8 @@ vbar m1 $cas_p_x [expr {$cp_y - $cp_pad}] [expr {$cp_y + $cp_pad}] 0.23
 # ------------------------------------------------------------------------------
 
 set sp_l    [l unit_p]
-set sp_pad  [expr {[fw unit_p] / 2.0 + 0.32}]
-set sp_ring [expr {[fw unit_p] / 2.0 + 0.83}]
+set sp_pad  [pad_dy p [fw unit_p]]
+set sp_ring [ring_dy p [fw unit_p]]
 set sp_r    [ring $src_nf $sp_l]
 set sp_y    [expr {$cp_y + $cp_ring + $gap + $sp_ring}]
 set srcp_y  [expr {$sp_y - 1.6}]
@@ -298,12 +298,12 @@ set rn_l    [l ref_n]
 set dp_r    [ring1 $dp_l]
 set dn_r    [ring1 $dn_l]
 set rn_r    [ring1 $rn_l]
-set dp_pad  [expr {[fw diode_p] / 2.0 + 0.32}]
-set dp_ring [expr {[fw diode_p] / 2.0 + 0.83}]
-set dn_pad  [expr {[fw diode_n] / 2.0 + 0.275}]
-set dn_ring [expr {[fw diode_n] / 2.0 + 0.785}]
-set rn_pad  [expr {[fw ref_n] / 2.0 + 0.275}]
-set rn_ring [expr {[fw ref_n] / 2.0 + 0.785}]
+set dp_pad  [pad_dy p [fw diode_p]]
+set dp_ring [ring_dy p [fw diode_p]]
+set dn_pad  [pad_dy n [fw diode_n]]
+set dn_ring [ring_dy n [fw diode_n]]
+set rn_pad  [pad_dy n [fw ref_n]]
+set rn_ring [ring_dy n [fw ref_n]]
 set bias_y  -5.0
 set p6_x    -4.0
 set p7_x    [expr {$p6_x + 2 * $dp_r + $gap}]

@@ -103,11 +103,11 @@ set m3_r    [ring [nf m3] [l m3]]
 set m3_x    [expr {-$pair_r - $gap - $m3_r}]
 set m4_r    [ring [nf m4] [l m4]]
 set m4_x    [expr {$m3_x - $m3_r - $gap - $m4_r}]
-set pair_pad [expr {[fw pair] / 2.0 + 0.275}]
-set m4_pad   [expr {[fw m4] / 2.0 + 0.275}]
-set m3_pad   [expr {[fw m3] / 2.0 + 0.275}]
-set n_ring   [expr {[fw pair] / 2.0 + 0.785}]
-set m4_ring  [expr {[fw m4] / 2.0 + 0.785}]
+set pair_pad [pad_dy n [fw pair]]
+set m4_pad   [pad_dy n [fw m4]]
+set m3_pad   [pad_dy n [fw m3]]
+set n_ring   [ring_dy n [fw pair]]
+set m4_ring  [ring_dy n [fw m4]]
 
 place tank_pair 0 0
 place tank_tail $tail_x 0
@@ -505,8 +505,8 @@ foreach g {0 1 2 3} {
 # pull-ups right of the switches, each gate on a track of its own
 set pu_r [ring 1 [l pullup]]
 set pu_s [expr {[l pullup] / 2.0 + 0.145}]
-set pu_pad [expr {[fw pullup] / 2.0 + 0.32}]
-set pu_ring [expr {[fw pullup] / 2.0 + 0.83}]
+set pu_pad [pad_dy p [fw pullup]]
+set pu_ring [ring_dy p [fw pullup]]
 set pu_x0 [expr {$sw_x(3) + $r + $gap + $pu_r}]
 foreach g {0 1 2 3} {
     set px [expr {$pu_x0 + $g * (2 * $pu_r + $gap)}]

@@ -117,8 +117,8 @@ place tank_bias_r_ref  $ref_x  $ref_y 90
 # ------------------------------------------------------------------------------
 
 set td_l   [l tail_diode]
-set td_pad [expr {[fw tail_diode] / 2.0 + 0.275}]
-set td_ring [expr {[fw tail_diode] / 2.0 + 0.785}]
+set td_pad [pad_dy n [fw tail_diode]]
+set td_ring [ring_dy n [fw tail_diode]]
 set g0 [gate $td_x 2 $td_l 0]
 set g1 [gate $td_x 2 $td_l 1]
 
@@ -138,8 +138,8 @@ label_at ibn m2 $td_x [expr {$td_ring + 1}]
 # ------------------------------------------------------------------------------
 
 set ncd_l   [l ncas_diode]
-set ncd_pad [expr {[fw ncas_diode] / 2.0 + 0.275}]
-set ncd_ring [expr {[fw ncas_diode] / 2.0 + 0.785}]
+set ncd_pad [pad_dy n [fw ncas_diode]]
+set ncd_ring [ring_dy n [fw ncas_diode]]
 set ncd_d [sd $ncd_x 1 $ncd_l 0]
 set ncd_s [sd $ncd_x 1 $ncd_l 1]
 set ncd_out [expr {$ncd_x + 1.1}]
@@ -162,8 +162,8 @@ via $ncd_out $res_y 1 2
 # pfet diodes and cascode (ibp, icb)
 # ------------------------------------------------------------------------------
 
-set p_pad  [expr {[fw source_diode] / 2.0 + 0.32}]
-set p_ring [expr {[fw source_diode] / 2.0 + 0.83}]
+set p_pad  [pad_dy p [fw source_diode]]
+set p_ring [ring_dy p [fw source_diode]]
 set psd_l  [l source_diode]
 set psc_l  [l source_cas]
 set pcd_l  [l pcas_diode]

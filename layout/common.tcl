@@ -19,6 +19,11 @@ proc sd {x nf l j} {expr {$x + ($j - $nf / 2.0) * [pitch $l]}}
 proc gate {x nf l k} {expr {$x + ($k - ($nf - 1) / 2.0) * [pitch $l]}}
 proc ring {nf l} {expr {$nf * [pitch $l] / 2.0 + 0.57}}
 
+# distance from a row's centre to its gate pads and to its guard ring's centre
+# line, for a row of finger width fw, kind n or p
+proc pad_dy  {kind fw} {expr {$fw / 2.0 + ($kind eq "n" ? 0.275 : 0.32)}}
+proc ring_dy {kind fw} {expr {$fw / 2.0 + ($kind eq "n" ? 0.785 : 0.83)}}
+
 # ------------------------------------------------------------------------------
 # Shapes, vias and ports
 # ------------------------------------------------------------------------------
