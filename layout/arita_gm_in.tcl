@@ -51,6 +51,26 @@ proc diode_join {xd xg yc y} {
     rect m1 [expr {min($xd, $xg)}] [expr {$y - 0.115}] [expr {max($xd, $xg) + 0.115}] [expr {$y + 0.115}]
 }
 
+# Four MIM units of one side in two columns at xa and xb, rows at y0 and y1,
+# the right column turned so that both columns' top plates face the m4 strip
+# between them; the top plates are joined on a bus above, whose height it
+# returns.
+proc mim_quad {cell side xa xb y0 y1} {
+    set half [expr {$side / 2.0}]
+    foreach y [list $y0 $y1] {
+        place_mim $cell $side $xa $y
+        place_mim $cell $side $xb $y h
+    }
+    rect m4 [expr {$xa + $half + 1.16}] [expr {$y0 - $half - 0.14}] \
+        [expr {$xb - $half - 1.16}] [expr {$y1 + $half + 0.14}]
+    set bus [expr {$y1 + $half + 1.2}]
+    foreach x [list $xa $xb] {
+        vbar m4 $x $y0 $bus 0.6
+    }
+    hbar m4 $bus $xa $xb 0.6
+    return $bus
+}
+
 # ------------------------------------------------------------------------------
 # Device cells
 # ------------------------------------------------------------------------------
@@ -179,13 +199,8 @@ place gmi_ncas5 $xb $cn_y
 # sources low, drains high
 via [sd1 $xa $cn_l 0] $cn_src 1 2
 via [sd1 $xa $cn_l 1] $cn_drn 1 2
-foreach x0 [list $xc $xb] n [list $n_gm $n_ref] {
-    for {set j 0} {$j <= $n} {incr j} {
-        via [sd $x0 $n $cn_l $j] [expr {$j % 2 ? $cn_drn : $cn_src}] 1 2
-    }
-    hbar m2 $cn_src [sd $x0 $n $cn_l 0] [sd $x0 $n $cn_l [expr {$n - $n % 2}]] $track
-    hbar m2 $cn_drn [sd $x0 $n $cn_l 1] [sd $x0 $n $cn_l [expr {$n - 1 + $n % 2}]] $track
-}
+strap_row $xc $n_gm  $cn_l $cn_src $cn_drn $track
+strap_row $xb $n_ref $cn_l $cn_src $cn_drn $track
 
 # rep_n rises on m2 left of the gate line, src_n and rep_c cross it on m3
 set rep_n_x [in_sd 0]
@@ -226,13 +241,8 @@ set cp_drn  [expr {$cp_y - 0.6}]
 place gmi_pcas4 $xc $cp_y
 place gmi_pcas3 $xb $cp_y
 
-foreach x0 [list $xc $xb] n [list $n_gm $n_ref] {
-    for {set j 0} {$j <= $n} {incr j} {
-        via [sd $x0 $n $cp_l $j] [expr {$j % 2 ? $cp_drn : $cp_src}] 1 2
-    }
-    hbar m2 $cp_src [sd $x0 $n $cp_l 0] [sd $x0 $n $cp_l [expr {$n - $n % 2}]] $track
-    hbar m2 $cp_drn [sd $x0 $n $cp_l 1] [sd $x0 $n $cp_l [expr {$n - 1 + $n % 2}]] $track
-}
+strap_row $xc $n_gm  $cp_l $cp_src $cp_drn $track
+strap_row $xb $n_ref $cp_l $cp_src $cp_drn $track
 
 # mirror_p and out drop to the nfet cascodes
 set mirror_x [sd $xb $n_ref $cn_l 1]
@@ -428,17 +438,7 @@ set cin_b   [expr {$cin_a + $mim(cin) + 3.8}]
 set cin_y0  2.0
 set cin_y1  [expr {$cin_y0 + $mim(cin) + 1.6}]
 set half    [expr {$mim(cin) / 2.0}]
-foreach y [list $cin_y0 $cin_y1] {
-    place_mim gmi_cin $mim(cin) $cin_a $y
-    place_mim gmi_cin $mim(cin) $cin_b $y h
-}
-rect m4 [expr {$cin_a + $half + 1.16}] [expr {$cin_y0 - $half - 0.14}] \
-    [expr {$cin_b - $half - 1.16}] [expr {$cin_y1 + $half + 0.14}]
-set bus_y [expr {$cin_y1 + $half + 1.2}]
-foreach x [list $cin_a $cin_b] {
-    vbar m4 $x $cin_y0 $bus_y 0.6
-}
-hbar m4 $bus_y $cin_a $cin_b 0.6
+set bus_y   [mim_quad gmi_cin $mim(cin) $cin_a $cin_b $cin_y0 $cin_y1]
 
 # The gate line runs on from the Xn2 contacts to the left column's plate
 # and drops to Xrg's near end below it.
@@ -478,17 +478,7 @@ set c2_b  [expr {1.9 + $mim(c2) / 2.0}]
 set c2_y0 [expr {$nw_top + 0.9 + $mim(c2) / 2.0}]
 set c2_y1 [expr {$c2_y0 + $mim(c2) + 1.6}]
 set half  [expr {$mim(c2) / 2.0}]
-foreach y [list $c2_y0 $c2_y1] {
-    place_mim gmi_c2 $mim(c2) $c2_a $y
-    place_mim gmi_c2 $mim(c2) $c2_b $y h
-}
-rect m4 [expr {$c2_a + $half + 1.16}] [expr {$c2_y0 - $half - 0.14}] \
-    [expr {$c2_b - $half - 1.16}] [expr {$c2_y1 + $half + 0.14}]
-set top_y [expr {$c2_y1 + $half + 1.2}]
-foreach x [list $c2_a $c2_b] {
-    vbar m4 $x $c2_y0 $top_y 0.6
-}
-hbar m4 $top_y $c2_a $c2_b 0.6
+set top_y [mim_quad gmi_c2 $mim(c2) $c2_a $c2_b $c2_y0 $c2_y1]
 set via3_y [expr {$c2_y0 - $half - 1.6}]
 vbar m3 $mirror_up_x [expr {$sp_y - $sp_pad}] $via3_y 0.3
 via $mirror_up_x $via3_y 3 4

@@ -146,16 +146,8 @@ place gmm_ncas2 $xc $cn_y
 # sources low, drains high
 via [sd1 $xa $cn_l 0] $cn_src 1 2
 via [sd1 $xa $cn_l 1] $cn_drn 1 2
-for {set j 0} {$j <= $n_ref} {incr j} {
-    via [sd $xb $n_ref $cn_l $j] [expr {$j % 2 ? $cn_drn : $cn_src}] 1 2
-}
-for {set j 0} {$j <= $n_gm} {incr j} {
-    via [sd $xc $n_gm $cn_l $j] [expr {$j % 2 ? $cn_drn : $cn_src}] 1 2
-}
-hbar m2 $cn_src [sd $xb $n_ref $cn_l 0] [sd $xb $n_ref $cn_l $n_ref] 0.26
-hbar m2 $cn_drn [sd $xb $n_ref $cn_l 1] [sd $xb $n_ref $cn_l [expr {$n_ref - 1}]] 0.26
-hbar m2 $cn_src [sd $xc $n_gm $cn_l 0] [sd $xc $n_gm $cn_l $n_gm] 0.26
-hbar m2 $cn_drn [sd $xc $n_gm $cn_l 1] [sd $xc $n_gm $cn_l [expr {$n_gm - 1}]] 0.26
+strap_row $xb $n_ref $cn_l $cn_src $cn_drn 0.26
+strap_row $xc $n_gm  $cn_l $cn_src $cn_drn 0.26
 
 # rep_n, rep_c and src_n rise from the input row
 set rep_n_x [in_sd 0]
@@ -195,16 +187,8 @@ set cp_drn  [expr {$cp_y - 0.6}]
 place gmm_pcas3 $xb $cp_y
 place gmm_pcas4 $xc $cp_y
 
-for {set j 0} {$j <= $n_ref} {incr j} {
-    via [sd $xb $n_ref $cp_l $j] [expr {$j % 2 ? $cp_drn : $cp_src}] 1 2
-}
-for {set j 0} {$j <= $n_gm} {incr j} {
-    via [sd $xc $n_gm $cp_l $j] [expr {$j % 2 ? $cp_drn : $cp_src}] 1 2
-}
-hbar m2 $cp_src [sd $xb $n_ref $cp_l 0] [sd $xb $n_ref $cp_l $n_ref] 0.26
-hbar m2 $cp_drn [sd $xb $n_ref $cp_l 1] [sd $xb $n_ref $cp_l [expr {$n_ref - 1}]] 0.26
-hbar m2 $cp_src [sd $xc $n_gm $cp_l 0] [sd $xc $n_gm $cp_l $n_gm] 0.26
-hbar m2 $cp_drn [sd $xc $n_gm $cp_l 1] [sd $xc $n_gm $cp_l [expr {$n_gm - 1}]] 0.26
+strap_row $xb $n_ref $cp_l $cp_src $cp_drn 0.26
+strap_row $xc $n_gm  $cp_l $cp_src $cp_drn 0.26
 
 # mirror_p and out drop to the nfet cascodes
 set mirror_x [sd $xb $n_ref $cn_l 1]

@@ -51,6 +51,17 @@ proc via {x y from to} {
     }
 }
 
+# m1 to m2 vias on every diffusion of a row of nf fingers of length l centred
+# at x, the even ones (sources) on the track at height src and the odd ones
+# (drains) at drn, each set joined by an m2 bar of height h
+proc strap_row {x nf l src drn h} {
+    for {set j 0} {$j <= $nf} {incr j} {
+        via [sd $x $nf $l $j] [expr {$j % 2 ? $drn : $src}] 1 2
+    }
+    hbar m2 $src [sd $x $nf $l 0] [sd $x $nf $l [expr {$nf - $nf % 2}]] $h
+    hbar m2 $drn [sd $x $nf $l 1] [sd $x $nf $l [expr {$nf - 1 + $nf % 2}]] $h
+}
+
 proc label_at {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
