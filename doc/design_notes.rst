@@ -1629,8 +1629,8 @@ the cores that the amplifier's runs leave idle. The clean-clone ``.ci/run``
 of c815dc2 then took 28.7 minutes with SIGNOFF PASS on every configuration
 (spec group 25.3 minutes, faults 2.5); ai_re started 3.2 to 5.1 minutes
 into the spec group and took 16.8 to 22.0 minutes. The margin to 30 minutes
-is small: the clean-clone ``.ci/run`` of 3d77fa5, with the final circuits,
-benches and code and the same figures to the last digit, took 31.2 minutes
+is small: the clean-clone ``.ci/run`` of 3d77fa5, with the final circuits
+and benches and the same figures to the last digit, took 31.2 minutes
 (2026-12-25, 03:38 to 04:09 UTC; spec group 27.7 minutes, faults 2.8), with ai_re at ss_1v7_m20 ending 26.4 minutes into the spec group. The
 aim is missed on that run and listed in ``signoff/pending``.
 

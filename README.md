@@ -56,9 +56,9 @@ cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification. Its figures come from
 the clean-clone `.ci/run` of 3d77fa5 on 2026-12-25 (03:38 to 04:09 UTC),
-whose circuits, benches and code are the final ones (the commit after it
-changes only this README, the datasheet, the design notes and the open
-items), with an empty HOME and ../shared beside it, on 8 cores. It
+whose circuits and benches are the final ones (the commits after it change
+only this README, the datasheet, the design notes, the open items and the
+layout scripts' shared helpers, with every GDS XOR-identical), with an empty HOME and ../shared beside it, on 8 cores. It
 passed the 148 pytest tests, and `signoff run` ended with SIGNOFF PASS on
 `signoff/arita.toml` (all 15 items of its spec check met at every corner,
 the lock equal to the shared copy, both planted circuit faults caught) and
