@@ -10,23 +10,23 @@ VENV   := build/venv
 # Command benches run python3 from PATH, so the private environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typ trim model crossings retrim test layout layout-draw datasheet
+.PHONY: typ trim model crossings retrim test layout layout-draw pex datasheet
 
 # ------------------------------------------------------------------------------
 # Whole amplifier at typical
 # ------------------------------------------------------------------------------
 
-typ: $(VENV)/stamp layout-draw
+typ: $(VENV)/stamp pex
 	signoff sim $(CONFIG) typ_ac --corner tt
 	signoff sim $(CONFIG) typ_tran --corner tt
 
-trim: $(VENV)/stamp layout-draw
+trim: $(VENV)/stamp pex
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # signoff sim prints only the figures, so the bench's tables follow from its log
 MODEL_RUN := build/model/$(CORNER)
 
-model: $(VENV)/stamp layout-draw
+model: $(VENV)/stamp pex
 	rm -rf $(MODEL_RUN)
 	status=0; \
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN) || status=$$?; \
@@ -38,14 +38,14 @@ model: $(VENV)/stamp layout-draw
 # ------------------------------------------------------------------------------
 
 # One signoff sim a core, JOBS at once; writes doc/crossings.rst
-crossings: $(VENV)/stamp layout-draw
+crossings: $(VENV)/stamp pex
 	python3 -m arita.crossings --jobs $(JOBS)
 
 # Trims at -20, 27 and 85 C with the codes held over the range, RETRIM_JOBS
 # signoff sim runs at once; writes doc/retrim.rst
 RETRIM_JOBS ?= 2
 
-retrim: $(VENV)/stamp layout-draw
+retrim: $(VENV)/stamp pex
 	python3 -m arita.retrim --jobs $(RETRIM_JOBS)
 
 # ------------------------------------------------------------------------------
@@ -71,6 +71,19 @@ BENCH_arita_buffer    := buffer_loss
 # not left without it while another target draws.
 layout-draw: $(DRAWN)
 
+# Every run simulates Magic's extraction, as signoff extract matches it to the
+# schematic, with parallel fingers merged. The merged netlist is the same
+# circuit and solves several times faster.
+MERGED := $(BLOCKS:%=build/pex/%.spice)
+
+pex: $(MERGED)
+
+build/pex/%.spice: build/layout/%.gds cells/%.spice arita/merge.py
+	mkdir -p build/pex
+	rm -f $@ build/extracted/$*.spice
+	signoff extract layout/cells.toml $*
+	python3 -m arita.merge build/extracted/$*.spice $@
+
 # Magic returns 0 even when a script stops on an error, so the GDS is
 # removed first and must exist afterwards.
 build/layout/%.gds: layout/%.tcl layout/common.tcl
@@ -84,10 +97,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 layout: $(BLOCKS:%=layout-%)
 	signoff sim $(CONFIG) ai_re --corner $(CORNER)
 
-layout-%: build/layout/%.gds
-	$(KLAYOUT_PY) layout/plot.py $< doc/$*_layout.png
+layout-%: build/pex/%.spice
+	$(KLAYOUT_PY) layout/plot.py build/layout/$*.gds doc/$*_layout.png
 	signoff run signoff/$*.toml --only drc,lvs,pex
-	signoff extract signoff/$*.toml $*
 	signoff sim signoff/$*.toml $(BENCH_$*) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -101,7 +113,7 @@ layout-%: build/layout/%.gds
 # cores and the blocks take the cores that it leaves idle.
 SIDE_CONFIGS := $(BLOCKS:%=signoff/%.toml)
 
-test: $(VENV)/stamp layout-draw
+test: $(VENV)/stamp pex
 	python3 -m pytest -q tests
 	mkdir -p build/logs
 	status=0; pids=""; \

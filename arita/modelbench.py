@@ -13,7 +13,7 @@ import numpy as np
 
 from arita import measure, model, search, trim
 from arita.bias import RREF_OHM
-from arita.runner import SimulationError, read_wrdata, run_deck
+from arita.runner import EXTRACTED_CELL, SimulationError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,7 +38,6 @@ SENSITIVITY_CODES = (3, 4, 5)
 CELLS = ("arita_bias", "arita_gm_in", "arita_tank_bias", "arita_tank", "arita_loads",
          "arita_gm_mid", "arita_buffer")
 SCHEMATIC_SUFFIX = "_schematic"
-EXTRACTED_CELL = re.compile(r"^\*\s*(\w+), extracted by Magic", re.MULTILINE)
 SOURCES = ("vs1", "vs2", "vs3")
 PROBES = ("ip1", "ip2")
 
@@ -351,7 +350,7 @@ def mismatch_header(text, seed):
 
 
 def extracted_cells(netlist_text):
-    """Cells of the amplifier that the netlist holds as Magic extractions."""
+    """Cells of the amplifier that the netlist holds as extractions."""
     found = set(EXTRACTED_CELL.findall(netlist_text))
     return tuple(cell for cell in CELLS if cell in found)
 

@@ -11,6 +11,8 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
+from arita.runner import EXTRACTED_CELL
+
 ROOT = Path(__file__).resolve().parent.parent
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)=([-+]?(?:[0-9]*\.)?[0-9]+(?:[eE][-+]?[0-9]+)?)$")
@@ -59,7 +61,7 @@ def drawn_tank(spec_folder):
     signoff names a run schematic while any of its cells is, so the run's
     own cell file is read to tell whether the drawn tank was in it.
     """
-    return any("extracted by Magic" in path.read_text()
+    return any(EXTRACTED_CELL.search(path.read_text())
                for path in spec_folder.glob("*/*/cells.spice"))
 
 

@@ -9,6 +9,10 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
+# signoff heads each extracted cell of a run's cells.spice with its extractor:
+# Magic, or the project for the merged netlists of make pex
+EXTRACTED_CELL = re.compile(r"^\*\s*(\w+), extracted by (?:Magic|the project)$", re.MULTILINE)
+
 # Lines that void a run. A failed measure keeps its old value in ngspice, so
 # it is treated as an error too. A failed gmin stepping is not listed because
 # ngspice goes on to true gmin and source stepping, and only the last failing

@@ -54,11 +54,14 @@ EXTRACTED = """* arita_tank, extracted by Magic
 .ends
 .subckt arita_bias vdd vss
 .ends
+* arita_buffer, extracted by the project
+.subckt arita_buffer in out ib vdd vss
+.ends
 """
 
 
 def test_extracted_cells_are_read_from_the_netlist():
-    assert modelbench.extracted_cells(EXTRACTED) == ("arita_tank", "arita_loads")
+    assert modelbench.extracted_cells(EXTRACTED) == ("arita_tank", "arita_loads", "arita_buffer")
     assert modelbench.extracted_cells(".subckt arita_tank a b\n.ends\n") == ()
 
 

@@ -235,6 +235,8 @@ def test_drawn_tank_read_from_the_run_cells(tmp_path):
     assert not drawn_tank(tmp_path)
     (run / "cells.spice").write_text("* arita_tank, extracted by Magic\n.subckt arita_tank tank\n.ends\n")
     assert drawn_tank(tmp_path)
+    (run / "cells.spice").write_text("* arita_tank, extracted by the project\n.subckt arita_tank tank\n.ends\n")
+    assert drawn_tank(tmp_path)
     assert not drawn_tank(tmp_path / "absent")
 
 

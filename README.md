@@ -226,7 +226,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | Does |
 |---|---|
 | `make typ` | Runs the whole amplifier on transistors at typical: AC response, .noise and the 300-cycle clock transient |
-| `make test` | Installs the Python packages in `build/venv`, draws the seven cells, runs pytest, then `signoff run` on `signoff/arita.toml` and on each block's configuration side by side |
+| `make test` | Installs the Python packages in `build/venv`, draws and extracts the seven cells, runs pytest, then `signoff run` on `signoff/arita.toml` and on each block's configuration side by side |
 
 `make trim CORNER=ss_1v7_m20` runs the trim search at one corner and prints
 the codes that centre the band, with the untrimmed error.
@@ -247,8 +247,12 @@ block, renews its layout view in `doc/`, runs Magic and KLayout DRC, netgen
 LVS and capacitance-only extraction through `signoff run
 signoff/<cell>.toml --only drc,lvs,pex`, and runs the block's own bench on
 its extraction at `CORNER` (tt by default); ai_re then runs on the whole
-amplifier from every extraction. GDS and extracted netlists stay in
-`build/`.
+amplifier from every extraction. `make pex`, which `make test` and every
+simulation target call first, extracts each drawn cell through `signoff
+extract` (Magic, capacitance only, matched to its schematic by netgen) and
+merges its parallel fingers into one device each (`arita/merge.py`), writing
+`build/pex/<cell>.spice`. Every configuration simulates these netlists
+(design notes, section 30). GDS and extracted netlists stay in `build/`.
 `make model CORNER=ss_1v7_m20` runs the model bench at one corner. It fits
 each tank's L, Rs, Rp and Cp from block runs on the real bias with the
 driving transconductor attached, trims on the model, simulates the whole
@@ -272,7 +276,7 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 |---|---|
 | `cells/` | Leaf subcircuits and the top level |
 | `benches/` | ngspice decks; `benches/blocks/` holds the block benches |
-| `layout/` | Magic Tcl of each leaf cell, their shared helpers, and the plot script of the views |
+| `layout/` | Magic Tcl of each leaf cell, their shared helpers, the plot script of the views, and the configuration through which `make pex` extracts them |
 | `arita/` | ngspice runner, measurements, trim search, model and its bench, post-processing, datasheet |
 | `signoff/` | Locked limits, the amplifier's configuration, one configuration a block, the corners of the block configurations, open items |
 | `runs/` | Configurations of the recorded runs outside CI |
