@@ -745,8 +745,8 @@ def description_section(context):
     drawn = amplifier.drawn
     if set(drawn) >= set(CELLS):
         netlist = ("Every leaf cell is drawn, and every figure of the amplifier is taken with all "
-                   "seven cells simulated from their extraction, joined by the top level's estimated "
-                   "wire loads.")
+                   "seven cells simulated from their extraction, with parallel fingers merged, "
+                   "joined by the top level's estimated wire loads.")
     elif drawn:
         netlist = (f"The drawn cells ({', '.join(drawn)}) are simulated from their extraction in "
                    "every instance, and the other blocks stay schematic.")
@@ -948,7 +948,8 @@ def layout_section(context):
     lines += [paragraph(
         "Each leaf cell is drawn by its own Magic script from the kit's device generators and "
         "signed off by its own configuration (DRC in Magic and KLayout, LVS in netgen and a "
-        "capacitance-only extraction). The area of each cell is its drawn bounding box and its "
+        "capacitance-only extraction, simulated with its parallel fingers merged into one device "
+        "each). The area of each cell is its drawn bounding box and its "
         "wiring is the extracted capacitance of its nets. The top level only joins the cells, so "
         "the amplifier's area is given as the sum of its cell instances, without the wiring "
         "between them. The figures are listed below with the run that gave each."), "",

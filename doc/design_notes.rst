@@ -1644,3 +1644,60 @@ bench was left as it was. The cost is in the cold start of each operating
 point; a warm start (nodesets of the bias nodes alone did not let the direct
 iteration converge on a copy of the deck) or an extraction with parallel
 fingers merged are the routes left.
+
+30 Parallel fingers in the simulated netlists
+=============================================
+
+The clean-clone ``.ci/run`` of 3d77fa5 took 31.2 minutes (section 29), and
+ai_re alone took 17.5 minutes at tt (``signoff sim signoff/arita.toml ai_re
+--corner tt`` on 6bc811a, 2026-12-25, with other runs beside it).
+
+Cause: Magic's extraction holds every finger as a device of its own. The
+amplifier's seven cells carry 761 transistors, ai_re's four set-ups about
+1900, and most are fingers in parallel on the same nets (arita_tank's source
+load alone is 48 fingers). On a copy of that run's ai_re deck at tt, the
+first operating point took 513 iterations and 8.0 s of analysis on the
+machine otherwise idle, about 16 ms an iteration.
+
+Fix: ``make pex`` takes each cell's extraction from ``signoff extract``
+(through layout/cells.toml, which names no netlist of its own) and
+``arita/merge.py`` writes it to build/pex with the fingers of each parallel
+group merged into one device with m set to their count. Only fingers with
+the same model, nets, width, length and junction areas and perimeters are
+merged, a finger with drain and source exchanged counting as the same
+device, so at nominal the netlist is exactly the extracted circuit.
+Transistors whose four terminals share one net are left out. Every
+configuration names these netlists as its ``extracted`` key, so signoff
+still matches each to its schematic and checks its capacitance. The seven
+cells then carry 175 transistors, and the first operating point of the same
+deck took 643 iterations in 1.1 s. On that copy at gm code 4 and bank code
+2 the least Re(Z) of the three set-ups agreed to five digits (3.24479 and
+3.24481 ohm for the tank alone), and the bias nodes to seven.
+``signoff sim signoff/arita.toml ai_re --corner tt`` took 2.2 minutes and
+gave 3.15609 ohm against 3.1561 ohm, and tank_re took 51 s in place of 3.6
+minutes with the same figure.
+
+The kit's transistor models scale their mismatch by a parameter mult and not
+by m, so a first cut with m alone gave each merged device the offset of one
+finger, about 3.5 times too wide for a group of 12. The merged device now
+carries mult equal to m as well, and draws one offset with the spread of its
+fingers' mean. tests/test_merge.py holds 60 copies of a row of 12 fingers to
+that spread: on one run the drain current spread 0.57% with the fingers,
+0.65% merged and 2.25% merged without mult. On copies of the typ_ac deck at
+tt with the trim samples' mismatch header and seeds 1 to 36, the untrimmed
+centre spread by 3.50 MHz (one sigma) merged against 2.86 MHz with every
+finger, and stage 1 and stage 2 by 4.58 and 4.28 MHz against 4.05 and 3.43
+MHz, which agree within the error of 36 samples. Each seed gives other
+samples than before, because fewer devices draw offsets. The 8 fixed-seed
+samples of the trim now spread from +6.21% to +7.42% before trim, against
++3.91% to +8.82% before, and the model's worst error over its 200 trimmed
+samples is 1.22% against 1.15%.
+
+The clean-clone ``.ci/run`` of 329f27f (2026-12-25, 09:13 to 09:21 UTC, 8
+cores, empty HOME) then took 7.0 minutes with SIGNOFF PASS on every
+configuration: spec group 4.5 minutes, faults 1.0. Every other row's
+figure at every corner, and every block's own row, is the same to the
+datasheet's two decimals as in the run of 3d77fa5, apart from the ringing
+decay at tt and ff_1v9_85 (57.79 and 63.18 dB against 57.51 and 63.21), the
+start-up time at ss_1v7_m20 and ff_1v9_85 (3.99 and 1.30 us against 4.00 and
+1.21) and the output compression (53.53 against 53.50 mV).

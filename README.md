@@ -55,34 +55,32 @@ The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification. Its figures come from
-the clean-clone `.ci/run` of 3d77fa5 on 2026-12-25 (03:38 to 04:09 UTC),
-whose circuits and benches are the final ones (the commits after it change
-only this README, the datasheet, the design notes, the open items and the
-layout scripts' shared helpers, with every GDS XOR-identical), with an empty HOME and ../shared beside it, on 8 cores. It
-passed the 148 pytest tests, and `signoff run` ended with SIGNOFF PASS on
+the clean-clone `.ci/run` of 329f27f on 2026-12-25 (09:13 to 09:21 UTC),
+with an empty HOME and ../shared beside it, on 8 cores (the commit after it
+changes only this README, the datasheet and two sentences of its
+generator, the design notes and the open items). It passed the 161
+pytest tests, and `signoff run` ended with SIGNOFF PASS on
 `signoff/arita.toml` (all 15 items of its spec check met at every corner,
 the lock equal to the shared copy, both planted circuit faults caught) and
 on each of the seven block configurations, `signoff/arita_tank.toml` with
 its tank_re row judged on the extracted tank and bias cells and its planted
-layout fault caught. That `.ci/run` exited 0 but took 31.2 minutes (spec
-group of the amplifier 27.7 minutes, faults 2.8), 1.2 minutes over the
-30-minute aim, which is listed in `signoff/pending` (ci_time). The
-clean-clone `.ci/run` of c815dc2 an hour before, with the same circuits and
-benches, gave the same figures to the last digit in every configuration and
-took 28.7 minutes (spec group 25.3, faults 2.5); the critical path in both
-is ai_re (design notes, section 29). Neither was a `--release` run. Every
-figure is taken with all seven leaf cells simulated from their extraction
-(Magic, capacitance only), joined by the top level's estimated wire loads.
-Centre, bandwidth, gain, rejection, noise and clock gain are taken at the
-codes that the trim search found at each corner. The same figures, with the
+layout fault caught. That `.ci/run` exited 0 in 7.0 minutes (spec group of
+the amplifier 4.5 minutes, faults 1.0), against 31.2 minutes for the run of
+3d77fa5 with the same circuits, before the simulated netlists had their
+parallel fingers merged (design notes, section 30). It was not a
+`--release` run. Every figure is taken with all seven leaf cells simulated
+from their extraction (Magic, capacitance only, parallel fingers merged by
+`make pex`), joined by the top level's estimated wire loads. Centre,
+bandwidth, gain, rejection, noise and clock gain are taken at the codes
+that the trim search found at each corner. The same figures, with the
 model's fits, budget, the layout table and plots, are in the datasheet,
-which `make datasheet` wrote from the final clone's run folders after its
+which `make datasheet` wrote from the clone's run folders after its
 `.ci/run`.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
 | Centre after trim (MHz) | 196 to 204 | 197.92 | 200.66 | 199.31 |
-| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.23 to 201.73 | | |
+| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.16 to 200.40 | | |
 | -3 dB bandwidth after trim (MHz) | 24 to 36 | 30.15 | 31.62 | 31.34 |
 | Midband gain into 200 fF (dB) | at least 20 | 29.28 | 25.78 | 29.09 |
 | Rejection at 100 MHz (dB) | at least 30 | 37.60 | 38.99 | 36.23 |
@@ -92,20 +90,22 @@ which `make datasheet` wrote from the final clone's run folders after its
 | Supply power (mW) | at most 7 | 3.51 | | |
 | Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 25.41 | | |
 | Clock gain, transient at the trimmed codes (dB) | at least 20 | 27.61 | 24.84 | 27.79 |
-| Ringing decay after a step, every gm code (dB) | at least 20 | 57.51 | 34.92 | 63.21 |
+| Ringing decay after a step, every gm code (dB) | at least 20 | 57.79 | 34.92 | 63.18 |
 | Reverse transmission below forward, own row (dB) | at least 30 | 72.44 | 58.95 | 67.74 |
-| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 2.09 | 4.00 | 1.21 |
+| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 2.09 | 3.99 | 1.30 |
 | Model against transistors, midband gain (dB) | at most 1 | 0.10 | 0.18 | 0.03 |
 | Centre error before trim, stretch (%) | none | 6.57 | -11.13 | 27.28 |
-| Output 1 dB compression, stretch (mV peak) | at least 100 | 53.50 (missed) | | |
-| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 1.15 | | |
+| Output 1 dB compression, stretch (mV peak) | at least 100 | 53.53 (missed) | | |
+| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 1.22 | | |
 
 The codes found by the same run were gm 3, ca 6, cb 5 at tt, gm 5, ca 7,
 cb 6 at ss_1v7_m20 and gm 2, ca 9, cb 9 at ff_1v9_85, each bank five or
 more codes from its end stop. Over the 8 mismatch samples at tt the
-untrimmed centre spread from +3.91% to +8.82%, and the search picked gm 3
-or 4 and bank codes 4 to 10, four or more codes from the stops, in every
-sample. The reverse transmission figures are read from the typ_ac run logs
+untrimmed centre spread from +6.21% to +7.42%, and the search picked gm 3
+and bank codes 4 to 7, four or more codes from the stops, in every sample.
+These samples differ from those of the run of 3d77fa5 (+3.91% to +8.82%),
+because a merged device draws one offset for its fingers, with the same
+spread (design notes, section 30). The reverse transmission figures are read from the typ_ac run logs
 of each corner, at the nominal codes. Every open item is listed in
 `signoff/pending`.
 
@@ -157,8 +157,8 @@ one gm code less at tt and ss_1v7_m20, where the gain after trim is 2.2 and
 2.8 dB higher. The least Re(Z), taken over every code, fell by 0.16 to 0.46
 ohm and stays 2.97 ohm or more. The failures met in drawing (buffer sink
 ratio, tank-bias tail fingers, the core resistor's width, MIMs over the
-generator's side, sign-off time) are in the design notes, sections 24 to
-29.
+generator's side, sign-off time, the simulated netlists' parallel fingers)
+are in the design notes, sections 24 to 30.
 
 ### Nominal codes
 
