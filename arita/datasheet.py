@@ -53,7 +53,6 @@ CODE_NAMES      = ("gm", "ca", "cb")
 RE_GM_CODES     = (0, 7)
 RE_BANK_CODE    = 0
 COMPRESSION_RUN = "tt"
-NOMINAL_CODES   = "gm 4, ca 7, cb 7"
 
 MODEL_FIGURES = (
     ("fc_mhz", "Centre after trim", "MHz"),
@@ -618,6 +617,13 @@ def compression_points(amplifier_run):
     return amplitude_in, amplitude_out, point
 
 
+def compression_codes(amplifier_run):
+    """The codes that the p1db bench's own trim search found."""
+    folder = amplifier_run.bench_folder("p1db", COMPRESSION_RUN)
+    figures = command_figures(folder, [f"{name}_code" for name in CODE_NAMES])
+    return ", ".join(f"{name} {int(figures[f'{name}_code'])}" for name in CODE_NAMES)
+
+
 def signoff_codes(amplifier_run):
     codes = {}
     for corner in amplifier_run.corners:
@@ -992,7 +998,8 @@ def figures_section(context):
                      f"{tank_netlist}. From {tank.command}, tank_re bench at each corner, {tank.date}."), "",
               figure(PLOTS["compression"],
                      f"Figure 3. Output amplitude against source amplitude at 200 MHz at "
-                     f"{COMPRESSION_RUN}, at the nominal codes ({NOMINAL_CODES}), {p1db_netlist}. "
+                     f"{COMPRESSION_RUN}, at the codes that the bench's trim search found there "
+                     f"({context['p1db_codes']}), {p1db_netlist}. "
                      f"The 1 dB compression point is {context['p1db_v'] * 1e3:.1f} mV peak. From "
                      f"{amplifier.command}, p1db bench, {amplifier.date}."), "",
               figure(PLOTS["trim_codes"],
@@ -1085,7 +1092,7 @@ def build(amplifier_folder, tank_folder, model_folder, crossings_path, retrim_pa
                    "block_rows": block_rows, "codes": codes, "model_folder": model_folder,
                    "blocks_folder": blocks_folder, "crossings_path": crossings_path,
                    "retrim_path": retrim_path, "crossings": crossings, "retrim": retrim,
-                   "p1db_v": p1db_v, "layout_views": views})
+                   "p1db_v": p1db_v, "p1db_codes": compression_codes(amplifier), "layout_views": views})
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     return text

@@ -88,14 +88,6 @@ def compression_curve(folder):
     return tuple(np.array(column) for column in zip(*points))
 
 
-def p1db(folder):
-    amplitude_in, amplitude_out, swing_t2 = compression_curve(folder)
-    point_in = measure.compression_input(amplitude_in, amplitude_out)
-    print(f"op1db_mv = {measure.compression_point(amplitude_in, amplitude_out) * 1e3:.4f}")
-    print(f"in_p1db_mv = {point_in * 1e3:.4f}")
-    print(f"t2_p1db_mv = {measure.at_level(amplitude_in, swing_t2, point_in) * 1e3:.4f}")
-
-
 def compression(folder):
     """Stage gains, tank 2's phase and its M4 and pair currents at each level."""
     records = sorted(folder.glob("compression_*.txt"), key=lambda path: int(path.stem.split("_")[1]))
@@ -135,8 +127,7 @@ def compression(folder):
             print(f"l{index}_{key} = {value:.4f}")
 
 
-BENCHES = {"typ_tran": typ_tran, "stability": stability, "startup": startup, "p1db": p1db,
-           "compression": compression}
+BENCHES = {"typ_tran": typ_tran, "stability": stability, "startup": startup}
 
 
 def main(argv):

@@ -46,6 +46,7 @@ class Setting:
 # ------------------------------------------------------------------------------
 
 CODE_WIDTHS = (("gm", 3), ("ca", 4), ("cb", 4))
+GM_HIGHEST = max(search.GM_CODES)
 
 
 def code_pins(name, width):
@@ -181,9 +182,15 @@ def run_final(setting, codes, ac_only=False):
             "destroy all",
             # 20 ps steps, 250 a cycle: 0.0005 dB from 10 ps at tt (design notes, section 23)
             f"tran 5p {stop:.4e} 0 20p",
-            "wrdata final_tran.txt v(src) v(out)",
+            "wrdata final_tran.txt v(src) v(out) i(vdd)",
+            "destroy all",
+            # highest gm code, the banks held, for the power ceiling
+            *alter_codes(dict(codes, gm=GM_HIGHEST), setting.vdd),
+            "op",
+            "let supply = -i(vdd)",
+            'echo "supply_highest_a = $&supply"',
         ]
-        expect.append("input_noise_v")
+        expect += ["input_noise_v", "supply_highest_a"]
     figures = run_deck(deck(setting, "final", "\n".join(body)), setting.workdir, "final", expect=expect)
     check_bias(figures)
 
@@ -198,10 +205,13 @@ def run_final(setting, codes, ac_only=False):
     if ac_only:
         return
 
-    time, waves = read_wrdata(setting.workdir / "final_tran.txt", 2)
+    time, waves = read_wrdata(setting.workdir / "final_tran.txt", 3)
     tran_gain = measure.fourier_gain_db(time, waves[:, 0], waves[:, 1], CLOCK_HZ, FOURIER_CYCLES)
+    start = time[-1] - FOURIER_CYCLES / CLOCK_HZ
     print(f"noise_nv = {figures['input_noise_v'] * 1e9:.4f}")
     print(f"tran_gain_db = {tran_gain:.4f}")
+    print(f"trimmed_power_mw = {measure.power_mw(time, -waves[:, 2], setting.vdd, start, time[-1]):.4f}")
+    print(f"gm{GM_HIGHEST}_power_mw = {figures['supply_highest_a'] * setting.vdd * 1e3:.4f}")
 
 
 def ac_only(environ):

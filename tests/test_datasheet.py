@@ -34,6 +34,8 @@ def write_waveforms(tree):
         source = level * np.sin(phase)
         output = 20 * source - 2e4 * source ** 3
         write_record(folder / f"p1db_{index}.txt", time, source, output, 1.25 * output)
+    # the p1db bench prints the codes of its own trim search, as the trim bench does
+    shutil.copy(tree / "trim" / "tt.txt", folder / "command.log")
 
     freq = np.logspace(7, np.log10(2e9), 40)
     for corner in CORNERS:
@@ -146,6 +148,13 @@ EXPECTED = {
     "output_p1db_mv":          ("tt", "stretch, missed"),
     "model_trim_mismatch_pct": ("tt", "stretch, met"),
     "reverse_margin_db":       ("ss_1v7_m20", "met"),
+    "gain_expansion_db":       ("tt", "met"),
+    "am_pm_deg":               ("tt", "met"),
+    "recovery_ns":             ("tt", "unmet"),
+    "noise_cold_nv":           ("ss_1v7_m20", "met"),
+    "inductor_re_margin_ohm":  ("tt", "met"),
+    "power_trimmed_mw":        ("tt", "met"),
+    "power_gm7_mw":            ("tt", "met"),
     "tank_inductor_re_ohm":    ("tt", "unmet"),
 }
 

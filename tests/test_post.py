@@ -74,37 +74,6 @@ def test_stability_picks_worst_in_both_orders(tmp_path, capsys):
     assert float(figures["decay_db"]) == pytest.approx(20 * np.log10(np.exp(160e-9 / 30e-9)), rel=0.05)
 
 
-def compression_records(folder, a, b, t2_ratio):
-    # out = a*in - b*in^3 at each level, t2 a fixed ratio of out
-    time = np.linspace(0, 300e-9, 12001)
-    phase = 2 * np.pi * 200e6 * time
-    for index, level in enumerate([0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 6e-3, 8e-3, 12e-3]):
-        out = a * level - b * level**3
-        write_record(folder / f"p1db_{index}.txt", time, level * np.sin(phase),
-                     out * np.sin(phase - 0.3), t2_ratio * out * np.sin(phase - 0.2))
-
-
-def test_p1db_output_and_tank_swing(tmp_path, capsys):
-    a, b = 30.0, 3.0e5
-    compression_records(tmp_path, a, b, 1.25)
-    post.p1db(tmp_path)
-    figures = {key: float(value) for key, value in
-               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    point_in = np.sqrt((1 - 10 ** (-1 / 20)) * a / b)
-    expected = point_in * a * 10 ** (-1 / 20)
-    assert figures["op1db_mv"] == pytest.approx(expected * 1e3, rel=0.03)
-    assert figures["in_p1db_mv"] == pytest.approx(point_in * 1e3, rel=0.03)
-    assert figures["t2_p1db_mv"] == pytest.approx(1.25 * expected * 1e3, rel=0.03)
-
-
-def test_p1db_needs_the_tank_column(tmp_path):
-    time = np.linspace(0, 300e-9, 3001)
-    for index in range(6):
-        write_record(tmp_path / f"p1db_{index}.txt", time, np.sin(time), np.sin(time))
-    with pytest.raises(SimulationError):
-        post.p1db(tmp_path)
-
-
 def test_compression_stage_figures(tmp_path, capsys):
     time = np.linspace(0, 300e-9, 12001)
     phase = 2 * np.pi * 200e6 * time
