@@ -228,12 +228,15 @@ def result_text(record):
     return "ran"
 
 
-def render(corners, records):
-    names = [corner["name"] for corner in corners]
+def code_range(codes):
+    low, high = min(codes), max(codes)
+    return f"{low}" if low == high else f"{low} to {high}"
+
+
+def intro_section(names, records):
     dates = sorted({records[name][bench]["date"] for name in names for bench in BENCHES})
     span = dates[0] if len(dates) == 1 else f"{dates[0]} to {dates[-1]}"
-
-    lines = [
+    return [
         ".. ==============================================================================",
         ".. crossings.rst   Generated crossing table, do not edit",
         ".. ==============================================================================",
@@ -254,6 +257,11 @@ def render(corners, records):
                   f"``signoff sim {CONFIG} BENCH --corner CROSSING``, and section 8 lists "
                   "them in full. A failed run stays in every table as a row that says what failed."),
         "",
+    ]
+
+
+def crossings_section(corners):
+    return [
         "1 Crossings",
         "===========",
         "",
@@ -262,6 +270,20 @@ def render(corners, records):
         rst_table(["Crossing", "Process", "vdd", "Temp", "res", "cap"],
                   [corner_text(corner) for corner in corners]),
         "",
+    ]
+
+
+def trim_section(names, records):
+    rows = []
+    for name in names:
+        record = records[name]["trim"]
+        rows.append(
+            [name, number(record, "fc_untrimmed_err_pct")]
+            + code_cells(record, "gm") + code_cells(record, "ca") + code_cells(record, "cb")
+            + [number(record, key) for key in
+               ("fc_mhz", "bw_mhz", "gain_db", "rej_100m_db", "rej_400m_db", "noise_nv")]
+            + [record["netlist"], result_text(record)])
+    return [
         "2 Trim",
         "======",
         "",
@@ -269,20 +291,34 @@ def render(corners, records):
         "parentheses, their distance to the nearer end stop (0 or 15). Centre and",
         "bandwidth are in MHz, gain and rejection in dB and noise in nV/rtHz.",
         "",
-    ]
-    trim_rows = []
-    for name in names:
-        record = records[name]["trim"]
-        trim_rows.append(
-            [name, number(record, "fc_untrimmed_err_pct")]
-            + code_cells(record, "gm") + code_cells(record, "ca") + code_cells(record, "cb")
-            + [number(record, key) for key in
-               ("fc_mhz", "bw_mhz", "gain_db", "rej_100m_db", "rej_400m_db", "noise_nv")]
-            + [record["netlist"], result_text(record)])
-    lines += [
         rst_table(["Crossing", "Untrimmed (%)", "gm", "ca", "cb", "Centre", "Bandwidth", "Gain",
-                   "Rej. 100M", "Rej. 400M", "Noise", "Netlist", "Result"], trim_rows),
+                   "Rej. 100M", "Rej. 400M", "Noise", "Netlist", "Result"], rows),
         "",
+    ]
+
+
+def mismatch_section(names, records):
+    spread_rows = []
+    for name in names:
+        samples = records[name]["samples"]
+        spread = trim_spread([records[name]["trim"]] + samples)
+        gm_text = code_range(spread["gm"]) if spread["gm"] else "none"
+        gm_steps = (f"{min(gm_steps_to_stop(code) for code in spread['gm'])}"
+                    if spread["gm"] else "none")
+        bank_steps = "none" if spread["bank_steps"] is None else f"{spread['bank_steps']}"
+        spread_rows.append([name, f"{SAMPLES - sum(1 for record in samples if record['failure'])} of {SAMPLES}",
+                            figure_range(samples, "fc_untrimmed_err_pct"), gm_text, gm_steps,
+                            bank_steps, figure_range(samples, "fc_mhz"),
+                            f"{spread['failed']} failed" if spread["failed"] else "ran"])
+
+    sample_rows = []
+    for name in names:
+        for index, record in enumerate(records[name]["samples"], start=1):
+            sample_rows.append([name, f"{index}", number(record, "fc_untrimmed_err_pct")]
+                               + code_cells(record, "gm") + code_cells(record, "ca")
+                               + code_cells(record, "cb") + [number(record, "fc_mhz"),
+                                                             result_text(record)])
+    return [
         "3 Trim with mismatch",
         "====================",
         "",
@@ -291,48 +327,19 @@ def render(corners, records):
                   "0 and 15, and each distance is the least over both banks and every trim. "
                   "Untrimmed error and centre are the samples' range in % and MHz."),
         "",
-    ]
-    spread_rows = []
-    for name in names:
-        samples = records[name]["samples"]
-        spread = trim_spread([records[name]["trim"]] + samples)
-        gm_text = "none"
-        if spread["gm"]:
-            low, high = min(spread["gm"]), max(spread["gm"])
-            gm_text = f"{low}" if low == high else f"{low} to {high}"
-        gm_steps = (f"{min(gm_steps_to_stop(code) for code in spread['gm'])}"
-                    if spread["gm"] else "none")
-        bank_steps = "none" if spread["bank_steps"] is None else f"{spread['bank_steps']}"
-        spread_rows.append([name, f"{SAMPLES - sum(1 for record in samples if record['failure'])} of {SAMPLES}",
-                            figure_range(samples, "fc_untrimmed_err_pct"), gm_text, gm_steps,
-                            bank_steps, figure_range(samples, "fc_mhz"),
-                            f"{spread['failed']} failed" if spread["failed"] else "ran"])
-    lines += [
         rst_table(["Crossing", "Samples", "Untrimmed (%)", "gm", "gm to stop", "Bank to stop",
                    "Centre", "Result"], spread_rows),
         "",
         "Every sample's codes are listed below, each bank code with its distance to the nearer stop.",
         "",
-    ]
-    sample_rows = []
-    for name in names:
-        for index, record in enumerate(records[name]["samples"], start=1):
-            sample_rows.append([name, f"{index}", number(record, "fc_untrimmed_err_pct")]
-                               + code_cells(record, "gm") + code_cells(record, "ca")
-                               + code_cells(record, "cb") + [number(record, "fc_mhz"),
-                                                             result_text(record)])
-    lines += [
         rst_table(["Crossing", "Sample", "Untrimmed (%)", "gm", "ca", "cb", "Centre", "Result"],
                   sample_rows),
         "",
-        "4 Inductor real part and start-up",
-        "=================================",
-        "",
-        "The least real part of either inductor over every code (ohm) and the",
-        "start-up settling time after both supply ramps (us) are given below.",
-        "",
     ]
-    other_rows = []
+
+
+def inductor_section(names, records):
+    rows = []
     for name in names:
         ai_re = records[name]["ai_re"]
         startup = records[name]["startup"]
@@ -340,13 +347,29 @@ def render(corners, records):
         if "worst_gm_code" in ai_re["figures"] and "worst_cap_code" in ai_re["figures"]:
             where = (f"gm {int(ai_re['figures']['worst_gm_code'])}, "
                      f"bank {int(ai_re['figures']['worst_cap_code'])}")
-        other_rows.append([name, number(ai_re, "re_min_ohm"), where, ai_re["netlist"],
-                           result_text(ai_re), number(startup, "settle_us", 3),
-                           startup["netlist"], result_text(startup)])
-    lines += [
-        rst_table(["Crossing", "Least Re(Z)", "At codes", "Netlist", "ai_re result",
-                   "Settle", "Netlist", "startup result"], other_rows),
+        rows.append([name, number(ai_re, "re_min_ohm"), where, ai_re["netlist"],
+                     result_text(ai_re), number(startup, "settle_us", 3),
+                     startup["netlist"], result_text(startup)])
+    return [
+        "4 Inductor real part and start-up",
+        "=================================",
         "",
+        "The least real part of either inductor over every code (ohm) and the",
+        "start-up settling time after both supply ramps (us) are given below.",
+        "",
+        rst_table(["Crossing", "Least Re(Z)", "At codes", "Netlist", "ai_re result",
+                   "Settle", "Netlist", "startup result"], rows),
+        "",
+    ]
+
+
+def margins_section(names, records):
+    rows = []
+    for name in names:
+        record = records[name]["margins"]
+        rows.append([name] + [millivolts(record, key) for key in EXPECT["margins"]]
+                    + [record["netlist"], result_text(record)])
+    return [
         "5 Saturation margins",
         "====================",
         "",
@@ -356,18 +379,26 @@ def render(corners, records):
         "source) and Xn_t1 (tail, one of four equal fingers). The transconductors'",
         "pfet sources are their first units.",
         "",
-    ]
-    margin_rows = []
-    for name in names:
-        record = records[name]["margins"]
-        margin_rows.append(
-            [name]
-            + [millivolts(record, key) for key in EXPECT["margins"]]
-            + [record["netlist"], result_text(record)])
-    lines += [
         rst_table(["Crossing", "Tank 1 source", "Tank 2 source", "Tank 1 tail", "Tank 2 tail",
-                   "gm_in source", "gm_mid source", "Netlist", "Result"], margin_rows),
+                   "gm_in source", "gm_mid source", "Netlist", "Result"], rows),
         "",
+    ]
+
+
+def goals_section(names, records):
+    rows = []
+    for name in names:
+        result = goals(records[name])
+        spread = result["spread"]
+        codes_text = "failed"
+        if spread["gm"]:
+            codes_text = (f"{'met' if spread['met'] else 'missed'} (gm {code_range(spread['gm'])}, "
+                          f"banks {spread['bank_steps']})")
+        if spread["failed"]:
+            codes_text += f", {spread['failed']} trims failed"
+        rows.append([name, codes_text, goal_cell(result["re_ohm"], result["re_met"]),
+                     goal_cell(result["gain_db"], result["gain_met"])])
+    return [
         "6 Goals",
         "=======",
         "",
@@ -379,39 +410,25 @@ def render(corners, records):
                   f"trim is at least {GAIN_GOAL_DB:.0f} dB. A figure in parentheses is the worst "
                   "value (bank distance in codes, Re(Z) in ohm, gain in dB)."),
         "",
-    ]
-    goal_rows = []
-    for name in names:
-        result = goals(records[name])
-        spread = result["spread"]
-        codes_text = "failed"
-        if spread["gm"]:
-            low, high = min(spread["gm"]), max(spread["gm"])
-            gm_text = f"{low}" if low == high else f"{low} to {high}"
-            codes_text = (f"{'met' if spread['met'] else 'missed'} (gm {gm_text}, "
-                          f"banks {spread['bank_steps']})")
-        if spread["failed"]:
-            codes_text += f", {spread['failed']} trims failed"
-        goal_rows.append([name, codes_text, goal_cell(result["re_ohm"], result["re_met"]),
-                          goal_cell(result["gain_db"], result["gain_met"])])
-    lines += [
-        rst_table(["Crossing", "Codes with mismatch", "Least Re(Z)", "Gain"], goal_rows),
-        "",
-        "7 Rows missed",
-        "=============",
+        rst_table(["Crossing", "Codes with mismatch", "Least Re(Z)", "Gain"], rows),
         "",
     ]
+
+
+def missed_section(names, records):
+    lines = ["7 Rows missed", "=============", ""]
     missed = [(name, bench, line) for name in names for bench in BENCHES
               for line in records[name][bench]["rows"] if not row_met(line)]
-    if missed:
-        lines += ["The rows that signoff reported as not met at a crossing are listed below, as it",
-                  "printed them.", ""]
-        lines += [rst_table(["Crossing", "Bench", "signoff"],
-                            [[name, bench, line] for name, bench, line in missed]), ""]
-    else:
-        lines += ["signoff reported every row of these benches as met at every crossing.", ""]
+    if not missed:
+        return lines + ["signoff reported every row of these benches as met at every crossing.", ""]
+    return lines + ["The rows that signoff reported as not met at a crossing are listed below, as it",
+                    "printed them.", "",
+                    rst_table(["Crossing", "Bench", "signoff"],
+                              [[name, bench, line] for name, bench, line in missed]), ""]
 
-    lines += [
+
+def runs_section(names, records):
+    return [
         "8 Runs",
         "======",
         "",
@@ -422,6 +439,14 @@ def render(corners, records):
                    for name in names for bench in BENCHES]),
         "",
     ]
+
+
+def render(corners, records):
+    names = [corner["name"] for corner in corners]
+    lines = intro_section(names, records) + crossings_section(corners)
+    for section in (trim_section, mismatch_section, inductor_section, margins_section,
+                    goals_section, missed_section, runs_section):
+        lines += section(names, records)
     return "\n".join(lines)
 
 

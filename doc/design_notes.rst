@@ -82,6 +82,13 @@ Fix: ai_re steps the bank code in its outer loop and all 8 gm codes inside
 it, so only 16 of its 128 points pay for the slow operating point. The trim
 search keeps one ngspice session a phase.
 
+Section 18 later replaced this cause and fix. ngspice starts every
+operating point from its own initial guess, not from the last solution, so
+every point costs as much as the first and the loop order does not change
+the time. The cheap points after a gm code change were not seen again. The
+loop order was kept, and the operating points now go straight to source
+stepping (section 18) on netlists with parallel fingers merged (section 30).
+
 5 Stability bench time-out
 ==========================
 

@@ -323,3 +323,101 @@ built yet, so they have no test yet.
      - Tank 2 is to get its own DAC chain on the same pins or switched
        degeneration segments.
      - Not built yet: ``make crossings`` with arita_tank_lin.
+
+6 Review of the linear second tank and the trim mode
+=====================================================
+
+The plans for a linear second tank and for a trim driven by an on-chip phase
+detector were reviewed by hand calculation against the built design. The
+findings are listed below. N11 to N13 belong to the linear second tank and
+N15 to N19 to the trim mode, and neither is built yet, so those findings
+have no test yet. N14 is covered now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N11
+     - M4 at 360 uA with L near 400 nH swings about 0.73 of its bias at
+       126 mV on t2, so gm2 falls about 5% and the 1 dB point lands near
+       61 mV.
+     - high
+     - L and M4's current are to be sized together so that gm1 and gm2
+       fall by at most 2.5% together at 126 mV on t2.
+     - Partly now: blk_compression (``signoff sim signoff/arita.toml
+       blk_compression --corner tt --schematic``) prints gm1's and gm2's
+       change at each level at the trimmed codes on today's cells. Not
+       built yet: the same bench on arita_tank_lin.
+   * - N12
+     - A fixed degeneration resistor leaves a third of the source-node lag
+       at gm code 0 (Re(Z) -34.9 ohm) and moves tank 2's f0 step per gm
+       code 1.55% off tank 1's.
+     - high
+     - The degeneration is to scale as 1/g with the gm code, by segments
+       switched from the gm pins or a triode device biased from the tank's
+       own leg.
+     - Partly now: the row inductor_re_margin_ohm (at least 2.5 ohm from
+       ai_re at every code and corner) on today's cells. Not built yet:
+       the f0-step row and ai_re on arita_tank_lin, and the planted fault
+       with the segments in the wrong order.
+   * - N13
+     - At tt and gm code 7 a tank 2 with M4 at 360 to 500 uA and gm_mid at
+       2.2 mS takes 5.56 to 6.07 mW.
+     - medium
+     - The power ceiling is 5.5 mW at the trimmed codes and 7 mW at gm code
+       7, with tank 2 on the shared DAC chain.
+     - Now: the rows power_trimmed_mw and power_gm7_mw from the trim bench
+       at tt (3.31 and 4.42 mW on today's cells, ``signoff sim
+       signoff/arita.toml trim --corner tt``, 2026-12-25). Not built yet: the same
+       rows with arita_tank_lin.
+   * - N14
+     - Compression read at the nominal codes reads high, because stage 2
+       sits nearer 200 MHz there than at the trimmed stagger.
+     - high
+     - p1db, blk_compression and the overdrive recovery run their own trim
+       search and read their figures at the codes it finds. The
+       nominal-code compression is printed beside as an extra.
+     - Now: the p1db bench prints its codes with op1db_mv and
+       op1db_nominal_mv, and tests/test_compression.py checks that each
+       bench's deck carries the codes that the trim search returned.
+   * - N15
+     - A one-bit search always rounds to one side, so the gm code can land
+       a whole step from make trim's.
+     - high
+     - The gm search holds ca half a gm step from mid, and each bank's code
+       is the midpoint of its boundary pair.
+     - Not built yet: the trim mode and ``make hosttrim``.
+   * - N16
+     - Node 1 is not in quadrature with the stage input at resonance, and a
+       tap on one input only adds 5 to 10 degrees of lag.
+     - high
+     - Identical taps and loads on both detector inputs, and a fixed offset
+       for each tank from an AC run at resonance.
+     - Not built yet: the trim mode. A recorded AC run of a3ff32d put the
+       90-degree crossing 0.00% to 0.14% above tank 1's peak and 0.25% to
+       0.41% above tank 2's.
+   * - N17
+     - A fixed stagger unit does not give a fixed stagger ratio across the
+       bank codes.
+     - medium
+     - No stagger units. Each tank is trimmed to resonance and the stagger
+       applied as a count of bank codes from the bank law.
+     - Not built yet: the trim mode and ``make hosttrim``.
+   * - N18
+     - At the trim level tank 2 is already detuned by its own swing.
+     - high
+     - The linear second tank comes first, the trim runs at 1 mV at the
+       source, and the codes must hold from 0.25 mV to 2 mV.
+     - Not built yet: the trim mode and the linear second tank.
+   * - N19
+     - The detector-driven search does not fit in CI.
+     - medium
+     - CI checks the decision at each tank's resonance code and one code
+       either side in short transients, and the whole search runs in
+       ``make hosttrim``.
+     - Not built yet: the trim mode.
