@@ -111,7 +111,9 @@ layout-%: build/pex/%.spice
 # prints to the console and the others' logs follow it. The block runs are
 # niced, so that the amplifier's long runs (ai_re above all) keep their
 # cores and the blocks take the cores that it leaves idle.
-SIDE_CONFIGS := $(BLOCKS:%=signoff/%.toml)
+# The linear second tank is not drawn yet, so it has a configuration of its
+# own but no layout target.
+SIDE_CONFIGS := $(BLOCKS:%=signoff/%.toml) signoff/arita_tank_lin.toml
 
 test: $(VENV)/stamp pex
 	python3 -m pytest -q tests

@@ -15,6 +15,9 @@ from arita.runner import EXTRACTED_CELL
 
 ROOT = Path(__file__).resolve().parent.parent
 
+CELLS = ("arita_bias", "arita_gm_in", "arita_tank_bias", "arita_tank", "arita_loads",
+         "arita_gm_mid", "arita_buffer")
+
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)=([-+]?(?:[0-9]*\.)?[0-9]+(?:[eE][-+]?[0-9]+)?)$")
 RECORD_KEYS = {"name", "bench", "corner", "command", "date", "returncode", "netlist",
                "figures", "failure", "rows"}
@@ -55,14 +58,27 @@ def row_lines(text):
     return [line.strip() for line in text.splitlines() if line.startswith("row ")]
 
 
-def drawn_tank(spec_folder):
-    """True when a run simulated the tank from its extraction.
+def drawn_cells(spec_folder):
+    """Cells that a run simulated from their extraction.
 
-    signoff names a run schematic while any of its cells is, so the run's
-    own cell file is read to tell whether the drawn tank was in it.
+    signoff names a run by its configuration's netlists, so the run's own
+    cell files are read to tell which cells were extracted.
     """
-    return any(EXTRACTED_CELL.search(path.read_text())
-               for path in spec_folder.glob("*/*/cells.spice"))
+    found = set()
+    for path in spec_folder.glob("*/*/cells.spice"):
+        found.update(EXTRACTED_CELL.findall(path.read_text()))
+    return found
+
+
+def netlist_words(kinds, drawn):
+    """A run's netlist kinds in words that name its extracted cells."""
+    if not drawn:
+        return kinds
+    if drawn >= set(CELLS):
+        return {"extracted"}
+    if drawn == {"arita_tank"}:
+        return {f"{kind} with the extracted tank" for kind in kinds}
+    return {f"{kind} with extracted {', '.join(sorted(drawn))}" for kind in kinds}
 
 
 def netlists(values_csv):
@@ -120,8 +136,8 @@ def run(name, config, bench, corner, out, expect, schematic=False, at=None, samp
     kinds = netlists(ROOT / out / "spec" / "values.csv")
     if schematic:
         kinds = {"schematic"}
-    elif drawn_tank(ROOT / out / "spec"):
-        kinds = {f"{kind} with the extracted tank" for kind in kinds}
+    else:
+        kinds = netlist_words(kinds, drawn_cells(ROOT / out / "spec"))
     return {
         "name": name,
         "bench": bench,

@@ -1708,3 +1708,232 @@ datasheet's two decimals as in the run of 3d77fa5, apart from the ringing
 decay at tt and ff_1v9_85 (57.79 and 63.18 dB against 57.51 and 63.21), the
 start-up time at ss_1v7_m20 and ff_1v9_85 (3.99 and 1.30 us against 4.00 and
 1.21) and the output compression (53.53 against 53.50 mV).
+
+31 Compression read at the nominal codes
+========================================
+
+The p1db bench ran at the nominal codes (gm 4, ca 7, cb 7), where tt's
+centre sits 6.6% high and tank 2 sits nearer 200 MHz than at the trimmed
+stagger. There 1% of tank 2's inductance costs less gain than where the
+amplifier is used, so the bench read its compression high (review N14).
+
+Cause: the bench was a fixed deck, and a deck cannot take the codes that
+the trim finds at run time.
+
+Fix: p1db, blk_compression and the new overdrive bench are commands
+(``python3 -m arita.compression p1db``, ``stages`` and ``recovery``) that
+run the trim bench's own search at their corner first and read every figure
+at the codes it finds. p1db prints the nominal-code compression beside its
+figure as an extra, and tests/test_compression.py checks that each bench's
+deck carries the codes that the search returned. With every cell extracted
+(``signoff sim signoff/arita.toml p1db --corner tt``, 2026-12-25) the search
+found gm 3, ca 6, cb 5, the same as the trim bench, and the output
+compression there is 41.18 mV with 53.73 mV on t2, against 53.53 mV with
+69.54 mV on t2 at the nominal codes. The gain does not rise before it
+compresses (0.00 dB of expansion), and the output phase moves by 9.77
+degrees from 0.2 mV to the 1 dB input, against a goal of 10.
+
+blk_compression on the schematic (``signoff sim signoff/arita.toml
+blk_compression --corner tt --schematic``, 2026-12-25) found gm 3, ca 9,
+cb 9 there. Its levels show that the pair's gm1 and M4's gm2 still fall by
+about the same share, so each causes about half of tank 2's detuning, as at
+the nominal codes (section 8).
+
++------------+---------+------------+------------+------------+
+| Source     | t2      | Stage 2    | gm1 change | gm2 change |
+| (mV peak)  | (mV)    | gain (dB)  | (%)        | (%)        |
++============+=========+============+============+============+
+| 0.2        | 7.4     | 8.07       | 0          | 0          |
++------------+---------+------------+------------+------------+
+| 1.0        | 34.7    | 7.47       | -0.80      | -0.89      |
++------------+---------+------------+------------+------------+
+| 2.0        | 62.2    | 6.15       | -2.64      | -2.92      |
++------------+---------+------------+------------+------------+
+| 3.0        | 85.0    | 4.67       | -4.95      | -5.47      |
++------------+---------+------------+------------+------------+
+| 5.0        | 120.4   | 1.96       | -9.85      | -11.43     |
++------------+---------+------------+------------+------------+
+
+The overdrive bench (``signoff sim signoff/arita.toml recovery --corner
+tt``, 2026-12-25) drives 200 cycles at 400 mV peak-to-peak and then 1 mV
+peak at the trimmed codes. The output comes back within 1 dB of its 27.4
+mV small-signal level 300 ns after the overdrive, against a goal of 100 ns.
+Its DC level returns from 0.15 V to 0.53 V over the same time, with a time
+constant near 100 ns, which is that of gm_mid's and the buffer's input
+coupling (0.5 pF on 200 kohm each). That row is open in signoff/pending.
+
+32 Which gm set the third attempt's compression
+===============================================
+
+Section 11's second step (degenerated pair, larger L, M4 at 360 uA) gave
+75.4 mV, and it was not recorded which of the pair's gm1 and M4's gm2 set
+it. The step was built again on a copy of today's cells (2026-12-25, tt,
+schematic, both tanks changed as in the attempt). Each side of the pair got
+its own half of the tail with a 4 kohm res_high_po (w 0.35 um, l 4 um)
+between the sources, Cff went from 4.2 to 2.95 um a side, a second pfet
+source of 480 um and cascode of 240 um took M4 to 370 uA, the fixed MIM
+went from 11.3 to 7.3 um and the bank units from 5.5 to 3.9 um with half
+the switch width, R1 and R2 were doubled in length, the stagger MIM went
+from 14.7 to 11.9 um and C1 to 7.4 um a side for a centre of 206.1 MHz at
+the nominal codes.
+
+With the degenerated pair, gm2 sets the detuning. blk_compression on that
+copy (``signoff sim signoff/arita.toml blk_compression --corner tt
+--schematic``, the copy's deck at the nominal codes with levels up to 12 mV)
+gave the changes below, interpolated in t2. L = C1/(gm1 gm2) rises 4.0% at
+the compression point, which moves tank 2 from 197.0 to about 193.2 MHz,
+and at stage 2's Q of 8.7 that predicts 1.07 dB of loss against 1.02 dB
+measured. M4's current never falls below about 220 uA of its 370 uA bias.
+
++----------------------------+------------+------------+-------------+
+| t2 (mV)                    | gm1 change | gm2 change | gm2's share |
+|                            | (%)        | (%)        | of the rise |
++============================+============+============+=============+
+| 104                        | -0.73      | -1.50      | 67%         |
++----------------------------+------------+------------+-------------+
+| 126                        | -1.11      | -2.20      | 66%         |
++----------------------------+------------+------------+-------------+
+| 135.7 (compression point)  | -1.32      | -2.55      | 66%         |
++----------------------------+------------+------------+-------------+
+
+The rebuilt step compresses at 106.9 mV at the output with 135.7 mV on t2
+(``signoff sim signoff/arita.toml p1db --corner tt --schematic`` on the
+copy, nominal codes), and at 96.6 mV with C1 at 7.9 um, which brings the
+centre to 199.9 MHz. The 75.4 mV of section 11 was not reproduced. The
+copy differs from that attempt's cell in its Cff, its Q resistors and its
+fixed MIM (its tank capacitance fell to about 0.63 of today's, against
+about 0.58 in the attempt), and none of these was tested alone. Its noise
+at tt and the nominal codes is 22.5 nV/rtHz (typ_ac on the copy), over the
+specification's 20, and its Re(Z) and power were not run. So the split
+between gm1 and gm2 applies to this copy. It gives the sizing rule of the
+linear second tank its order: M4's current and L first, then the pair.
+
+33 Crossings with every cell drawn
+==================================
+
+``make crossings`` was run again with every cell extracted and its fingers
+merged (doc/crossings.rst, runs of 2026-12-25 10:36 to 10:52 UTC). Two of the whole-range goals
+of section 19 are now missed at ss_1v7_85_rc_low (ss, 1.7 V, 85 C, res and
+cap low), where the untrimmed centre is +40.2%. The inductor's least Re(Z)
+there is -0.42 ohm at gm code 0 and bank code 0 in the set-up with the tank
+alone (1.97 ohm with gm_in attached and 0.86 ohm with gm_mid), against 2.18
+ohm at gm code 3 when only the tank was drawn. The trim there picks gm code 0,
+at the DAC's stop, where the goal asks for 1 to 6. The other crossings meet
+every goal, the least gain being 23.56 dB at ff_1v9_m20_rc_high.
+
+Cause: not settled. The dip at gm code 0 is where the loop lag is largest,
+and it is steep in Cff (section 20), so a small rise in lag on the drawn
+bias cells moves it far. The trim's pick follows the untrimmed centre, which
+the drawn tank-bias tail raised by about 3% (section 28).
+
+Attempts, each on a copy of the tree with every cell extracted
+(``signoff sim runs/crossings.toml ai_re`` or ``trim --corner C``, and
+``signoff sim signoff/arita.toml trim --samples 0`` at the three corners,
+2026-12-25):
+
++------------------------------+---------------+--------------------+----------------------+------------------+
+| Change                       | Least Re(Z)   | ss_1v7_85_rc_low   | ff_1v9_m20_rc_high   | tt after trim    |
+|                              | at            | trim, gm code      | trim, gm code and    | (codes, gain,    |
+|                              | ss_1v7_85_rc_ | (nominal and 8     | gain (dB)            | bandwidth)       |
+|                              | low (ohm)     | samples)           |                      |                  |
++==============================+===============+====================+======================+==================+
+| none (Cff 4.2 um)            | -0.42         | 0; 0 to 1          | 5, 23.56             | 3 6 5, 29.28 dB, |
+|                              |               |                    |                      | 30.15 MHz        |
++------------------------------+---------------+--------------------+----------------------+------------------+
+| Cff 4.4 um                   | 2.40          | 1; 0 to 1          | 6, 20.15             | not run          |
++------------------------------+---------------+--------------------+----------------------+------------------+
+| Cff 4.5 um                   | 2.71          | 1; 0 to 1          | not run              | 3 5 4, 27.23 dB, |
+|                              |               |                    |                      | 33.36 MHz        |
++------------------------------+---------------+--------------------+----------------------+------------------+
+| Cff 4.8 um                   | 3.20          | not run            | not run              | not run          |
++------------------------------+---------------+--------------------+----------------------+------------------+
+| Cff 4.5 um, fixed MIM 12.5   | not run       | 1; 1               | 6, 20.49             | 4 9 9, 25.71 dB, |
+| um                           |               |                    |                      | 30.75 MHz        |
++------------------------------+---------------+--------------------+----------------------+------------------+
+| Cff 4.5 um, fixed MIM 12.0   | not run       | 1; 1               | 6, 19.79             | 4 9 9, 26.11 dB, |
+| um, R1 and R2 10% longer     |               |                    |                      | 31.23 MHz        |
++------------------------------+---------------+--------------------+----------------------+------------------+
+
+A larger Cff restores the real part (0.2 um is enough), but it lowers the
+tank's Q and, with the fixed MIM, the untrimmed centre, so the cold crossing
+with res and cap high moves from gm code 5 to 6, where its gain after trim is
+about 20 dB against the goal of 21. A larger fixed MIM also moves tt's
+banks up to 9 of 15, as before the other cells were drawn, and keeps
+ss_1v7_85_rc_low off the gm stop. The three
+goals pull against each other within the present DAC span, and the linear
+second tank changes stage 2's Q and capacitance, so the cells were left as
+they are and the fix is to be made with that tank's sizing. The open goals
+are listed in signoff/pending (crossings). At the three locked corners every
+row is met.
+
+34 Linear second tank, first cut on the schematic
+=================================================
+
+cells/arita_tank_lin.spice is the first cut of the linear second tank for
+stage 2. Its pair is tank 1's, with each side on its own half of the tail
+and a res_high_po degeneration between the sources that carries no DC. The
+degeneration has a base segment and one segment on each gm pin, each with an
+nfet switch in its middle where only the common mode swings, sized so that
+g R stays between 5.9 and 6.2 at every gm code. M4 runs at 400 uA at gm code
+4 at tank 1's density, C1 (6.6 um) sets L near 740 nH at gm code 3, Cff is
+2.7 um, and the bank units are half of tank 1's in area. Two measures came
+out of the first runs: 2 pF on the tail gate, because side a's source
+otherwise couples into it and side b's tail hands that signal to node 1
+(Re(Z) near -20 ohm between 50 and 150 MHz without it), and an AC-coupled
+200 kohm shunt on node 1, which puts a floor of about 10 ohm under the real
+part (2.3 ohm at ss_1v7_m20 without it).
+
+The cell is not yet in the amplifier. It was run on a copy of the tree in
+which xtank2 used it, gm_mid had 22 units in place of 8 (220 uA, gm near 2.2
+mS, for the noise of review N9), R2 was 52 um long in place of 25.85 um
+(about 12.5 kohm, stage 2's Q near 8.4) and the stagger MIM 7.0 um in place
+of 14.7 um. All runs were on the schematic on 2026-12-25, with the copy's
+benches at the codes that its trim found (gm 3, ca 8, cb 8 at tt; gm 4, ca
+5, cb 5 at ss_1v7_m20; gm 1, ca 8, cb 5 at ff_1v9_85, every bank five or
+more codes from its stops).
+
++-------------------------------------------------+------------------+-----------+
+| Figure, at the trimmed codes                    | First cut        | Goal      |
++=================================================+==================+===========+
+| Output 1 dB compression at tt (mV peak)         | 119.3 (151.6 on  | 100       |
+|                                                 | t2)              |           |
++-------------------------------------------------+------------------+-----------+
+| Gain expansion before compression (dB)          | 0                | 0.5       |
++-------------------------------------------------+------------------+-----------+
+| AM-PM, 0.2 mV to the 1 dB input (degrees)       | 6.96             | 10        |
++-------------------------------------------------+------------------+-----------+
+| gm1 and gm2 change at 125 mV on t2 (%)          | -0.77 and -1.23  | 2.5 in    |
+|                                                 |                  | all       |
++-------------------------------------------------+------------------+-----------+
+| Input noise at ss_1v7_m20 (nV/rtHz)             | 9.52             | 16        |
++-------------------------------------------------+------------------+-----------+
+| Least Re(Z) of the linear tank with gm_mid, tt, | 8.74, 9.85, 9.68 | 2.5       |
+| ss_1v7_m20, ff_1v9_85 (ohm)                     |                  |           |
++-------------------------------------------------+------------------+-----------+
+| Power at tt, trimmed codes and gm code 7 (mW)   | 3.79 and 5.11    | 5.5 and 7 |
++-------------------------------------------------+------------------+-----------+
+| Tank 2's f0 step per gm code against tank 1's,  | -2.32 (step 6 to | within 1  |
+| worst at tt (%)                                 | 7)               |           |
++-------------------------------------------------+------------------+-----------+
+
+The locked rows held at all three corners after trim: centre 200.69, 199.72
+and 198.05 MHz, bandwidth 32.78, 32.28 and 29.87 MHz, gain 42.06, 40.78 and
+43.72 dB, rejection at least 34.32 dB, noise at most 10.60 nV/rtHz and
+ringing decay at least 37.0 dB (trim and stability benches at each corner).
+The gain is about 12 dB above today's, from the larger L and gm_mid. The
+tank's own bench, tank_re_lin on its real bias with the tank alone
+(``signoff sim signoff/arita_tank_lin.toml tank_re_lin --corner tt``), gives
+5.33 ohm at gm code 5 and bank code 0 on this tree.
+
+The f0 step is missed. Tank 2's step falls behind tank 1's as the code
+rises, most on the steps that switch gm0 on, and about 0.7% a step of that
+comes from fitting an exponential code with added segments. Neither the
+degeneration network nor a larger tail-gate capacitor moves the top steps,
+and the bank code does not change them. Nesting the segments under gm2
+removed the fitted part but moved g R by 3.5% at the high codes, which took
+Re(Z) to -9 ohm, so the real part and the f0 step pull the degeneration in
+opposite directions. A wider M4 at the same current raises gm2's exponent
+against current and took the worst step to -1.79% at 90 um and -1.41% at
+110 um, with its cost in gm2's linearity not yet measured. At gm code 0 the
+linear tank's Q is 4.4 against tank 1's 6.2, and the crossings, mismatch
+samples, overdrive recovery and drawing were not run.

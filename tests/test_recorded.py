@@ -226,18 +226,25 @@ def test_retrim_missing_or_garbled_record_fails(tmp_path):
         retrim.load_all(tmp_path)
 
 
-def test_drawn_tank_read_from_the_run_cells(tmp_path):
-    from arita.recorded import drawn_tank
+def test_drawn_cells_read_from_the_run_cells(tmp_path):
+    from arita.recorded import CELLS, drawn_cells, netlist_words
 
     run = tmp_path / "trim" / "tt"
     run.mkdir(parents=True)
     (run / "cells.spice").write_text(".subckt arita_tank tank\n.ends\n")
-    assert not drawn_tank(tmp_path)
+    assert drawn_cells(tmp_path) == set()
     (run / "cells.spice").write_text("* arita_tank, extracted by Magic\n.subckt arita_tank tank\n.ends\n")
-    assert drawn_tank(tmp_path)
-    (run / "cells.spice").write_text("* arita_tank, extracted by the project\n.subckt arita_tank tank\n.ends\n")
-    assert drawn_tank(tmp_path)
-    assert not drawn_tank(tmp_path / "absent")
+    assert drawn_cells(tmp_path) == {"arita_tank"}
+    (run / "cells.spice").write_text("* arita_tank, extracted by the project\n.subckt arita_tank tank\n.ends\n"
+                                     "* arita_loads, extracted by the project\n.subckt arita_loads a\n.ends\n")
+    assert drawn_cells(tmp_path) == {"arita_tank", "arita_loads"}
+    assert drawn_cells(tmp_path / "absent") == set()
+
+    assert netlist_words({"schematic"}, set()) == {"schematic"}
+    assert netlist_words({"schematic"}, {"arita_tank"}) == {"schematic with the extracted tank"}
+    assert netlist_words({"configured"}, set(CELLS)) == {"extracted"}
+    assert netlist_words({"configured"}, {"arita_tank", "arita_loads"}) == {
+        "configured with extracted arita_loads, arita_tank"}
 
 
 def test_crossing_table_holds_samples_and_goals(tmp_path):

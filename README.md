@@ -182,28 +182,32 @@ high; the trim brings it back (first table).
 
 The crossings of the supply, temperature and process ranges are in
 `doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
-Both were run on 2026-12-24 with the tank drawn and the other six cells
-schematic, and were not run again once those cells were drawn. One trim is
-meant to hold over the whole range. The bias reference's core resistor is
-69% n-diffusion, so that the tanks' gm at a fixed code holds over
-temperature (design notes, section 17). The banks move the centre by about
-+-13% (5.5 um units), each gm code step is 1.15 to 1.18 in current with
-17/16 of the 10 uA feed at gm code 4, Cff is a 4.2 um square and both Q
-resistors are 10% higher than in the first drawn tank (sections 19 to 21).
+Both were run again on 2026-12-25 with every cell extracted and its fingers
+merged. One trim is meant to hold over the whole range. The bias
+reference's core resistor is 69% n-diffusion, so that the tanks' gm at a
+fixed code holds over temperature (design notes, section 17). The banks
+move the centre by about +-13% (5.5 um units), each gm code step is 1.15 to
+1.18 in current with 17/16 of the 10 uA feed at gm code 4, Cff is a 4.2 um
+square and both Q resistors are 10% higher than in the first drawn tank
+(sections 19 to 21).
 
 `make crossings` trimmed each of the seven crossings and 8 fixed-seed
-mismatch samples at each. Every trim picked a gm code from 1 to 6 with
-every bank at least 2 codes from its stops, the least Re(Z) at a crossing
-was 2.18 ohm (ss_1v7_85_rc_low, gm 3, bank 0) and the least gain 21.12 dB
-(ff_1v9_m20_rc_high). At ss_1v7_85_rc_low the ringing after a step decayed
-by 64.27 dB.
+mismatch samples at each. Six crossings meet every whole-range goal, the
+least gain after trim being 23.56 dB (ff_1v9_m20_rc_high). At
+ss_1v7_85_rc_low, where the untrimmed centre is +40%, the trim picks gm
+code 0 at the DAC's stop and the least Re(Z) is -0.42 ohm at gm code 0 and
+bank code 0 with the tank alone, against 2.18 ohm at gm code 3 before the
+other cells were drawn. A slightly larger Cff restores the real part but
+costs gain at the cold crossing (design notes, section 33), so both goals
+are open in `signoff/pending` (crossings) until the linear second tank is
+sized. At the three locked corners every row is met.
 
 `make retrim` trimmed at -20 C, 27 C and 85 C and held each trim's codes
-from -20 C to 85 C. At tt the centre moved at most 0.63%, so one trim holds
-200 MHz +-2% there. At the hot crossing (ss, 1.7 V, res and cap low) it
-moved up to 4.63% and at the cold crossing (ff, 1.9 V, res and cap high) up
-to 8.10%, so a die at those corners must be trimmed again after its
-temperature moves 11 K. That goal stays open in `signoff/pending`.
+from -20 C to 85 C. At tt the centre moved at most 1.64% (0.63% before the
+other cells were drawn), at the hot crossing (ss, 1.7 V, res and cap low)
+up to 2.75% and at the cold crossing (ff, 1.9 V, res and cap high) up to
+10.55%, so a die must be trimmed again after its temperature moves 19 K.
+The goal of 1.2% stays open in `signoff/pending` (retrim).
 
 ### Model
 
