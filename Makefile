@@ -56,13 +56,14 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY  ?= $(PYTHON_EXE)
 
 # Every leaf cell has its own script, configuration and block bench.
-BLOCKS := arita_bias arita_gm_in arita_tank_bias arita_tank arita_loads arita_gm_mid arita_buffer
+BLOCKS := arita_bias arita_gm_in arita_tank_bias arita_tank arita_tank_lin arita_loads arita_gm_mid arita_buffer
 DRAWN  := $(BLOCKS:%=build/layout/%.gds)
 
 BENCH_arita_bias      := bias_ref
 BENCH_arita_gm_in     := gm_in_gm
 BENCH_arita_tank_bias := tank_current
 BENCH_arita_tank      := tank_re
+BENCH_arita_tank_lin  := tank_re_lin
 BENCH_arita_loads     := loads_ratio
 BENCH_arita_gm_mid    := gm_mid_gm
 BENCH_arita_buffer    := buffer_loss
@@ -111,9 +112,7 @@ layout-%: build/pex/%.spice
 # prints to the console and the others' logs follow it. The block runs are
 # niced, so that the amplifier's long runs (ai_re above all) keep their
 # cores and the blocks take the cores that it leaves idle.
-# The linear second tank is not drawn yet, so it has a configuration of its
-# own but no layout target.
-SIDE_CONFIGS := $(BLOCKS:%=signoff/%.toml) signoff/arita_tank_lin.toml
+SIDE_CONFIGS := $(BLOCKS:%=signoff/%.toml)
 
 test: $(VENV)/stamp pex
 	python3 -m pytest -q tests

@@ -50,7 +50,7 @@ Xc4      cas_p     vdd       sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
 * ------------------------------------------------------------------------------
 
 Xcin     in        gate      sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against a gate near 25 fF
-Xrg      ib        gate      vss  sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, light shunt on tank 1
+Xrg      ib        gate      vss  sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, 20 ns with Xcin, so the gate bias is back within 100 ns of an overdrive
 
 * ------------------------------------------------------------------------------
 * Transconductor

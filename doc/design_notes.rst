@@ -1937,3 +1937,42 @@ against current and took the worst step to -1.79% at 90 um and -1.41% at
 110 um, with its cost in gm2's linearity not yet measured. At gm code 0 the
 linear tank's Q is 4.4 against tank 1's 6.2, and the crossings, mismatch
 samples, overdrive recovery and drawing were not run.
+
+The cell was then drawn by layout/arita_tank_lin.tcl on the pattern of
+tank 1's script. It passes DRC in Magic and KLayout, LVS and extraction
+(``signoff run signoff/arita_tank_lin.toml --only drc,lvs,pex``,
+2026-12-25), with an area of 18400.8 um2 and 1037.3 fF of wiring, and
+tank_re_lin on the extraction gives 8.34 ohm at tt, at gm code 7 and bank
+code 3 (``signoff sim signoff/arita_tank_lin.toml tank_re_lin --corner
+tt``). The pair stays in ABBA order, but with the sources split no diffusion
+can be shared, so each finger has its own ring and tank 1's end dummies are
+gone. The 199 um shunt resistor is one straight body down the cell's left
+edge, which leaves much of the cell's lower half empty. Three failures were
+met and mended while drawing: tank 1's tank riser landed on M3's ncas plate
+with the new widths (moved onto M3's drain line), the two tail-gate MIMs sat
+too close to each other and to the src_b drop (spaced out), and a few
+metal-1 and metal-3 pieces broke spacing or area rules near the switches
+(moved and padded).
+
+35 Slow recovery from an overdrive
+==================================
+
+The overdrive bench (section 31) gave 300 ns against a goal of 100 ns.
+
+Cause: gm_mid's input coupling. After 200 cycles at 400 mV peak-to-peak its
+gate bias sits far from its DC point and returns through Xrg (200 kohm) on
+Xcin (0.5 pF), 100 ns a time constant. On copies of the tree on the
+schematic (``signoff sim signoff/arita.toml recovery --corner tt
+--schematic``, 2026-12-25, each at the codes its search found, gm 3, ca 9,
+cb 9) the recovery took 328.75 ns as drawn, 100.0 ns with gm_mid's Xrg at
+50 kohm, 313.75 ns with the buffer's Xrg at 50 kohm instead, and 98.75 ns
+with both, so gm_mid's coupling sets it and the buffer's does not.
+
+Fix: gm_mid's Xrg is 40 kohm (40 um). On a copy with every cell extracted
+the recovery took 72.5 ns at tt (gm 3, ca 5, cb 4), with the output's small
+signal 25.5 mV against 27.4 mV, because the shorter resistor loads tank 1 a
+little. After trim at tt, ss_1v7_m20 and ff_1v9_85 the bandwidth is 32.95,
+31.43 and 29.11 MHz, the gain 28.56, 25.60 and 29.48 dB, the rejection at
+least 36.57 dB and the noise at most 11.57 nV/rtHz (``signoff sim
+signoff/arita.toml trim --samples 0`` on that copy), all within their
+limits.

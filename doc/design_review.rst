@@ -258,8 +258,8 @@ is listed with its fix and the test or run that covers it.
 
 The plan for one trim over the whole range, and for a linear second tank,
 was reviewed against the drawn design's run records. Its findings are
-listed below. N9 and N10 belong to the linear second tank, which is not
-built yet, so they have no test yet.
+listed below. N9 and N10 belong to the linear second tank, whose first cut
+is drawn but not yet in the amplifier, so their tests are partial.
 
 .. list-table::
    :header-rows: 1
@@ -315,23 +315,30 @@ built yet, so they have no test yet.
      - gm_mid is to rise by about the degeneration factor, and tank 2's
        noise is to be budgeted from the model's split before the cell is
        drawn.
-     - Not built yet: the noise row at every corner with arita_tank_lin.
+     - Partly now: the row noise_cold_nv (at most 16 nV/rtHz at
+       ss_1v7_m20) on today's amplifier. A first cut of arita_tank_lin with
+       gm_mid at 2.2 mS gave 9.52 nV/rtHz there on a copy of the tree
+       (design notes, section 34). Not built yet: the row with that cell in
+       the amplifier.
    * - N10
      - A degenerated tank 2 moves its f0 about 7% a gm step against tank
        1's 10.6%, so cb reaches its stop at ss_1v7_m20.
      - medium
      - Tank 2 is to get its own DAC chain on the same pins or switched
        degeneration segments.
-     - Not built yet: ``make crossings`` with arita_tank_lin.
+     - Not built yet: ``make crossings`` with arita_tank_lin in the
+       amplifier. The first cut's f0 step per gm code, measured on a copy,
+       falls up to 2.32% behind tank 1's at tt (design notes, section 34).
 
 6 Review of the linear second tank and the trim mode
 =====================================================
 
 The plans for a linear second tank and for a trim driven by an on-chip phase
 detector were reviewed by hand calculation against the built design. The
-findings are listed below. N11 to N13 belong to the linear second tank and
-N15 to N19 to the trim mode, and neither is built yet, so those findings
-have no test yet. N14 is covered now.
+findings are listed below. N11 to N13 belong to the linear second tank,
+whose first cut is drawn but not yet in the amplifier, so their tests are
+partial. N15 to N19 belong to the trim mode, which is not built, so they have
+no test yet. N14 is covered now.
 
 .. list-table::
    :header-rows: 1
@@ -351,8 +358,10 @@ have no test yet. N14 is covered now.
        fall by at most 2.5% together at 126 mV on t2.
      - Partly now: blk_compression (``signoff sim signoff/arita.toml
        blk_compression --corner tt --schematic``) prints gm1's and gm2's
-       change at each level at the trimmed codes on today's cells. Not
-       built yet: the same bench on arita_tank_lin.
+       change at each level at the trimmed codes on today's cells. On a
+       copy with the first cut of arita_tank_lin, gm1 and gm2 fell 0.77%
+       and 1.23% at 125 mV on t2 (design notes, section 34). Not built
+       yet: the bench on that cell in the amplifier.
    * - N12
      - A fixed degeneration resistor leaves a third of the source-node lag
        at gm code 0 (Re(Z) -34.9 ohm) and moves tank 2's f0 step per gm
@@ -362,9 +371,11 @@ have no test yet. N14 is covered now.
        switched from the gm pins or a triode device biased from the tank's
        own leg.
      - Partly now: the row inductor_re_margin_ohm (at least 2.5 ohm from
-       ai_re at every code and corner) on today's cells. Not built yet:
-       the f0-step row and ai_re on arita_tank_lin, and the planted fault
-       with the segments in the wrong order.
+       ai_re at every code and corner) on today's cells, and the row
+       tank_lin_re_ohm (tank_re_lin on the drawn arita_tank_lin at every
+       code and corner, signoff/arita_tank_lin.toml). Not built yet: the
+       f0-step row and the planted fault with the segments in the wrong
+       order.
    * - N13
      - At tt and gm code 7 a tank 2 with M4 at 360 to 500 uA and gm_mid at
        2.2 mS takes 5.56 to 6.07 mW.

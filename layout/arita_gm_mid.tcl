@@ -24,7 +24,7 @@ array set size {
 # res_high_po body lengths and MIM sides in um
 array set res {
     bias   122
-    gate   200
+    gate   40
 }
 array set mim {
     cin    16

@@ -38,7 +38,11 @@ figure of the amplifier is simulated from the seven extractions joined by
 the top level's wire loads (arita_tank and arita_tank_bias in both
 instances). Each block also has its own sign-off configuration,
 `signoff/<cell>.toml`, with one row on that block alone from a short bench
-in `benches/blocks/`. The layout views below are made by `layout/plot.py`
+in `benches/blocks/`. An eighth cell, `arita_tank_lin`, is the first cut of a
+linear tank for stage 2, drawn and signed off on its own
+(`signoff/arita_tank_lin.toml`, row tank_lin_re_ohm from
+`benches/tank_re_lin.sp`) but not yet instantiated in the amplifier (design
+notes, section 34). The layout views below are made by `layout/plot.py`
 (KLayout), one a block.
 
 | arita_bias | arita_gm_in | arita_tank |
@@ -48,6 +52,10 @@ in `benches/blocks/`. The layout views below are made by `layout/plot.py`
 | arita_tank_bias | arita_gm_mid | arita_loads | arita_buffer |
 |---|---|---|---|
 | ![arita_tank_bias layout](doc/arita_tank_bias_layout.png) | ![arita_gm_mid layout](doc/arita_gm_mid_layout.png) | ![arita_loads layout](doc/arita_loads_layout.png) | ![arita_buffer layout](doc/arita_buffer_layout.png) |
+
+| arita_tank_lin (not yet in the amplifier) |
+|---|
+| ![arita_tank_lin layout](doc/arita_tank_lin_layout.png) |
 
 ## 2 Results
 
@@ -230,7 +238,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | Does |
 |---|---|
 | `make typ` | Runs the whole amplifier on transistors at typical: AC response, .noise and the 300-cycle clock transient |
-| `make test` | Installs the Python packages in `build/venv`, draws and extracts the seven cells, runs pytest, then `signoff run` on `signoff/arita.toml` and on each block's configuration side by side |
+| `make test` | Installs the Python packages in `build/venv`, draws and extracts the eight cells, runs pytest, then `signoff run` on `signoff/arita.toml` and on each block's configuration side by side |
 
 `make trim CORNER=ss_1v7_m20` runs the trim search at one corner and prints
 the codes that centre the band, with the untrimmed error.
