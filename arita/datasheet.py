@@ -34,7 +34,8 @@ DRAWN_TANK_WORDS = "schematic blocks with the extracted tank"
 CELLS = {
     "arita_bias":      1,
     "arita_gm_in":     1,
-    "arita_tank":      2,
+    "arita_tank":      1,
+    "arita_tank_lin":  1,
     "arita_tank_bias": 2,
     "arita_loads":     1,
     "arita_gm_mid":    1,

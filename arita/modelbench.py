@@ -26,17 +26,19 @@ MISMATCH_BLOCK_SAMPLES = 10
 MISMATCH_POPULATION = 200
 MISMATCH_SEED = 7
 
-# From the model bench at tt on the extracted tank (2026-12-24). The budget's
-# gm spread is the corner's tank current against the first. The fixed MIM was
-# sized so that the extracted tank centres at tt, which takes back the
+# From the model bench at tt with every cell extracted and arita_tank_lin as
+# tank 2 (2026-12-25). The budget's gm spread is the corner's mean tank
+# current of the two tanks against the first. The fixed MIMs were sized so
+# that the extracted amplifier centres at tt, which takes back the
 # parasitics' shift there (the second), so the budget carries it as a row.
-TANK_CURRENT_TT_UA = 352.64
-PARASITICS_TT_PCT = -7.78
+TANK_CURRENT_TT_UA = 443.55
+PARASITICS_TT_PCT = -10.29
 
 SENSITIVITY_CODES = (3, 4, 5)
 
-CELLS = ("arita_bias", "arita_gm_in", "arita_tank_bias", "arita_tank", "arita_loads",
+CELLS = ("arita_bias", "arita_gm_in", "arita_tank_bias", "arita_tank", "arita_tank_lin", "arita_loads",
          "arita_gm_mid", "arita_buffer")
+TANK_CELLS = ("arita_tank", "arita_tank_lin")
 SCHEMATIC_SUFFIX = "_schematic"
 SOURCES = ("vs1", "vs2", "vs3")
 PROBES = ("ip1", "ip2")
@@ -91,7 +93,7 @@ va2 d2 t2 dc 0
 ip2 0 t2 dc 0 ac 0
 xtb2 vcm ibn2 ibp2 ica2 icb2 vref2 vdd 0 {cell['arita_tank_bias']}
 vq2 vdd vdd2 dc 0
-xtank2 t2 vref2 ibn2 ibp2 ica2 icb2 ca3 ca2 ca1 ca0 vdd2 0 {cell['arita_tank']}
+xtank2 t2 vref2 ibn2 ibp2 ica2 icb2 ca3 ca2 ca1 ca0 gm2 gm1 gm0 vdd2 0 {cell['arita_tank_lin']}
 
 * buffer into the amplifier's load
 vs3 in3 0 dc 0 ac 1
@@ -546,10 +548,10 @@ def parasitics_step(setting, fitted, drawn):
     amplifier, parts, resonances = fitted["amplifier"], fitted["parts"], fitted["resonances"]
     schematic = nominal_run(setting, "cells_schematic", amplifier, parts, schematic=drawn, extra=extra)
     rows = [("every cell schematic", schematic)]
-    if "arita_tank" in drawn and len(drawn) > 1:
-        others = tuple(cell for cell in drawn if cell != "arita_tank")
-        rows.append(("tank drawn", nominal_run(setting, "tank_drawn", amplifier, parts, schematic=others,
-                                                extra=extra)))
+    others = tuple(cell for cell in drawn if cell not in TANK_CELLS)
+    if others and len(others) < len(drawn):
+        rows.append(("tanks drawn", nominal_run(setting, "tanks_drawn", amplifier, parts, schematic=others,
+                                                 extra=extra)))
     rows.append((f"{len(drawn)} cells drawn", resonances))
     print_table(f"Loaded resonances at the nominal codes, drawn cells {', '.join(drawn)}",
                 ["netlist", "tank 1 (MHz)", "tank 2 (MHz)", "tank 1 shift (%)", "tank 2 shift (%)"],

@@ -52,12 +52,12 @@ xe_b7 icb_bx vdd sink_leg_end
 ib 0 tb dc 0 ac 1
 
 * ------------------------------------------------------------------------------
-* Set-up B2: tank with the interstage transconductor attached
+* Set-up B2: linear tank with the interstage transconductor attached
 * ------------------------------------------------------------------------------
 
 xbias_c vdd 0 gm2 gm1 gm0 vcm_c ib_in_c ib_mid_c ib_buf_c ibn_cx ibp_cx ica_cx icb_cx ibn_c ibp_c ica_c icb_c arita_bias
 xtb_c vcm_c ibn_c ibp_c ica_c icb_c vref_c vdd 0 arita_tank_bias
-xtank_c tc vref_c ibn_c ibp_c ica_c icb_c c3 c2 c1 c0 vdd 0 arita_tank
+xtank_c tc vref_c ibn_c ibp_c ica_c icb_c c3 c2 c1 c0 gm2 gm1 gm0 vdd 0 arita_tank_lin
 xgmmid_c in_c tc ib_mid_c vdd 0 arita_gm_mid
 rsrc_c in_c 0 200
 xe_c1 ib_in_c 0 source_leg_end
@@ -93,6 +93,27 @@ xe_z8 ibp_z vdd sink_leg_end
 xe_z9 ibp_zx vdd sink_leg_end
 xe_z10 icb_z vdd sink_leg_end
 xe_z11 icb_zx vdd sink_leg_end
+
+* ------------------------------------------------------------------------------
+* Unbiased twin of the linear tank, for set-up B2
+* ------------------------------------------------------------------------------
+
+xbias_w vdd 0 gm2 gm1 gm0 vcm_w ib_in_w ib_mid_w ib_buf_w ibn_w ibp_w ica_w icb_w ibn_wx ibp_wx ica_wx icb_wx arita_bias
+xtb_w vcm_w 0 vdd 0 vdd vref_w vdd 0 arita_tank_bias
+xtank_w tw vref_w 0 vdd 0 vdd c3 c2 c1 c0 gm2 gm1 gm0 vdd 0 arita_tank_lin
+rholdw tw vcm_w 10meg
+iw 0 tw dc 0 ac 1
+xe_w1 ib_in_w 0 source_leg_end
+xe_w2 ib_mid_w 0 source_leg_end
+xe_w3 ib_buf_w 0 source_leg_end
+xe_w4 ibn_w 0 source_leg_end
+xe_w5 ibn_wx 0 source_leg_end
+xe_w6 ica_w 0 source_leg_end
+xe_w7 ica_wx 0 source_leg_end
+xe_w8 ibp_w vdd sink_leg_end
+xe_w9 ibp_wx vdd sink_leg_end
+xe_w10 icb_w vdd sink_leg_end
+xe_w11 icb_wx vdd sink_leg_end
 
 * ------------------------------------------------------------------------------
 * Codes
@@ -172,9 +193,10 @@ while cap < 16
       quit 1
     end
     let yz = 1 / v(tz)
+    let yw = 1 / v(tw)
     let ra = vecmin(real(1 / (1 / v(ta) - yz)))
     let rb = vecmin(real(1 / (1 / v(tb) - yz)))
-    let rc = vecmin(real(1 / (1 / v(tc) - yz)))
+    let rc = vecmin(real(1 / (1 / v(tc) - yw)))
     set ra_text = "$&ra"
     set rb_text = "$&rb"
     set rc_text = "$&rc"

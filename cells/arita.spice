@@ -14,7 +14,7 @@ xtb1   vcm ibn1 ibp1 ica1 icb1 vref1 vdd vss                   arita_tank_bias
 xtank1 t1  vref1 ibn1 ibp1 ica1 icb1 ca3 ca2 ca1 ca0 vdd vss   arita_tank
 xgmmid t1  t2  ib_mid vdd vss                                  arita_gm_mid
 xtb2   vcm ibn2 ibp2 ica2 icb2 vref2 vdd vss                   arita_tank_bias
-xtank2 t2  vref2 ibn2 ibp2 ica2 icb2 cb3 cb2 cb1 cb0 vdd vss   arita_tank
+xtank2 t2  vref2 ibn2 ibp2 ica2 icb2 cb3 cb2 cb1 cb0 gm2 gm1 gm0 vdd vss  arita_tank_lin
 xbuf   t2  out ib_buf vdd vss                                  arita_buffer
 xloads t1  t2  vss                                             arita_loads
 

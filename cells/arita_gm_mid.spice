@@ -56,8 +56,9 @@ Xrg      ib        gate      vss  sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 koh
 * Transconductor
 * ------------------------------------------------------------------------------
 
-* common-source nfet, 8 units
-Xn2_1    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 $ 80 uA at 8 uA/um for gm near 0.8 mS
+* Common-source nfet, 22 units. gm near 2.2 mS divides tank 2's noise,
+* which its degenerated pair raises, by stage 1's gain and this gm.
+Xn2_1    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08 $ 220 uA at 8 uA/um for gm near 2.2 mS
 Xn2_2    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 Xn2_3    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 Xn2_4    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
@@ -65,6 +66,20 @@ Xn2_5    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.
 Xn2_6    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 Xn2_7    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 Xn2_8    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_9    src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_10   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_11   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_12   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_13   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_14   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_15   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_16   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_17   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_18   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_19   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_20   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_21   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+Xn2_22   src_n     gate      vss       vss  sky130_fd_pr__nfet_01v8 w=1.25  l=0.35 ad=0.3625  as=0.3625  pd=3.08   ps=3.08
 
 Xn2c_1   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58 $ short for low capacitance at out
 Xn2c_2   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
@@ -74,9 +89,23 @@ Xn2c_5   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.
 Xn2c_6   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
 Xn2c_7   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
 Xn2c_8   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_9   out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_10  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_11  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_12  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_13  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_14  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_15  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_16  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_17  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_18  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_19  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_20  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_21  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+Xn2c_22  out       cas_n     src_n     vss  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* pfet source, 8 units
-Xp4_1    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ 80 uA at 2 uA/um, overdrive near 0.15 V
+* pfet source, 22 units
+Xp4_1    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58 $ 220 uA at 2 uA/um, overdrive near 0.15 V
 Xp4_2    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4_3    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4_4    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
@@ -84,6 +113,20 @@ Xp4_5    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.
 Xp4_6    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4_7    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 Xp4_8    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_9    src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_10   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_11   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_12   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_13   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_14   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_15   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_16   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_17   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_18   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_19   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_20   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_21   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
+Xp4_22   src_p     mirror_p  vdd       vdd  sky130_fd_pr__pfet_01v8 w=5     l=0.5  ad=1.45    as=1.45    pd=10.58  ps=10.58
 
 Xp4c_1   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58 $ short for low capacitance at out
 Xp4c_2   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
@@ -93,5 +136,19 @@ Xp4c_5   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.
 Xp4c_6   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
 Xp4c_7   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
 Xp4c_8   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_9   out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_10  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_11  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_12  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_13  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_14  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_15  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_16  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_17  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_18  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_19  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_20  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_21  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
+Xp4c_22  out       cas_p     src_p     vdd  sky130_fd_pr__pfet_01v8 w=2.5   l=0.15 ad=0.725   as=0.725   pd=5.58   ps=5.58
 
 .ends arita_gm_mid

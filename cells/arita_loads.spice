@@ -21,15 +21,15 @@ Xcq1d vq1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * Tank 2
 * ------------------------------------------------------------------------------
 
-* R2, about 0.81 R1 for equal damping at the lower tank frequency
-Xrq2  t2  vq2 vss sky130_fd_pr__res_high_po w=1.41 l=25.85
+* R2, about 12.5 kohm, holds stage 2's Q near 8.4 with arita_tank_lin's L
+Xrq2  t2  vq2 vss sky130_fd_pr__res_high_po w=1.41 l=52
 * four 20 um units, as for vq1
 Xcq2a vq2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xcq2b vq2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xcq2c vq2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 Xcq2d vq2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* stagger, about 0.45 pF, moves tank 2 down to 189 MHz
-Xcst  t2  vss sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
+* stagger, about 0.1 pF, moves tank 2 down to 188 MHz
+Xcst  t2  vss sky130_fd_pr__cap_mim_m3_1 w=7.0  l=7.0
 
 .ends arita_loads

@@ -35,7 +35,7 @@ array set mim {
 }
 
 # unit counts of the transconductor, the pfet mirror input and the ib diode
-set n_gm  8
+set n_gm  22
 set n_ref 4
 
 # ------------------------------------------------------------------------------
@@ -158,8 +158,10 @@ vbar m2 $rep_c_x $up_y $cn_src 0.28
 set src_n_x [sd $xc $n_gm $cn_l 2]
 vbar m2 $src_n_x $up_y $cn_src 0.28
 
-# cascode gates (cas_n) on both ends, joined right of the row
-set cas_n_x [expr {$row_w / 2.0 + 0.6}]
+# cascode gates (cas_n) on both ends, joined right of the widest row,
+# which is the pfet source row
+set edge    [expr {max($in_r, $row_w / 2.0, [ring $src_nf [l unit_p]])}]
+set cas_n_x [expr {$edge + 0.6}]
 foreach y [list [expr {$cn_y + $cn_pad}] [expr {$cn_y - $cn_pad}]] {
     hbar m1 $y $xa $cas_n_x 0.23
 }
@@ -169,7 +171,7 @@ vbar m1 $cas_n_x [expr {$cn_y - $cn_pad}] [expr {$cn_y + $cn_pad}] 0.23
 foreach y [list [expr {$cn_y - $cn_ring}] [expr {$cn_y + $cn_ring}]] {
     hbar m1 $y [expr {$xa - $ra}] [expr {$xc + $rc}] 0.23
 }
-foreach x [list [expr {-$in_r + 0.4}] [expr {$in_r - 0.4}]] {
+foreach x [list [expr {$xa - $ra + 0.4}] [expr {$xc + $rc - 0.4}]] {
     vbar m1 $x $in_ring [expr {$cn_y - $cn_ring}] 0.23
 }
 
@@ -220,19 +222,19 @@ proc sp_gate {k} {gate 0 $::src_nf $::sp_l $k}
 
 place gmm_src 0 $sp_y
 
-# drain pairs P R P P R P, Xp3 (R) centred among Xp4 (P); vdd on odd
-# diffusions and on both outer ones
-set pattern {}
-for {set i 0} {$i < ($n_gm + $n_ref) / 2} {incr i} {
-    lappend pattern [expr {($i % 3 == 1) ? "r" : "p"}]
+# drain pairs of Xp3 (R) spread evenly and symmetrically among those of
+# Xp4 (P), as PPPP R PPP R PPPP; vdd on odd diffusions and on both outer ones
+set pairs   [expr {($n_gm + $n_ref) / 2}]
+set r_pairs [expr {$n_ref / 2}]
+set r_at    {}
+for {set k 0} {$k < $r_pairs} {incr k} {
+    lappend r_at [expr {$k + round(($k + 1) * ($pairs - $r_pairs) / double($r_pairs + 1))}]
 }
 set p_list {}
 set r_list {}
-set i 0
-foreach kind $pattern {
+for {set i 0} {$i < $pairs} {incr i} {
     set j [expr {2 + 2 * $i}]
-    if {$kind eq "p"} {lappend p_list $j} else {lappend r_list $j}
-    incr i
+    if {$i in $r_at} {lappend r_list $j} else {lappend p_list $j}
 }
 foreach j $p_list {via [sp_sd $j] $srcp_y 1 2}
 hbar m2 $srcp_y [sp_sd [lindex $p_list 0]] [sp_sd [lindex $p_list end]] 0.26
@@ -249,8 +251,9 @@ gate_tie [sp_sd $src_nf] [sp_gate [expr {$src_nf - 1}]] [expr {$sp_y + $sp_pad}]
 # mirror_p gate line on the bottom contacts
 hbar m1 [expr {$sp_y - $sp_pad}] [sp_gate 1] [sp_gate [expr {$src_nf - 2}]] 0.23
 
-# src_p rises on m2, rep_p and mirror_p cross the src_p line on m3
-set srcp_x [sp_sd [lindex $p_list end]]
+# src_p rises on m2 from the P drain right of the last R, within Xp4c's
+# source line; rep_p and mirror_p cross the src_p line on m3
+set srcp_x [sp_sd [expr {[lindex $r_list end] + 2}]]
 vbar m2 $srcp_x $cp_src $srcp_y 0.28
 set repp_x [sd $xb $n_ref $cp_l 0]
 hbar m2 $repp_y $repp_x [sp_sd [lindex $r_list 0]] 0.38
@@ -440,14 +443,15 @@ hbar m2 [expr {$bias_y - $rn_pad}] $n6_x $ib_x 0.28
 # ------------------------------------------------------------------------------
 
 # Xc1 (ib) and Xc3 (cas_n) below Xcin on vss, Xc2 (mirror_p) over the
-# pfet rows and Xc4 (cas_p) beside it on vdd
+# pfet rows and Xc4 (cas_p) above Xcin on vdd. Xc4 shares Xcin's right edge
+# to keep 1.34 um clear of the m3 landing on the cas_p riser.
 set c1_x [expr {$rg_x + 2.7 + $mim(c1) / 2.0}]
 set c1_y [expr {$cin_y - $mim(cin) / 2.0 - 1.6 - $mim(c1) / 2.0}]
 set c3_x [expr {$rg_x + 2.7 + $mim(c3) / 2.0}]
 set c3_y [expr {$c1_y - $mim(c1) / 2.0 - 1.6 - $mim(c3) / 2.0}]
 set c2_x 0
 set c2_y [expr {$nw_top + 0.7 + $mim(c2) / 2.0}]
-set c4_x [expr {$c2_x + $mim(c2) / 2.0 + 3.1 + $mim(c4) / 2.0}]
+set c4_x [expr {$cin_x + ($mim(cin) - $mim(c4)) / 2.0}]
 set c4_y [expr {$cin_y + $mim(cin) / 2.0 + 1.6 + $mim(c4) / 2.0}]
 place_mim gmm_c1 $mim(c1) $c1_x $c1_y
 place_mim gmm_c3 $mim(c3) $c3_x $c3_y
@@ -499,14 +503,16 @@ hbar m2 $join_y $c2_via $c4_via 0.28
 # Supplies
 # ------------------------------------------------------------------------------
 
-# vdd: source row ring up to Xc2's plate, and a trunk from the plate down
-# the left side to the bias pfets and the far ends of Xr6 and Xr7
+# vdd: source row ring up to Xc2's plate at both ends, and a trunk from the
+# plate down over the rows to the bias pfets and the far ends of Xr6 and Xr7.
+# The trunk leaves the plate from underneath, because m3 beside a MIM must
+# keep 1.34 um from it and the source row is wider than Xc2.
 set c2_bot [expr {$c2_y - $mim(c2) / 2.0}]
-foreach x [list [expr {-$sp_r + 2}] [expr {$sp_r - 2}]] {
+set vdd_x  [expr {-$sp_r + 2}]
+foreach x [list $vdd_x [expr {$sp_r - 2}]] {
     via $x [expr {$sp_y + $sp_ring}] 1 3
     vbar m3 $x [expr {$sp_y + $sp_ring}] $c2_bot 0.42
 }
-set vdd_x [expr {-$sp_r - 1.9}]
 vbar m3 $vdd_x $c2_bot $far_y 0.6
 hbar m1 [expr {$bias_y + $dp_ring}] $p6_x $p7_x 0.23
 set x [expr {$p6_x - 0.5}]

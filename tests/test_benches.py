@@ -69,10 +69,13 @@ def test_block_deck_swaps_only_the_named_cells():
     setting = SimpleNamespace(header="header.spice", netlist="netlist.spice", vdd=1.8)
     text = modelbench.block_deck(setting, "test", "", schematic=("arita_tank", "arita_loads"))
     assert re.search(r"^xtank1 .* arita_tank_schematic$", text, re.MULTILINE)
-    assert re.search(r"^xtank2 .* arita_tank_schematic$", text, re.MULTILINE)
+    assert re.search(r"^xtank2 .* gm2 gm1 gm0 vdd2 0 arita_tank_lin$", text, re.MULTILINE)
     assert re.search(r"^xloads .* arita_loads_schematic$", text, re.MULTILINE)
     assert re.search(r"^xbias .* arita_bias$", text, re.MULTILINE)
     assert re.search(r"^xgmin .* arita_gm_in$", text, re.MULTILINE)
+    text = modelbench.block_deck(setting, "test", "", schematic=("arita_tank_lin",))
+    assert re.search(r"^xtank1 .* arita_tank$", text, re.MULTILINE)
+    assert re.search(r"^xtank2 .* arita_tank_lin_schematic$", text, re.MULTILINE)
 
 
 def test_schematic_copies_rename_each_cell():

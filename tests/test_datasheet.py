@@ -58,6 +58,7 @@ BLOCKS = {
     "arita_bias":      ("iref_ua", "uA", (10.3, 8.1, 13.9), 2400.0, 310.5),
     "arita_gm_in":     ("gm_ms", "mS", (4.52, 3.91, 5.02), 3100.0, 420.2),
     "arita_tank_bias": ("tank_ua", "uA", (352.6, 301.2, 431.0), 1500.0, 95.1),
+    "arita_tank_lin":  ("tank_lin_re_ohm", "ohm", (8.3, 9.1, 7.9), 18400.0, 1037.3),
     "arita_loads":     ("r2_over_r1", "", (0.811, 0.809, 0.812), 4200.0, 160.0),
     "arita_gm_mid":    ("gm_ms", "mS", (0.80, 0.70, 0.88), 1800.0, 150.3),
     "arita_buffer":    ("loss_db", "dB", (1.91, 2.40, 1.70), 1300.0, 120.7),
@@ -153,6 +154,7 @@ EXPECTED = {
     "recovery_ns":             ("tt", "unmet"),
     "noise_cold_nv":           ("ss_1v7_m20", "met"),
     "inductor_re_margin_ohm":  ("tt", "met"),
+    "tank2_f0_step_pct":       ("tt", "unmet"),
     "power_trimmed_mw":        ("tt", "met"),
     "power_gm7_mw":            ("tt", "met"),
     "tank_inductor_re_ohm":    ("tt", "unmet"),
@@ -312,7 +314,7 @@ def layout_rows(text):
 def test_blocks_not_drawn_are_named(tree):
     rows = layout_rows(build(tree))
     assert rows["arita_gm_in"][2:] == ["not drawn", "not drawn"]
-    assert rows["arita_tank"][1:] == ["2", "11682", "726.9"]
+    assert rows["arita_tank"][1:] == ["1", "11682", "726.9"]
     assert rows["arita, sum of the instances"][2] == "incomplete"
 
 
@@ -323,13 +325,13 @@ def test_every_block_drawn_gives_areas_and_own_rows(tree):
     text = build(tree)
     rows = layout_rows(text)
     assert rows["arita_bias"][2:] == ["2400", "310.5"]
-    total = 2 * 11682.410775 + 2 * 1500 + 2400 + 3100 + 4200 + 1800 + 1300
+    total = 11682.410775 + 18400 + 2 * 1500 + 2400 + 3100 + 4200 + 1800 + 1300
     assert rows["arita, sum of the instances"][2] == f"{total:.0f}"
     own = list_rows(text, ["Cell", "Row", "Figure", "Limit"])
     assert own["arita_buffer"][4:7] == ["1.91", "2.40", "1.70"]
     assert own["arita_buffer"][8] == "extracted"
     block = text.split("9 Figures", 1)[1].split("10 Runs", 1)[0]
-    assert block.count("Layout view of") == 7
+    assert block.count("Layout view of") == 8
 
 
 def test_drawn_block_without_area_fails(tree):
