@@ -30,10 +30,11 @@ Xc_1    n1      vss     sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.21 pF
 
 * Xc_ff feeds the tank forward into node 1, a lead of Cff/gm1 that cancels the
 * lag of the source and cascode nodes. Both scale as 1/gm, so one fixed value
-* holds at every gm code. At 4.0 um the least Re(Z) was -0.36 ohm at gm code 0
-* and bank code 0 at ss, 1.7 V, 85 C with res and cap low, so it was raised to
-* 4.2 um for more than 1 ohm there. Each step larger costs Q at 200 MHz.
-Xc_ff   tank    n1      sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF
+* holds at every gm code. At 4.2 um the least Re(Z) was -0.42 ohm with every
+* cell drawn, at gm code 0 and bank code 0 at ss, 1.7 V, 85 C with res and
+* cap low, so it was raised to 4.5 um for 2.7 ohm there. Each step larger
+* costs Q at 200 MHz.
+Xc_ff   tank    n1      sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 43 fF
 
 * ------------------------------------------------------------------------------
 * Negative transconductor
@@ -50,7 +51,7 @@ Xp_sc   tank    pcas    tank_p  vdd  sky130_fd_pr__pfet_01v8 w=480  l=0.18 ad=69
 * Tank capacitance
 * ------------------------------------------------------------------------------
 
-Xc_fix  tank    vss     sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ tank 1 near 210 MHz at cap code 7 with its stage loads and drawn wiring
+Xc_fix  tank    vss     sky130_fd_pr__cap_mim_m3_1 w=12.0 l=12.0 $ tank 1 near 210 MHz at cap code 7 with its stage loads and drawn wiring
 
 * Bank units of about 65 fF give about +-13% in the tank's frequency, room for
 * half a gm step and the tank-to-tank spread with two codes to spare.

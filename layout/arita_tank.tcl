@@ -28,8 +28,8 @@ array set size {
 # MIM sides in um
 array set mim {
     c1     10.2
-    cff     4.2
-    fixed  11.3
+    cff     4.5
+    fixed  12.0
     unit    5.5
 }
 
