@@ -33,7 +33,7 @@ RECOVERY_WINDOW_S = 600e-9
 RECOVERY_DB = 1.0
 
 STAGE_PROBES = ("v(src) v(xdut.t1) v(xdut.t2) v(out) v(xdut.xtank2.n1) i_m4 i_pair "
-                "v(xdut.xtank2.tail)")
+                "v(xdut.xtank2.src_b)")
 M4 = "@m.xdut.xtank2.xn_m4.msky130_fd_pr__nfet_01v8[id]"
 PAIR = ("@m.xdut.xtank2.xn_m2a.msky130_fd_pr__nfet_01v8[id] + "
         "@m.xdut.xtank2.xn_m2b.msky130_fd_pr__nfet_01v8[id]")
@@ -210,7 +210,7 @@ def recovery_time(time, output, end, reference):
 
 def run_stages(setting):
     codes, _ = trim.run_search(setting)
-    saved = (f"v(src) v(xdut.t1) v(xdut.t2) v(out) v(xdut.xtank2.n1) v(xdut.xtank2.tail) "
+    saved = (f"v(src) v(xdut.t1) v(xdut.t2) v(out) v(xdut.xtank2.n1) v(xdut.xtank2.src_b) "
              f"{M4} {PAIR.replace(' + ', ' ')}")
     prelude = (f"let i_m4 = {M4}", f"let i_pair = {PAIR}")
     body = level_body("compression", STAGE_LEVELS_MV, saved, STAGE_PROBES, tran="tran 40p 300n 0 40p",

@@ -219,7 +219,8 @@ def millivolts(record, key):
 def row_met(line):
     """True for signoff's 'row NAME, met ...' lines and for rows with no limit."""
     status = line.split(", ", 1)[1] if ", " in line else ""
-    return status.startswith("met ") or (status.startswith("measured ") and "(no limit)" in status)
+    word = status.split(" ", 1)[0].rstrip(":")
+    return word == "met" or (word == "measured" and "(no limit)" in status)
 
 
 def result_text(record):

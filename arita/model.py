@@ -165,25 +165,48 @@ def fit_load(freq, admittance):
 
 
 class Transfer:
-    """A gain with one pole, a0 / (1 + jf/fp); a0 may be negative."""
+    """A gain with one pole and an input high-pass, a0 / (1 + jf/fp) / (1 + fz/jf).
 
-    def __init__(self, a0, fp):
-        self.a0, self.fp = float(a0), float(fp)
+    a0 may be negative, and fz = 0 leaves no high-pass."""
+
+    def __init__(self, a0, fp, fz=0.0):
+        self.a0, self.fp, self.fz = float(a0), float(fp), float(fz)
 
     def __call__(self, freq):
-        return self.a0 / (1 + 1j * np.asarray(freq, dtype=float) / self.fp)
+        freq = np.asarray(freq, dtype=float)
+        return self.a0 / (1 + 1j * freq / self.fp) / (1 + self.fz / (1j * freq))
+
+
+# gm_mid's input coupling corner sits near 8 MHz and leads by about 5 degrees
+# at 100 MHz. Where its pole is high, as at ff_1v9_85, a pole alone fits a
+# net lead as a negative frequency, so the corner is fitted with it.
+TRANSFER_FP_MAX = 1e13
+TRANSFER_FZ_MIN = 1e3
 
 
 def fit_transfer(freq, values):
-    """Pole from the phase lag, gain from the magnitude at the lowest point."""
+    """Pole and high-pass corner from the phase, gain from the magnitude."""
     freq, values = _checked(freq, values)
     sign = np.sign(values[0].real) or 1.0
     lag = -np.angle(values * sign)
-    fp = np.sum(freq * freq) / np.sum(freq * np.tan(lag))
-    if fp <= 0:
-        raise ModelError("transfer shows no phase lag to fit a pole to")
-    a0 = np.mean(np.abs(values) * np.abs(1 + 1j * freq / fp))
-    return Transfer(sign * a0, fp)
+
+    def residual(p):
+        fp, fz = np.exp(p)
+        return np.arctan(freq / fp) - np.arctan(fz / freq) - lag
+
+    single = np.sum(freq * freq) / np.sum(freq * np.tan(lag))
+    fp0 = single if 0 < single < TRANSFER_FP_MAX else 10 * freq[-1]
+    fz0 = 0.01 * freq[0]
+    low = [np.log(freq[0]), np.log(TRANSFER_FZ_MIN)]
+    high = [np.log(TRANSFER_FP_MAX), np.log(freq[-1])]
+    result = least_squares(residual, np.clip(np.log([fp0, fz0]), low, high), bounds=(low, high))
+    if not result.success:
+        raise ModelError(f"transfer fit did not converge: {result.message}")
+    fp, fz = np.exp(result.x)
+    if np.max(np.abs(result.fun)) > np.radians(2.0):
+        raise ModelError("transfer phase does not fit one pole and one high-pass corner within 2 degrees")
+    a0 = np.mean(np.abs(values) * np.abs(1 + 1j * freq / fp) * np.abs(1 + fz / (1j * freq)))
+    return Transfer(sign * a0, fp, fz)
 
 
 # ------------------------------------------------------------------------------

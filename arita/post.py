@@ -97,7 +97,7 @@ def compression(folder):
     for index, record in enumerate(records):
         time, waves = read_wrdata(record, 8)
         tones = [measure.phasor(time, waves[:, column], CLOCK_HZ, 30) for column in range(8)]
-        source, t1, t2, out, node1, m4, pair, tail = tones
+        source, t1, t2, out, node1, m4, pair, _ = tones
         if min(abs(tone) for tone in (source, t1, t2, out, node1, m4, pair)) <= 0:
             raise SimulationError(f"{record.name} holds no fundamental")
         start = time[-1] - 30 / CLOCK_HZ
@@ -117,7 +117,7 @@ def compression(folder):
             "m4_mean_ua": measure.average(time, waves[:, 5], start, time[-1]) * 1e6,
             "gm1_ms": abs(pair / t2) * 1e3,
             "gm2_ms": abs(m4 / node1) * 1e3,
-            "tail_mean_mv": measure.average(time, waves[:, 7], start, time[-1]) * 1e3,
+            "src_b_mean_mv": measure.average(time, waves[:, 7], start, time[-1]) * 1e3,
         }
         if first is None:
             first = level

@@ -45,7 +45,7 @@ echo "gm_code = $&gm_pin"
 * tank pfet sources and tails
 let m = abs(@m.xdut.xtank1.xp_s.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtank1.xp_s.msky130_fd_pr__pfet_01v8[vdsat])
 echo "tank1_source_margin_v = $&m"
-let m = abs(@m.xdut.xtank2.xp_s.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtank2.xp_s.msky130_fd_pr__pfet_01v8[vdsat])
+let m = abs(@m.xdut.xtank2.xp_sa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xtank2.xp_sa.msky130_fd_pr__pfet_01v8[vdsat])
 echo "tank2_source_margin_v = $&m"
 let m = @m.xdut.xtank1.xn_t1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtank1.xn_t1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "tank1_tail_margin_v = $&m"

@@ -1976,3 +1976,120 @@ little. After trim at tt, ss_1v7_m20 and ff_1v9_85 the bandwidth is 32.95,
 least 36.57 dB and the noise at most 11.57 nV/rtHz (``signoff sim
 signoff/arita.toml trim --samples 0`` on that copy), all within their
 limits.
+
+36 Linear second tank in the amplifier
+======================================
+
+arita_tank_lin is tank 2 of the amplifier (xtank2 in cells/arita.spice),
+with the companion changes of section 34 in the drawn cells: gm_mid at 22
+units (about 2.2 mS and 220 uA, review N9), R2 at 52 um (about 12.5 kohm)
+and the stagger MIM at 7.0 um. gm_mid and arita_loads were redrawn and pass
+DRC, LVS and extraction, with 8429.3 and 4545.9 um2 and 326.8 and 313.7 fF
+of wiring. Their own rows were moved to the new budgets, gm_mid's
+transconductance to 1.65 to 2.75 mS about 2.2 mS and R2/R1 to 1.57 to 1.67
+about 1.62. ai_re's third set-up drives tank 2's cell from gm_mid, with the
+linear tank's unbiased twin removing its bank admittance. The model bench
+fits tank 2 from arita_tank_lin. The bench f0_step (benches/f0_step.sp)
+puts both tank cells on one arita_bias with their banks at mid-code and
+prints the worst difference of tank 2's resonance step per gm code from
+tank 1's, judged by the row tank2_f0_step_pct.
+
+Tank 1's feed-forward capacitor was then raised from 4.2 to 4.5 um and its
+fixed MIM from 11.3 to 12.0 um (the attempts of section 33). With stage 2
+on the linear tank the cold crossing keeps its gain, which was the reason
+these were held back: after trim at ff_1v9_m20_rc_high the gain is 31.21 dB
+at gm code 6 (``signoff sim runs/crossings.toml trim --corner
+ff_1v9_m20_rc_high --samples 0``), and tank 1 alone at ss_1v7_85_rc_low has
+a least Re(Z) of 2.71 ohm (``signoff sim runs/crossings.toml ai_re --corner
+ss_1v7_85_rc_low``). At tt the trim picks gm 4, ca 9, cb 6 with the
+untrimmed centre +1.54% and ai_re gives 3.45 ohm (``signoff sim
+signoff/arita.toml trim --corner tt --samples 0`` and ``ai_re --corner
+tt``). All of these were run on 2026-12-25 with every cell extracted.
+
+37 Triode degeneration in the linear tank
+=========================================
+
+The poly degeneration of section 34 misses the f0-step row and the
+crossings, for one reason: its conductance does not follow the pair's g.
+Over the gm code the fitted segments leave tank 2's step 2.64% behind tank
+1's at tt with both tanks extracted, worst on the step from gm code 6 to 7
+(2.90% at ss_1v7_m20 and 2.15% at ff_1v9_85, ``signoff sim
+signoff/arita.toml f0_step --corner C``, 2026-12-25). Over the res corner
+it moves g R, and the inductor's real part is the small difference of the
+source-node lead and the loop lags, so the least Re(Z) of the linear tank
+alone falls to -57.8 ohm at ss_1v7_85_rc_low and -2.11 ohm at tt_rc_low
+against 7.4 to 11.8 ohm at the other crossings (tank_re_lin extracted).
+
+A fourth attempt on the f0-step row replaced the segments with one nfet in
+triode between the sources (w=3.9, l=0.62), its gate at vref through 300
+kohm so that its overdrive is the pair's, with a MIM divider that moves the
+gate by 0.38 of the tank swing to hold the overdrive against the sources'
+common mode. The node-1 shunt went to 50 kohm on 1.4 pF and C1 to 7.3 um.
+All runs were on the schematic on a copy of the tree (2026-12-25), each
+with ``signoff sim`` on the bench named.
+
++--------------------------------------------+--------------+-------------+------------+
+| Figure                                     | tt           | ss_1v7_m20  | ff_1v9_85  |
++============================================+==============+=============+============+
+| f0 step against tank 1, f0_step (%)        | 0.38         | 0.50        | 0.48       |
++--------------------------------------------+--------------+-------------+------------+
+| Least Re(Z), tank alone, tank_re_lin (ohm) | 25.03        | 37.27       | 21.24      |
++--------------------------------------------+--------------+-------------+------------+
+| Centre after trim (MHz)                    | 200.91       | 199.84      | 199.44     |
++--------------------------------------------+--------------+-------------+------------+
+| Rejection at 100 MHz after trim (dB)       | 35.21        | 24.84       | 33.01      |
++--------------------------------------------+--------------+-------------+------------+
+| Gain after trim (dB)                       | 39.70        | 32.25       | 41.29      |
++--------------------------------------------+--------------+-------------+------------+
+
+At the seven crossings the linear tank's least Re(Z) was 5.3 ohm
+(ss_1v7_85_rc_low) to 29.9 ohm. At tt the output 1 dB compression was
+136.3 mV at the trimmed codes with no expansion and 8.39 degrees of AM-PM
+(p1db), and ai_re 2.99 ohm, set by tank 1. The route fixes the f0 step and
+the crossings but misses the locked rejection row at ss_1v7_m20.
+
+Cause: the triode runs near threshold. At gm code 4 its conductance is 145
+uS at tt and 82 uS at ss_1v7_m20 while each pair device's gm stays near 350
+uS, so g R rises from about 4.8 to 8.4 there (operating point of the
+f0_step deck). Its overdrive is 0.09 V at tt and 0.04 V at ss_1v7_m20, and
+at the same length as the pair (l=1, w=4.8) the conductance still falls
+from 136 to 90 uS. The larger g R lowers gm1, so stage 2 alone centres at
+157.65 MHz with a bandwidth of 45.9 MHz at the nominal codes (typ_ac at
+ss_1v7_m20), against 182.0 and 22.1 MHz for the poly cell, and the trim
+cannot bring its skirt back. A node-1 shunt of 70, 100 or 200 kohm in place
+of 50 kohm and a gate held at vref without the divider left the rejection
+at 23.5 to 24.8 dB, so neither sets it.
+
+The amplifier keeps the poly cell of section 34 until the triode's bias
+follows the pair over process and temperature as well as over the code.
+The f0-step row and the crossings stay open in signoff/pending.
+
+The recorded runs were made again on this tree, with every cell extracted.
+``make crossings`` (doc/crossings.rst, 14:11 to 14:23 UTC) meets every
+whole-range goal except at ss_1v7_85_rc_low, where the least Re(Z) is
+-21.04 ohm in ai_re's set-up of the linear tank driven by gm_mid and the
+banks of some mismatch samples sit one code from their stop. The least
+gain after trim is 31.21 dB, at ff_1v9_m20_rc_high, against 23.56 dB before
+the linear tank. ``make retrim`` (doc/retrim.rst, 14:06 to 14:11 UTC) gives
+a held-code excursion of 2.40% at tt, 1.10% at the hot crossing and 10.99%
+at the cold crossing. The model bench (``make model`` at each corner)
+picks the transistor trim's codes at all three corners, with a gain error
+of 0.047, 0.011 and 0.049 dB at tt, ss_1v7_m20 and ff_1v9_85. At
+ss_1v7_m20 its noise split puts 9.91 nV/rtHz at the input from tank 1 and
+3.35 nV/rtHz from tank 2, of 11.27 nV/rtHz in all (review N9).
+blk_compression on the schematic at the codes of its own trim (gm 3, ca 7,
+cb 8 at tt) gives gm1 -0.78% and gm2 -1.24% at 127.4 mV on t2, 2.02%
+together against the sizing rule's 2.5% (review N11).
+
+Two failures were met on the way. The model bench stopped at ff_1v9_85 with
+"transfer shows no phase lag to fit a pole to". gm_mid's 40 kohm gate
+resistor on its 0.5 pF input coupling puts a high-pass corner near 8 MHz,
+a lead of about 5 degrees at 100 MHz, and at ff_1v9_85 gm_mid's own pole is
+high enough that the lead wins over the fitted band. The transfer fit now
+takes a high-pass corner with the pole (7.5 to 9.7 MHz for gm_mid at the
+three corners, 1.6 to 2.4 MHz for gm_in and below 0.2 MHz for the
+buffer). The crossings'
+margin deck read tank 2's pfet source as xp_s, which arita_tank_lin splits
+into xp_sa and xp_sb, and the crossing table listed rows that signoff
+reported as met among the missed, because signoff writes "met:" with a
+colon. Both are mended.

@@ -315,20 +315,22 @@ is drawn but not yet in the amplifier, so their tests are partial.
      - gm_mid is to rise by about the degeneration factor, and tank 2's
        noise is to be budgeted from the model's split before the cell is
        drawn.
-     - Partly now: the row noise_cold_nv (at most 16 nV/rtHz at
-       ss_1v7_m20) on today's amplifier. A first cut of arita_tank_lin with
-       gm_mid at 2.2 mS gave 9.52 nV/rtHz there on a copy of the tree
-       (design notes, section 34). Not built yet: the row with that cell in
-       the amplifier.
+     - Now: the row noise_cold_nv (at most 16 nV/rtHz at ss_1v7_m20)
+       with arita_tank_lin as tank 2 and gm_mid at 2.2 mS, 11.07 nV/rtHz
+       after trim there. The model bench's noise split at ss_1v7_m20 puts
+       3.35 nV/rtHz of 11.27 at the input from tank 2 (design notes,
+       section 36).
    * - N10
      - A degenerated tank 2 moves its f0 about 7% a gm step against tank
        1's 10.6%, so cb reaches its stop at ss_1v7_m20.
      - medium
      - Tank 2 is to get its own DAC chain on the same pins or switched
        degeneration segments.
-     - Not built yet: ``make crossings`` with arita_tank_lin in the
-       amplifier. The first cut's f0 step per gm code, measured on a copy,
-       falls up to 2.32% behind tank 1's at tt (design notes, section 34).
+     - Now: the row tank2_f0_step_pct (f0_step at every corner), missed
+       at 2.64% at tt and listed in signoff/pending, and ``make
+       crossings`` (doc/crossings.rst), where cb stays two or more codes
+       from its stops at every crossing's nominal trim (design notes,
+       sections 36 and 37).
 
 6 Review of the linear second tank and the trim mode
 =====================================================
@@ -336,9 +338,9 @@ is drawn but not yet in the amplifier, so their tests are partial.
 The plans for a linear second tank and for a trim driven by an on-chip phase
 detector were reviewed by hand calculation against the built design. The
 findings are listed below. N11 to N13 belong to the linear second tank,
-whose first cut is drawn but not yet in the amplifier, so their tests are
-partial. N15 to N19 belong to the trim mode, which is not built, so they have
-no test yet. N14 is covered now.
+which is now tank 2 of the amplifier, and each has its test. N15 to N19
+belong to the trim mode, which is not built, so they have no test yet. N14
+is covered now.
 
 .. list-table::
    :header-rows: 1
@@ -356,12 +358,11 @@ no test yet. N14 is covered now.
      - high
      - L and M4's current are to be sized together so that gm1 and gm2
        fall by at most 2.5% together at 126 mV on t2.
-     - Partly now: blk_compression (``signoff sim signoff/arita.toml
+     - Now: blk_compression (``signoff sim signoff/arita.toml
        blk_compression --corner tt --schematic``) prints gm1's and gm2's
-       change at each level at the trimmed codes on today's cells. On a
-       copy with the first cut of arita_tank_lin, gm1 and gm2 fell 0.77%
-       and 1.23% at 125 mV on t2 (design notes, section 34). Not built
-       yet: the bench on that cell in the amplifier.
+       change at each level at the codes of its own trim. With
+       arita_tank_lin as tank 2, gm1 and gm2 fell 0.78% and 1.24% at
+       127.4 mV on t2 (design notes, section 36).
    * - N12
      - A fixed degeneration resistor leaves a third of the source-node lag
        at gm code 0 (Re(Z) -34.9 ohm) and moves tank 2's f0 step per gm
@@ -371,11 +372,12 @@ no test yet. N14 is covered now.
        switched from the gm pins or a triode device biased from the tank's
        own leg.
      - Partly now: the row inductor_re_margin_ohm (at least 2.5 ohm from
-       ai_re at every code and corner) on today's cells, and the row
-       tank_lin_re_ohm (tank_re_lin on the drawn arita_tank_lin at every
-       code and corner, signoff/arita_tank_lin.toml). Not built yet: the
-       f0-step row and the planted fault with the segments in the wrong
-       order.
+       ai_re at every code and corner, with arita_tank_lin driven by
+       gm_mid in its third set-up), the row tank_lin_re_ohm (tank_re_lin
+       on the drawn arita_tank_lin, signoff/arita_tank_lin.toml) and the
+       row tank2_f0_step_pct, which is missed (design notes, section 37).
+       Not built yet: the planted fault with the segments in the wrong
+       order, which waits for that row to be met.
    * - N13
      - At tt and gm code 7 a tank 2 with M4 at 360 to 500 uA and gm_mid at
        2.2 mS takes 5.56 to 6.07 mW.
@@ -383,9 +385,8 @@ no test yet. N14 is covered now.
      - The power ceiling is 5.5 mW at the trimmed codes and 7 mW at gm code
        7, with tank 2 on the shared DAC chain.
      - Now: the rows power_trimmed_mw and power_gm7_mw from the trim bench
-       at tt (3.31 and 4.42 mW on today's cells, ``signoff sim
-       signoff/arita.toml trim --corner tt``, 2026-12-25). Not built yet: the same
-       rows with arita_tank_lin.
+       at tt, 4.06 and 5.17 mW with arita_tank_lin as tank 2 (``signoff
+       sim signoff/arita.toml trim --corner tt``, 2026-12-25).
    * - N14
      - Compression read at the nominal codes reads high, because stage 2
        sits nearer 200 MHz there than at the trimmed stagger.

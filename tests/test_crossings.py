@@ -112,3 +112,13 @@ def test_sample_record_missing_figure_fails(tmp_path):
     (folder / "command.log").write_text(text)
     record = crossings.sample_record(trim(4, 7, 7), tmp_path, "hot", 1)
     assert "cb_code" in record["failure"]
+
+
+@pytest.mark.parametrize("line, met", [
+    ("row centre_mhz, met: 200.3098 MHz (at least 196, at most 204) at tt_rc_low", True),
+    ("row centre_untrimmed_pct, measured: 27.27 % (no limit) at tt_rc_low", True),
+    ("row noise_cold_nv, missed: 17.4238 nV/rtHz (at most 16) at ss_1v7_85_rc_high", False),
+    ("row inductor_re_ohm, missed: -21.0346 ohm (at least 0) at ss_1v7_85_rc_low", False),
+])
+def test_signoff_row_lines(line, met):
+    assert crossings.row_met(line) == met

@@ -54,6 +54,10 @@ def test_transfer_and_shunt_fits():
     transfer = model.fit_transfer(freq, model.Transfer(-4.4e-3, 1.3e9)(freq))
     assert transfer.a0 == pytest.approx(-4.4e-3, rel=1e-3)
     assert transfer.fp == pytest.approx(1.3e9, rel=1e-3)
+    coupled = model.fit_transfer(freq, model.Transfer(-2.3e-3, 6.3e9, 9.7e6)(freq))
+    assert coupled.a0 == pytest.approx(-2.3e-3, rel=1e-3)
+    assert coupled.fp == pytest.approx(6.3e9, rel=1e-2)
+    assert coupled.fz == pytest.approx(9.7e6, rel=1e-2)
     shunt = model.fit_shunt(freq, model.Shunt(4e-6, 27e-15).admittance(freq))
     assert shunt.g == pytest.approx(4e-6)
     assert shunt.c == pytest.approx(27e-15)
@@ -183,3 +187,10 @@ def test_noise_groups_add_device_totals():
 def test_noise_groups_that_miss_the_total_fail():
     with pytest.raises(SimulationError):
         modelbench.noise_groups((CASES / "noise_short.txt").read_text())
+
+
+def test_transfer_fit_rejects_a_resonant_phase():
+    freq = np.linspace(100e6, 400e6, 31)
+    values = model.Transfer(-4.4e-3, 1.3e9)(freq) / (1 - (freq / 250e6) ** 2 + 1j * freq / 2.5e9)
+    with pytest.raises(model.ModelError):
+        model.fit_transfer(freq, values)
