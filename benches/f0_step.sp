@@ -76,6 +76,9 @@ while gm < 8
     echo "operating point failed at gm code $&gm, figures withheld"
     quit 1
   end
+  * a failed meas leaves no vector, so both start at zero and the check stops
+  let fa = 0
+  let fb = 0
   meas ac fa when vp(t1)=0 fall=1
   meas ac fb when vp(t2)=0 fall=1
   if fa < 1 or fb < 1

@@ -2060,11 +2060,11 @@ cannot bring its skirt back. A node-1 shunt of 70, 100 or 200 kohm in place
 of 50 kohm and a gate held at vref without the divider left the rejection
 at 23.5 to 24.8 dB, so neither sets it.
 
-The amplifier keeps the poly cell of section 34 until the triode's bias
-follows the pair over process and temperature as well as over the code.
-The f0-step row and the crossings stay open in signoff/pending.
+Section 38 gives the cause found next and the fix that the cell carries.
 
-The recorded runs were made again on this tree, with every cell extracted.
+The recorded runs were made again on this tree with the poly cell of
+section 34 and every cell extracted. Section 38 gives them for the cell
+that replaced it.
 ``make crossings`` (doc/crossings.rst, 14:11 to 14:23 UTC) meets every
 whole-range goal except at ss_1v7_85_rc_low, where the least Re(Z) is
 -21.04 ohm in ai_re's set-up of the linear tank driven by gm_mid and the
@@ -2093,3 +2093,86 @@ margin deck read tank 2's pfet source as xp_s, which arita_tank_lin splits
 into xp_sa and xp_sb, and the crossing table listed rows that signoff
 reported as met among the missed, because signoff writes "met:" with a
 colon. Both are mended.
+
+38 DC servo on the triode
+=========================
+
+The triode of section 37 loses its conductance at ss_1v7_m20 because it
+carries DC. Node 1 is pinned by M4, so any difference between the node-1
+load (a pfet on pgate) and side b's tail (an nfet on ngate) flows through the
+triode. At ss_1v7_m20 and gm code 4 that was 3.7 uA, 34 mV across a device
+with 55 mV of overdrive. With a test-only ideal source holding the triode's
+current at zero, the ratio of its conductance to a pair device's gm was
+0.469, 0.450 and 0.481 at tt, ss_1v7_m20 and ff_1v9_85, against 0.415, 0.238
+and 0.504 without it, so no change of inversion level or gate bias was
+needed.
+
+Fix: a slow servo holds src_a and src_b at the same DC. A pfet-input OTA on
+pgate (0.5 um tail, 2 um by 1 um inputs, nfet mirror) compares the two
+sources and drives a sink (Xn_tx, 10 um by 0.5 um) at src_b, its output
+loaded by 2 pF. Side b's outer tail device is cut from 20 to 12 um so that
+the sink always has current to add, which it does from 2.7 to 25 uA over the
+codes and corners. Without DC across the triode its gate divider changes
+role: its share sets where gm1 turns from expansion to compression. At 0.38
+tank 2 expanded by 0.36 dB and AM-PM up to the 1 dB point (180 mV) was 20.1
+degrees, at 0.30 about 13 degrees at 148 mV, at 0.20 about 9.6 degrees at
+113 mV and at 0.10 about 7 degrees at 94 mV on the schematic. The triode is
+3.6 um wide. With the cell drawn, a share of 0.20 (Xc_dgb 8.6 um) gave
+116.38 mV with 10.04 degrees of AM-PM at tt, so the share was taken to about
+0.18 (Xc_dgb 9.4 um), which gives 109.45 mV, 0.25 dB of expansion and 9.36
+degrees (``signoff sim signoff/arita.toml p1db --corner tt`` with every cell
+extracted, 2026-12-25). The phase against amplitude barely moves
+with the share, because the tank's DC level climbs about 29 mV at full
+swing at tt and detunes tank 2, so AM-PM and the 1 dB point trade against
+each other and both margins are thin.
+
+The cell was redrawn by layout/arita_tank_lin.tcl and passes DRC in Magic
+and KLayout, LVS and extraction (``signoff run signoff/arita_tank_lin.toml
+--only drc,lvs,pex``), with an area of 12970 um2 against 18400.8 um2 for the
+poly cell, because the 199 um shunt and the segments are gone. The triode
+sits under the source drops so that each drop is about 7 um of metal 3, and
+src_a and src_b carry 12.0 and 13.4 fF of wiring. The 299 um gate resistor
+is folded into ten series segments in one array with a dummy stripe each
+side. The servo OTA stands in one column right of the drops with the sink
+under it, and its two 22 um MIMs sit over the pfet rows. Failures met while
+drawing, each mended: the generator drew the gate resistor's segments 29.0
+um long when given an unrounded 29.9 um (the length is now rounded to 1 nm),
+MIM and metal spacing at the shunt and servo MIMs, a tail split index that
+put every tail finger on src_a, and an m1 bridge between two guard rings
+that touched neither (redrawn in li).
+
+With the cell extracted, tank 2's f0 step against tank 1's is 0.25, 0.33 and
+0.28% at tt, ss_1v7_m20 and ff_1v9_85 (``signoff sim signoff/arita.toml
+f0_step --corner C``), so the row tank2_f0_step_pct is met. The planted
+fault servo_inputs_crossed (tests/faults/servo_inputs_crossed.patch) crosses
+the OTA's inputs in the cell and its drawing alike. The servo then drives the
+sources apart, tank 2 has no resonance between 50 and 800 MHz at gm code 0,
+and f0_step stops with that message, so the row fails. The fault planned
+for the poly cell, its segments driven by the gm bits in the wrong order,
+has no object in this cell, which has no segments.
+
+The model bench (``make model`` at each corner, every cell extracted) picks
+the transistor trim's codes at tt and ff_1v9_85, with a gain error of 0.028,
+0.155 and 0.049 dB at tt, ss_1v7_m20 and ff_1v9_85. Its mismatch step finds
+the centre's sigma at 1.37% from 10 block samples, against 0.77% with the
+poly cell, and its trim over 200 model samples leaves a worst centre error
+of 5.18% at tt against the stretch goal of 2% (1.33% before). The triode's
+threshold and the servo's input offset both act on a 55 mV overdrive, so
+tank 2's resonance now carries most of the mismatch. The transistor trim
+over the 8 mismatch samples at tt still centres every sample within 197.64
+to 200.21 MHz. Larger triode and servo input devices at the same ratios
+are the next step and were not tried.
+
+``make crossings`` with this cell (doc/crossings.rst, 15:13 to 15:33 UTC)
+meets the real-part goal at every crossing, the least being tank 1's 2.71
+ohm at ss_1v7_85_rc_low, and the gain goal (29.51 dB or more). It misses
+three goals. At ss_1v7_85_rc_low the trim picks gm code 1 and the bandwidth
+after trim is 46.22 MHz, because the node-1 shunt's floor G/(gm1 gm2) grows
+as gm falls and takes tank 2's Q down. One mismatch sample each at ff_1v7_85
+and ff_1v9_m20_rc_low centres at 195.87 and 195.83 MHz, and at tt_rc_low
+some samples' banks sit one code from their stop. The shunt was set at 50
+kohm before the servo, to hold the real part at ss_1v7_85_rc_low, and with
+the servo that crossing keeps 10.5 ohm on the schematic, so a weaker shunt
+is the next step. ``make retrim`` (doc/retrim.rst, 15:13 to 15:20 UTC) gives
+a held-code excursion of 2.21% at tt, 1.99% at the hot crossing and 11.11%
+at the cold crossing.
