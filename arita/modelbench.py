@@ -26,14 +26,13 @@ MISMATCH_BLOCK_SAMPLES = 10
 MISMATCH_POPULATION = 200
 MISMATCH_SEED = 7
 
-# From the model bench at tt with every cell extracted and the
-# triode-degenerated arita_tank_lin as tank 2 (2026-12-25). The budget's gm
-# spread is the corner's mean tank current of the two tanks against the
-# first. The fixed MIMs were sized so that the extracted amplifier centres at
-# tt, which takes back the parasitics' shift there (the second), so the
-# budget carries it as a row.
-TANK_CURRENT_TT_UA = 443.70
-PARASITICS_TT_PCT = -9.93
+# From the model bench at tt with every cell extracted and arita_tank_lin as
+# tank 2 (2026-12-25). The budget's gm spread is the corner's mean tank
+# current of the two tanks against the first. The fixed MIMs were sized so
+# that the extracted amplifier centres at tt, which takes back the
+# parasitics' shift there (the second), so the budget carries it as a row.
+TANK_CURRENT_TT_UA = 443.55
+PARASITICS_TT_PCT = -10.29
 
 SENSITIVITY_CODES = (3, 4, 5)
 

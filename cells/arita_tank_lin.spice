@@ -14,12 +14,11 @@ Xn_m1b  vdd     tank    src_a   vss  sky130_fd_pr__nfet_01v8 w=10   l=1    ad=2.
 Xn_m2a  n1      vref    src_b   vss  sky130_fd_pr__nfet_01v8 w=10   l=1    ad=1.45   as=1.45   pd=10.29  ps=10.29
 Xn_m2b  n1      vref    src_b   vss  sky130_fd_pr__nfet_01v8 w=10   l=1    ad=1.45   as=1.45   pd=10.29  ps=10.29
 
-* Each side is on its own half of tank 1's tail. Side b's half is cut to 0.8
-* so that the servo sink below always has current to add.
+* each side on its own half of tank 1's tail
 Xn_t1   src_a   ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=5.8    pd=20.29  ps=40.58
 Xn_t2   src_a   ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=2.9    pd=20.29  ps=20.29
 Xn_t3   src_b   ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=2.9    pd=20.29  ps=20.29
-Xn_t4   src_b   ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=12   l=0.5  ad=1.74   as=3.48   pd=12.29  ps=24.58
+Xn_t4   src_b   ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=2.9    as=5.8    pd=20.29  ps=40.58
 
 * Side a's source swings near the tank voltage and couples into the tail gate,
 * which side b's tail then hands to node 1. This holds the gate still above a
@@ -27,45 +26,46 @@ Xn_t4   src_b   ngate   vss     vss  sky130_fd_pr__nfet_01v8 w=12   l=0.5  ad=1.
 Xc_ng1  ngate   vss     sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF each
 Xc_ng2  ngate   vss     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* Degeneration, an nfet in triode between the sources. Its gate rests at vref,
-* so its overdrive is the pair's and its conductance follows the pair's source
-* conductance over the gm code without switching. The gm pins are therefore
-* left unconnected here. L is shorter than the pair's so that G gains a little
-* on gms at the high codes, which keeps tank 2's f0 step with tank 1's.
-Xn_dg   src_a   dg      src_b   vss  sky130_fd_pr__nfet_01v8 w=3.6  l=0.62 ad=1.044  as=1.044  pd=7.78   ps=7.78   $ 3.9 um gave 159 uS at tt once servoed
+* Degeneration between the sources, carrying no DC. Its conductance follows
+* the pair's source conductance over the gm code, so that g R stays between
+* 5.9 and 6.2 and the source-node lag and the Cff lead scale alike. The
+* segments add on the three gm pins, fitted to g within 3%. Every switch sits
+* mid-segment, where only the common mode swings. Lengths include each half's
+* 0.96 kohm of heads.
+Xr_d0a  src_a   deg0    vss     sky130_fd_pr__res_high_po w=0.35 l=4.63 $ base, 11.1 kohm
+Xr_d0b  deg0    src_b   vss     sky130_fd_pr__res_high_po w=0.35 l=4.63
 
-* The divider moves the gate by 0.20 of the tank swing. With no DC across the
-* triode the share sets where gm1 turns from expansion to compression, so it
-* trades the 1 dB point against AM-PM. At 0.38 tank 2 expanded by 0.36 dB, the
-* output 1 dB point moved out to 180 mV, and AM-PM up to it was 20 degrees.
-Xc_dga  tank    dg      sky130_fd_pr__cap_mim_m3_1 w=4.3  l=4.3
-Xc_dgb  dg      vss     sky130_fd_pr__cap_mim_m3_1 w=9.4  l=9.4
+Xr_d1a  src_a   deg1a   vss     sky130_fd_pr__res_high_po w=0.35 l=35.70 $ gm0, 73.3 kohm with the switch
+Xn_d1   deg1a   gm0     deg1b   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xr_d1b  deg1b   src_b   vss     sky130_fd_pr__res_high_po w=0.35 l=35.70
 
-* Bias the gate from vref alone. A second resistor from the tank, for a DC
-* midpoint, let source stepping settle in a latched state with the tank near
-* 0.1 V.
-Xr_dg   dg      vref    vss     sky130_fd_pr__res_high_po w=0.35 l=299 $ 300 kohm, corner near 5 MHz
+Xr_d2a  src_a   deg2a   vss     sky130_fd_pr__res_high_po w=0.35 l=17.70 $ gm1, 37.4 kohm
+Xn_d2   deg2a   gm1     deg2b   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xr_d2b  deg2b   src_b   vss     sky130_fd_pr__res_high_po w=0.35 l=17.70
+
+Xr_d3a  src_a   deg3a   vss     sky130_fd_pr__res_high_po w=0.35 l=8.20  $ gm2, 18.4 kohm
+Xn_d3   deg3a   gm2     deg3b   vss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+Xr_d3b  deg3b   src_b   vss     sky130_fd_pr__res_high_po w=0.35 l=8.20
 
 * node 1 load, half the tail
 Xp_l    n1_p    pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=200  l=0.35 ad=29     as=29     pd=200.58 ps=200.58 $ 5 units, 50 uA
 Xp_lc   n1      pcas    n1_p    vdd  sky130_fd_pr__pfet_01v8 w=100  l=0.18 ad=14.5   as=14.5   pd=100.29 ps=100.29 $ 0.5 uA/um
 
-* AC-coupled shunt on node 1. Cff is a MIM while the lag it cancels is in the
-* devices, so the balance moves with the cap and res corners. The shunt adds a
-* floor of G/(gm1 gm2) to the real part. The least real part at ss, 1.7 V,
-* 85 C with res and cap low was -28 ohm at 200 kohm and -0.9 ohm at 70 kohm
-* (divider at 0.44), and 5.3 ohm at 50 kohm before the triode servo.
-Xr_n1   n1      n1_r    vss     sky130_fd_pr__res_high_po w=0.35 l=49 $ 50 kohm
-Xc_n1   n1_r    vss     sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF, corner near 2.3 MHz
+* AC-coupled shunt on node 1. The source-node lag and the Cff lead nearly
+* cancel, and a few percent of g R moves the inductor's real part by tens of
+* ohms, so this adds a floor of G/(gm1 gm2), about 10 ohm, above a few MHz.
+* Without it the real part fell to 2.3 ohm at ss_1v7_m20.
+Xr_n1   n1      n1_r    vss     sky130_fd_pr__res_high_po w=0.35 l=199 $ 200 kohm
+Xc_n1   n1_r    vss     sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, corner near 1.6 MHz
 
-* C1 centres tank 2's bank at the tt trim (cb 8 at gm code 3, cb 11 at 6.6 um).
-Xc_1    n1      vss     sky130_fd_pr__cap_mim_m3_1 w=7.3  l=7.3
+* C1 sets L near 740 nH at gm code 3 with the node's own devices, which
+* carry about 60% of it.
+Xc_1    n1      vss     sky130_fd_pr__cap_mim_m3_1 w=6.6  l=6.6
 
 * The degenerated gm1 is a quarter of tank 1's, so a small Cff gives the lead
-* that cancels the lag of the source, cascode and tail-gate paths. The real
-* part is steep in Cff. At 2.5 um the least real part at ss, 1.7 V, 85 C with
-* res and cap low fell from -28 to -112 ohm (200 kohm shunt), and each step
-* larger costs Q at the cold, res-high corners.
+* that cancels the lag of the source, cascode and tail-gate paths. At 2.5 um
+* the real part went negative near 150 MHz at gm codes 3 to 5, and each step
+* larger costs Q at low gm codes.
 Xc_ff   tank    n1      sky130_fd_pr__cap_mim_m3_1 w=2.7  l=2.7
 
 * ------------------------------------------------------------------------------
@@ -115,29 +115,5 @@ Xp_u0   bank0   c0      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.
 Xp_u1   bank1   c1      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
 Xp_u2   bank2   c2      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
 Xp_u3   bank3   c3      vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
-
-* ------------------------------------------------------------------------------
-* Triode DC servo
-* ------------------------------------------------------------------------------
-
-* Any difference between the node-1 load and side b's tail must flow through
-* the triode, because node 1 is pinned by M4. At ss_1v7_m20 the difference was
-* 3.7 uA at gm code 4 (34 mV across the triode), which cut G from 145 uS at tt
-* to 82 uS. A slow OTA now nulls src_a against src_b by adding sink current at
-* src_b. With it, G/gm of Xn_m1a stays within 9% of tt at ss_1v7_m20 and
-* ff_1v9_85, and the sink runs from 2.7 to 25 uA over codes and corners.
-Xp_vt   v_tail  pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.35 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ 1/80 of a 40 um unit
-Xp_va   v_out   src_a   v_tail  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-Xp_vb   v_mir   src_b   v_tail  vdd  sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58
-Xn_vm   v_mir   v_mir   vss     vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
-Xn_vo   v_out   v_mir   vss     vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* 2 pF puts the loop's unity gain near 200 kHz by hand estimate, well below the
-* node-1 shunt and gate corners.
-Xc_v1   v_out   vss     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-Xc_v2   v_out   vss     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* servo sink, near the tail's density
-Xn_tx   src_b   v_out   vss     vss  sky130_fd_pr__nfet_01v8 w=10   l=0.5  ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 .ends arita_tank_lin

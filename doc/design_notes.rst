@@ -2060,11 +2060,11 @@ cannot bring its skirt back. A node-1 shunt of 70, 100 or 200 kohm in place
 of 50 kohm and a gate held at vref without the divider left the rejection
 at 23.5 to 24.8 dB, so neither sets it.
 
-Section 38 gives the cause found next and the fix that the cell carries.
+Section 38 gives the cause found next and a fifth attempt built on it.
 
 The recorded runs were made again on this tree with the poly cell of
-section 34 and every cell extracted. Section 38 gives them for the cell
-that replaced it.
+section 34 and every cell extracted. Section 38 gives them for the
+servoed triode that was tried after it.
 ``make crossings`` (doc/crossings.rst, 14:11 to 14:23 UTC) meets every
 whole-range goal except at ss_1v7_85_rc_low, where the least Re(Z) is
 -21.04 ohm in ai_re's set-up of the linear tank driven by gm_mid and the
@@ -2107,7 +2107,7 @@ current at zero, the ratio of its conductance to a pair device's gm was
 and 0.504 without it, so no change of inversion level or gate bias was
 needed.
 
-Fix: a slow servo holds src_a and src_b at the same DC. A pfet-input OTA on
+Fifth attempt: a slow servo holds src_a and src_b at the same DC. A pfet-input OTA on
 pgate (0.5 um tail, 2 um by 1 um inputs, nfet mirror) compares the two
 sources and drives a sink (Xn_tx, 10 um by 0.5 um) at src_b, its output
 loaded by 2 pF. Side b's outer tail device is cut from 20 to 12 um so that
@@ -2126,7 +2126,7 @@ with the share, because the tank's DC level climbs about 29 mV at full
 swing at tt and detunes tank 2, so AM-PM and the 1 dB point trade against
 each other and both margins are thin.
 
-The cell was redrawn by layout/arita_tank_lin.tcl and passes DRC in Magic
+The cell was drawn on a copy of the tree and passed DRC in Magic
 and KLayout, LVS and extraction (``signoff run signoff/arita_tank_lin.toml
 --only drc,lvs,pex``), with an area of 12970 um2 against 18400.8 um2 for the
 poly cell, because the 199 um shunt and the segments are gone. The triode
@@ -2143,13 +2143,13 @@ that touched neither (redrawn in li).
 
 With the cell extracted, tank 2's f0 step against tank 1's is 0.25, 0.33 and
 0.28% at tt, ss_1v7_m20 and ff_1v9_85 (``signoff sim signoff/arita.toml
-f0_step --corner C``), so the row tank2_f0_step_pct is met. The planted
-fault servo_inputs_crossed (tests/faults/servo_inputs_crossed.patch) crosses
-the OTA's inputs in the cell and its drawing alike. The servo then drives the
-sources apart, tank 2 has no resonance between 50 and 800 MHz at gm code 0,
-and f0_step stops with that message, so the row fails. The fault planned
-for the poly cell, its segments driven by the gm bits in the wrong order,
-has no object in this cell, which has no segments.
+f0_step --corner C``), which meets the row tank2_f0_step_pct. A planted fault
+with the OTA's inputs crossed in the cell and its drawing drove the sources
+apart, and tank 2 then had no resonance between 50 and 800 MHz at gm code
+0, so f0_step stopped with that message and gave no figure. signoff counts
+a fault as caught only when the row's figure goes from pass to fail, so a
+fault for this cell would have to leave a resonance, as a gate resistor
+returned to ncas in place of vref does (7.64% at tt on the schematic).
 
 The model bench (``make model`` at each corner, every cell extracted) picks
 the transistor trim's codes at tt and ff_1v9_85, with a gain error of 0.028,
@@ -2163,7 +2163,8 @@ over the 8 mismatch samples at tt still centres every sample within 197.64
 to 200.21 MHz. Larger triode and servo input devices at the same ratios
 are the next step and were not tried.
 
-``make crossings`` with this cell (doc/crossings.rst, 15:13 to 15:33 UTC)
+``make crossings`` with this cell (on commit 9c57825, runs of 15:13 to 15:33
+UTC, whose table that commit holds in doc/crossings.rst)
 meets the real-part goal at every crossing, the least being tank 1's 2.71
 ohm at ss_1v7_85_rc_low, and the gain goal (29.51 dB or more). It misses
 three goals. At ss_1v7_85_rc_low the trim picks gm code 1 and the bandwidth
@@ -2173,6 +2174,20 @@ and ff_1v9_m20_rc_low centres at 195.87 and 195.83 MHz, and at tt_rc_low
 some samples' banks sit one code from their stop. The shunt was set at 50
 kohm before the servo, to hold the real part at ss_1v7_85_rc_low, and with
 the servo that crossing keeps 10.5 ohm on the schematic, so a weaker shunt
-is the next step. ``make retrim`` (doc/retrim.rst, 15:13 to 15:20 UTC) gives
+is the next step. ``make retrim`` (same commit, 15:13 to 15:20 UTC) gives
 a held-code excursion of 2.21% at tt, 1.99% at the hot crossing and 11.11%
 at the cold crossing.
+
+The clean-clone .ci/run of this cell (commit 9c57825, 2026-12-25, 8.5
+minutes) then failed the overdrive recovery row at tt: 600 ns, the end of
+the bench's window, against 100 ns and 66.25 ns with the poly cell. After
+the overdrive the servo's output must move back through its 2 pF from a
+0.6 uA tail. On the schematic the recovery took 517.5 ns with 0.5 pF and
+302.5 ns with 0.2 pF (``signoff sim signoff/arita.toml recovery --corner tt
+--schematic``), so the OTA's current limits it as much as the capacitor.
+With the recovery, the crossing bandwidth and the model's mismatch row
+missed, the amplifier keeps the poly cell of section 34, whose every CI row
+but the f0 step is met. The servoed triode is the route to finish: more
+OTA current with a smaller capacitor for the recovery, larger triode and
+servo input devices for the mismatch, and a weaker node-1 shunt for the
+crossing bandwidth.

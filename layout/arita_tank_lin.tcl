@@ -14,8 +14,7 @@ set top arita_tank_lin
 #                  w      l      finger
 array set size {
     pair        {  10     1      10    }
-    tail_a      {  40     0.5    8     }
-    tail_b      {  32     0.5    8     }
+    tail        {  80     0.5    10    }
     load        { 200     0.35   20    }
     load_cas    { 100     0.18   20    }
     source      {1600     0.35   20    }
@@ -24,31 +23,27 @@ array set size {
     m3          {  33     0.15   16.5  }
     switch      {   5     0.15   5     }
     pullup      {   0.42  8       0.42 }
-    triode      {   3.6   0.62   3.6   }
-    servo_tail  {   0.5   0.35   0.5   }
-    servo_in    {   2     1      2     }
-    servo_load  {   1     2      1     }
-    sink        {  10     0.5    2.5   }
+    deg1        {   2     0.15   2     }
+    deg2        {   2     0.15   2     }
+    deg3        {   4     0.15   4     }
 }
 
-# res_high_po body lengths in um, 0.35 um wide. Xr_dg is folded into an even
-# number of series segments, so that both its ends face the gate network.
+# res_high_po body lengths in um, 0.35 um wide
 array set res {
-    n1     49
-    dg    299
+    d0     4.63
+    d1    35.70
+    d2    17.70
+    d3     8.20
+    n1   199.0
 }
-set dg_segments 10
 
 # MIM sides in um
 array set mim {
-    c1      7.3
+    c1      6.6
     cff     2.7
     unit    3.9
     ngate  22.0
-    shunt  26.0
-    dga     4.3
-    dgb     9.4
-    servo  22.0
+    shunt  16.0
 }
 
 # bank units, top row first: binary group or d for a dummy
@@ -70,8 +65,7 @@ set row_nf      [expr {[nf source] + [nf load]}]
 # Each pair device has a cell and ring of its own, because the split sources
 # leave no diffusion that two neighbouring fingers could share.
 nmos tank_lin_pair   pair       1             diffcov 40 viadrn 40 viasrc 40
-set tail_nf [expr {[nf tail_a] + [nf tail_b]}]
-nmos tank_lin_tail   tail_a     $tail_nf      diffcov 40 viadrn 40 viasrc 40
+nmos tank_lin_tail   tail       [nf tail]     diffcov 40 viadrn 40 viasrc 40
 nmos tank_lin_m3     m3         [nf m3]       diffcov 40 viadrn 30 viasrc 30
 nmos tank_lin_m4     m4         [nf m4]       diffcov 30 viadrn 0  viasrc 20
 pmos tank_lin_source source     $row_nf                  viadrn -40 viasrc +40
@@ -83,39 +77,18 @@ set sw_eff 0.35
 foreach g {0 1 2 3} {
     nmos tank_lin_switch$g switch [expr {1 << $g}] min_effl $sw_eff min_allc 0
 }
-nmos tank_lin_triode triode 1
+foreach k {1 2 3} {nmos tank_lin_dsw$k deg$k 1}
 
-# servo OTA and sink
-pmos tank_lin_servo_tail servo_tail 1
-pmos tank_lin_servo_in   servo_in   2
-nmos tank_lin_servo_load servo_load 2
-nmos tank_lin_sink       sink       [nf sink]
+# Each degeneration segment is one cell with its two halves side by side and
+# a dummy either side.
+foreach k {0 1 2 3} {
+    device tank_lin_r_d$k sky130_fd_pr__res_high_po_0p35 l $res(d$k) nx 4 viagt 100 viagb 100
+}
+device tank_lin_r_n1 sky130_fd_pr__res_high_po_0p35 l $res(n1) nx 3 viagt 100 viagb 100
 
-# Resistor bodies in one array each, a dummy stripe either side. The segment
-# length is rounded to 1 nm first, because the generator drew a 29.9 um body
-# as 29.0 um when given the unrounded quotient.
-set n1_l     $res(n1)
-set dg_count $dg_segments
-set dg_l     [format %.3f [expr {$res(dg) / double($dg_count)}]]
-set dg_nx    [expr {$dg_count + 2}]
-device tank_lin_r_n1 sky130_fd_pr__res_high_po_0p35 l $n1_l nx 3 viagt 100 viagb 100
-device tank_lin_r_dg sky130_fd_pr__res_high_po_0p35 l $dg_l nx $dg_nx viagt 100 viagb 100
-
-foreach name {c1 cff ngate shunt dga dgb servo} {
+foreach name {c1 cff ngate shunt} {
     device tank_lin_$name sky130_fd_pr__cap_mim_m3_1 w $mim($name) l $mim($name)
 }
-
-# bottom plates reached on m3
-free_mim tank_lin_dgb $mim(dgb)
-free_mim tank_lin_shunt $mim(shunt)
-
-# The shunt MIM fits between the vdd trunk and the cascode row only without
-# the contact strip, so its bottom plate also loses the strip's m3.
-set shunt_right [expr {$mim(shunt) / 2.0 - 0.73}]
-set shunt_span  [expr {$mim(shunt) / 2.0 + 0.5}]
-box values [expr {$shunt_right + 0.2}]um -${shunt_span}um [expr {$shunt_right + 1.8}]um ${shunt_span}um
-erase m3
-
 device tank_lin_unit sky130_fd_pr__cap_mim_m3_1 w $mim(unit) l $mim(unit)
 device tank_lin_dummy sky130_fd_pr__cap_mim_m3_1 w $mim(unit) l $mim(unit)
 
@@ -143,10 +116,9 @@ set pair_pitch [expr {2 * $pair_cell + $gap}]
 set pair_r     [expr {1.5 * $pair_pitch + $pair_cell}]
 foreach k {0 1 2 3} {set px($k) [expr {($k - 1.5) * $pair_pitch}]}
 
-set tail_l  [l tail_a]
+set tail_nf [nf tail]
+set tail_l  [l tail]
 set tail_r  [ring $tail_nf $tail_l]
-set tail_pad  [pad_dy n [fw tail_a]]
-set tail_ring [ring_dy n [fw tail_a]]
 set tail_x  [expr {$pair_r + $gap + $tail_r}]
 set m3_r    [ring [nf m3] [l m3]]
 set m3_x    [expr {-$pair_r - $gap - $m3_r}]
@@ -163,11 +135,9 @@ place tank_lin_tail $tail_x 0
 place tank_lin_m3 $m3_x 0
 place tank_lin_m4 $m4_x 0
 
-# source drops to the triode, right of the tail, one on each of its diffusions
-set triode_l [l triode]
-set src_a_x  [expr {$tail_x + $tail_r + 0.7}]
-set triode_x [expr {$src_a_x + ($triode_l + 0.29) / 2.0}]
-set src_b_x  [sd1 $triode_x $triode_l 1]
+# source drops to the degeneration network, right of the tail
+set src_a_x [expr {$tail_x + $tail_r + 0.7}]
+set src_b_x [expr {$src_a_x + 1.0}]
 set vdd_bar   1.0
 set n1_bar    0.0
 set src_b_bar -0.6
@@ -191,21 +161,18 @@ via $a1 $pair_pad 1 2
 via $a2 $pair_pad 1 3
 hbar m2 $pair_pad $a1 $a2 0.26
 foreach k {1 2} {via $px($k) -$pair_pad 1 2}
-set vref_x [expr {$px(2) + 0.6}]
-hbar m2 -$pair_pad $px(1) $vref_x 0.26
+hbar m2 -$pair_pad $px(1) $px(2) 0.26
 label_at vref m2 0 -$pair_pad
 
-# Tail: side b has four fingers to side a's five. With the odd count src_a
-# takes the row's left end diffusion and vss the odd ones, and each side
-# keeps to its own half.
-set tail_split [nf tail_a]
+# tail: vss on even diffusions, src_a on the left odd ones, src_b on the right
+tie [sd $tail_x $tail_nf $tail_l 0] [expr {$tail_x - $tail_r}] -1.5 1.5
 tie [sd $tail_x $tail_nf $tail_l $tail_nf] [expr {$tail_x + $tail_r}] -1.5 1.5
-for {set j 1} {$j < $tail_nf} {incr j 2} {via [sd $tail_x $tail_nf $tail_l $j] 1 1 2}
-hbar m2 1 [sd $tail_x $tail_nf $tail_l 1] [sd $tail_x $tail_nf $tail_l [expr {$tail_nf - 2}]] 0.26
-via [sd $tail_x $tail_nf $tail_l 1] $tail_ring 1 2
-vbar m2 [sd $tail_x $tail_nf $tail_l 1] 1 $tail_ring 0.28
-for {set j 0} {$j < $tail_nf} {incr j 2} {
-    set y [expr {$j < $tail_split ? $src_a_bar : $src_b_bar}]
+for {set j 2} {$j < $tail_nf} {incr j 2} {via [sd $tail_x $tail_nf $tail_l $j] 1 1 2}
+hbar m2 1 [sd $tail_x $tail_nf $tail_l 2] [sd $tail_x $tail_nf $tail_l [expr {$tail_nf - 2}]] 0.26
+via [sd $tail_x $tail_nf $tail_l 2] $n_ring 1 2
+vbar m2 [sd $tail_x $tail_nf $tail_l 2] 1 $n_ring 0.28
+for {set j 1} {$j < $tail_nf} {incr j 2} {
+    set y [expr {$j < $tail_nf / 2 ? $src_a_bar : $src_b_bar}]
     via [sd $tail_x $tail_nf $tail_l $j] $y 1 2
 }
 hbar m2 $src_a_bar [sd1 $px(0) $pair_l 1] $src_a_x 0.26
@@ -214,9 +181,9 @@ via $src_a_x $src_a_bar 2 3
 via $src_b_x $src_b_bar 2 3
 
 set tail_g0 [gate $tail_x $tail_nf $tail_l 0]
-set tail_gn [gate $tail_x $tail_nf $tail_l [expr {$tail_nf - 1}]]
-hbar m1 $tail_pad [expr {$tail_g0 - $tail_l / 2.0 + 0.02}] [expr {$tail_gn + $tail_l / 2.0 - 0.02}] 0.23
-label_at ngate m1 $tail_x $tail_pad
+set tail_g7 [gate $tail_x $tail_nf $tail_l [expr {$tail_nf - 1}]]
+hbar m1 $pair_pad [expr {$tail_g0 - $tail_l / 2.0 + 0.02}] [expr {$tail_g7 + $tail_l / 2.0 - 0.02}] 0.23
+label_at ngate m1 $tail_x $pair_pad
 
 # M3 and M4, the cascode node on the middle diffusion of each
 set c3 [sd $m3_x [nf m3] [l m3] 1]
@@ -422,269 +389,123 @@ via $vdd_l [expr {$cas_y - $cas_ring}] 1 3
 # vss: nfet ring bottoms
 set vss_y -$n_ring
 set m4_tap [expr {$m4_x + 0.5}]
-foreach x [list $m3_x $px(0) $px(1) $px(2) $px(3)] {via $x $vss_y 1 2}
-via $tail_x -$tail_ring 1 2
-vbar m2 $tail_x -$tail_ring $vss_y 0.28
+foreach x [list $m3_x $px(0) $px(1) $px(2) $px(3) $tail_x] {via $x $vss_y 1 2}
 via $m4_tap -$m4_ring 1 2
 vbar m2 $m4_tap -$m4_ring $vss_y 0.28
 hbar m2 $vss_y $m4_tap $tail_x 0.26
 label_at vss m2 [expr {$tail_x - 1}] $vss_y
 
-# C1 bottom plate and M4's ring down to the vss rail line
+# C1 bottom plate and the vss rail under the axis
 set rail_y [expr {-$m4_ring - 1.2}]
 vbar m3 $c1_x -$c1_half $rail_y
 via $m4_tap $rail_y 2 3
 vbar m2 $m4_tap $rail_y -$m4_ring 0.28
 
 # ------------------------------------------------------------------------------
-# Triode servo
+# Degeneration network
 # ------------------------------------------------------------------------------
 
-# OTA column right of the source drops, from the top: tail source, input
-# pair, nfet mirror and the sink
-set servo_x     [expr {$src_b_x + 4.2}]
-set input_l     [l servo_in]
-set input_r     [ring 2 $input_l]
-set input_pad   [pad_dy p [fw servo_in]]
-set input_ring  [ring_dy p [fw servo_in]]
-set input_y     [expr {$src_a_bar - 2.3}]
-set bias_l      [l servo_tail]
-set bias_x      [expr {$servo_x - ($bias_l + 0.29) / 2.0}]
-set bias_pad    [pad_dy p [fw servo_tail]]
-set bias_ring   [ring_dy p [fw servo_tail]]
-set bias_y      [expr {$input_y + $input_ring + 1.0 + $bias_ring}]
-set mirror_l    [l servo_load]
-set mirror_r    [ring 2 $mirror_l]
-set mirror_pad  [pad_dy n [fw servo_load]]
-set mirror_ring [ring_dy n [fw servo_load]]
-set mirror_y    [expr {$input_y - $input_ring - 1.0 - $mirror_ring}]
-set sink_nf     [nf sink]
-set sink_l      [l sink]
-set sink_r      [ring $sink_nf $sink_l]
-set sink_pad    [pad_dy n [fw sink]]
-set sink_ring   [ring_dy n [fw sink]]
-set sink_y      [expr {$mirror_y - $mirror_ring - 0.5 - $sink_ring}]
-set sink_tap    [expr {$sink_y + 0.9}]
+# Segments run along x with src_a and src_b on their right heads, which line
+# up on one column next to the source drops. Each switch sits left of its
+# segment, between the two halves' left heads.
+set head_r   [expr {$src_a_x - 3.0}]
+set deg_ring [expr {1.5 * 0.83 + 0.74}]
+set deg_y0   [expr {$rail_y - 1.3 - $deg_ring}]
+set deg_step 6.0
+set ring_r   [ring_side_x [expr {$head_r - 1.0}] 0 1]
 
-place tank_lin_servo_tail $bias_x $bias_y
-place tank_lin_servo_in $servo_x $input_y
-place tank_lin_servo_load $servo_x $mirror_y
-place tank_lin_sink $servo_x $sink_y
-rect nwell [expr {$servo_x - $input_r - 0.4}] [expr {$input_y - $input_ring - 0.4}] \
-    [expr {$servo_x + $input_r + 0.4}] [expr {$bias_y + $bias_ring + 0.4}]
+foreach k {0 3 2 1} i {0 1 2 3} {
+    set length $res(d$k)
+    set x [expr {$head_r - $length / 2.0 - 1.0}]
+    set y [expr {$deg_y0 - $i * $deg_step}]
+    set deg_x($k) $x
+    set deg_y($k) $y
+    place tank_lin_r_d$k $x $y 90
+    foreach s {0 3} {
+        foreach side {-1 1} {tie_head $x $length [segment_y $y 4 $s] $side}
+    }
+    set ya [segment_y $y 4 1]
+    set yb [segment_y $y 4 2]
 
-# Input gates: src_a on the left gate's top contact and src_b on the right
-# gate's bottom one. Each is a straight m2 run of about 4.5 um from its drop,
-# so both source nodes gain the same small load.
-set gate_a [gate $servo_x 2 $input_l 0]
-set gate_b [gate $servo_x 2 $input_l 1]
-set in_a_y [expr {$input_y + $input_pad}]
-set in_b_y [expr {$input_y - $input_pad}]
-foreach x [list $src_a_x $src_b_x] g [list $gate_a $gate_b] y [list $in_a_y $in_b_y] {
-    via $x $y 2 3
-    hbar m2 $y $x $g 0.26
-    via $g $y 1 2
+    # right heads to the source drops
+    set hx [expr {$head_r - 0.4}]
+    via $hx $ya 1 2
+    via $hx $yb 1 2
+    hbar m2 $ya $hx $src_a_x 0.26
+    hbar m2 $yb $hx $src_b_x 0.26
+    via $src_a_x $ya 2 3
+    via $src_b_x $yb 2 3
+
+    # left heads: joined for the base, through the switch for the others
+    set left [head_x $x $length -1]
+    if {$k == 0} {
+        rect m1 [expr {$left - 0.8}] [expr {$ya - 0.125}] [expr {$left + 0.8}] [expr {$yb + 0.125}]
+        continue
+    }
+    set sw_l  [l deg$k]
+    set ring_l [ring_side_x $x $length -1]
+    set dx [expr {$ring_l - $gap - [ring1 $sw_l]}]
+    place tank_lin_dsw$k $dx $y
+    set ja [sd1 $dx $sw_l 0]
+    set jb [sd1 $dx $sw_l 1]
+    via [expr {$left + 0.4}] $ya 1 2
+    via [expr {$left + 0.4}] $yb 1 2
+    via $ja $ya 1 2
+    via $jb $yb 1 2
+    hbar m2 $ya $ja [expr {$left + 0.4}] 0.26
+    hbar m2 $yb $jb [expr {$left + 0.4}] 0.26
+
+    # gate pin and the switch's ring to the segment's ring
+    set pad_y [expr {$y + [pad_dy n [fw deg$k]]}]
+    pad_m1 $dx $pad_y
+    pad_m1 $dx [expr {$y - [pad_dy n [fw deg$k]]}]
+    label_at gm[expr {$k - 1}] m1 $dx $pad_y
+    hbar m1 [expr {$y - 1.7}] [expr {$dx + [ring1 $sw_l]}] $ring_l 0.23
 }
+set deg_bottom [expr {$deg_y(1) - $deg_ring}]
 
-# tail source: vdd on its left diffusion, v_tail down to the pair's middle
-set bias_s [sd1 $bias_x $bias_l 0]
-tie $bias_s [expr {$bias_x - [ring1 $bias_l]}] [expr {$bias_y - 0.2}] [expr {$bias_y + 0.2}]
-via $servo_x $bias_y 1 2
-via $servo_x $input_y 1 2
-vbar m2 $servo_x $input_y $bias_y 0.28
-
-# both rings, vdd and pgate from the source row above
-set vdd_riser   [expr {$servo_x - 0.92}]
-set pgate_riser [expr {$servo_x + 0.4}]
-vbar m1 $vdd_riser [expr {$input_y + $input_ring}] [expr {$bias_y - $bias_ring}] 0.23
-via $vdd_riser [expr {$bias_y + $bias_ring}] 1 2
-vbar m2 $vdd_riser [expr {$bias_y + $bias_ring}] [expr {$src_y - $src_ring}] 0.28
-via $vdd_riser [expr {$src_y - $src_ring}] 1 2
-via $bias_x [expr {$bias_y + $bias_pad}] 1 2
-pad_m1 $bias_x [expr {$bias_y - $bias_pad}]
-hbar m2 [expr {$bias_y + $bias_pad}] $bias_x $pgate_riser 0.26
-vbar m2 $pgate_riser [expr {$bias_y + $bias_pad}] [expr {$src_y - $src_pad}] 0.28
-via $pgate_riser [expr {$src_y - $src_pad}] 1 2
-
-# v_out: pair's left drain, mirror's left drain and the sink gates on m3
-set out_x      [sd $servo_x 2 $input_l 0]
-set mirror_out [sd $servo_x 2 $mirror_l 0]
-set sink_gates [expr {$sink_y + $sink_pad}]
-via $out_x $input_y 1 3
-via $mirror_out $mirror_y 1 3
-hbar m3 $mirror_y $mirror_out $out_x 0.42
-via $out_x $sink_gates 1 3
-vbar m3 $out_x $sink_gates $input_y 0.42
-
-# v_mir: pair's right drain to the diode, gates joined on their bottom contacts
-set mir_x     [sd $servo_x 2 $input_l 2]
-set mirror_in [sd $servo_x 2 $mirror_l 2]
-set mirror_g0 [gate $servo_x 2 $mirror_l 0]
-via $mir_x $input_y 1 2
-vbar m2 $mir_x $input_y $mirror_y 0.28
-hbar m2 $mirror_y $mir_x $mirror_in 0.26
-via $mirror_in $mirror_y 1 2
-hbar m1 [expr {$mirror_y - $mirror_pad}] $mirror_g0 $mirror_in 0.23
-vbar m1 $mirror_in [expr {$mirror_y - $mirror_pad}] $mirror_y 0.23
-
-# mirror source to its ring, ring to the sink's ring
-via $servo_x $mirror_y 1 2
-vbar m2 $servo_x $mirror_y [expr {$mirror_y - $mirror_ring}] 0.28
-via $servo_x [expr {$mirror_y - $mirror_ring}] 1 2
-vbar m1 [expr {$servo_x + 1.8}] [expr {$sink_y + $sink_ring}] [expr {$mirror_y - $mirror_ring}] 0.23
-
-# sink: src_b on odd diffusions from an extension of the drop, vss on even
-# ones, ring and middle source down to the vss rail
-set sink_g0 [gate $servo_x $sink_nf $sink_l 0]
-set sink_gn [gate $servo_x $sink_nf $sink_l [expr {$sink_nf - 1}]]
-hbar m1 $sink_gates [expr {$sink_g0 - $sink_l / 2.0 + 0.02}] [expr {$sink_gn + $sink_l / 2.0 - 0.02}] 0.23
-tie [sd $servo_x $sink_nf $sink_l 0] [expr {$servo_x - $sink_r}] [expr {$sink_y - 0.8}] [expr {$sink_y + 0.8}]
-tie [sd $servo_x $sink_nf $sink_l $sink_nf] [expr {$servo_x + $sink_r}] [expr {$sink_y - 0.8}] [expr {$sink_y + 0.8}]
-for {set j 1} {$j < $sink_nf} {incr j 2} {via [sd $servo_x $sink_nf $sink_l $j] $sink_tap 1 2}
-vbar m3 $src_b_x $src_b_bar $sink_tap 0.42
-via $src_b_x $sink_tap 2 3
-hbar m2 $sink_tap $src_b_x [sd $servo_x $sink_nf $sink_l [expr {$sink_nf - 1}]] 0.26
-set sink_vss [expr {$sink_y - 0.9}]
-via $servo_x $sink_vss 1 2
-via $servo_x [expr {$sink_y - $sink_ring}] 1 2
-vbar m2 $servo_x $sink_vss $rail_y 0.28
-via $servo_x $rail_y 2 3
+# source drops, and the rings' right sides on one m1 line up to the vss rail
+vbar m3 $src_a_x $src_a_bar [segment_y $deg_y(1) 4 1] 0.42
+vbar m3 $src_b_x $src_b_bar [segment_y $deg_y(1) 4 2] 0.42
+vbar m1 $ring_r [expr {$deg_y(0) + $deg_ring}] $deg_bottom 0.23
+via $ring_r [expr {$deg_y(0) + $deg_ring}] 1 3
+vbar m3 $ring_r [expr {$deg_y(0) + $deg_ring}] $rail_y 0.42
 
 # ------------------------------------------------------------------------------
 # Tail gate capacitors
 # ------------------------------------------------------------------------------
 
-# two 1 pF units right of the axis, top plates on ngate, bottom plates on the
-# vss rail
+# two 1 pF units right of the axis, top plates on ngate, bottom plates to the
+# degeneration rings
 set ng_half [expr {$mim(ngate) / 2.0}]
-set ng_x    [expr {$servo_x + $mirror_r + 1.5 + $ng_half}]
+set ng_x    [expr {$src_b_x + 2.5 + $ng_half}]
 set ng_y1   $pair_pad
 set ng_y2   [expr {$ng_y1 - $mim(ngate) - 2.2}]
 place_mim tank_lin_ngate $mim(ngate) $ng_x $ng_y1
 place_mim tank_lin_ngate $mim(ngate) $ng_x $ng_y2
 
 set ng_via [expr {$src_b_x + 0.2}]
-via $tail_gn $tail_pad 1 2
-hbar m2 $tail_pad $tail_gn $ng_via 0.26
-via $ng_via $tail_pad 2 4
-m3_patch $ng_via $tail_pad
-hbar m4 $tail_pad $ng_via $ng_x 1.0
+via $tail_g7 $pair_pad 1 2
+hbar m2 $pair_pad $tail_g7 $ng_via 0.26
+via $ng_via $pair_pad 2 4
+m3_patch $ng_via $pair_pad
+hbar m4 $pair_pad $ng_via $ng_x 1.0
 vbar m4 $ng_x $ng_y1 $ng_y2 1.0
 
-set ng_vss    [expr {$ng_x - 6.0}]
-set ng_bottom [expr {$ng_y2 - $ng_half - 0.2}]
+set ng_vss [expr {$ng_x - 6.0}]
 vbar m3 $ng_vss [expr {$ng_y1 - $ng_half}] [expr {$ng_y2 + $ng_half}] 1.0
-
-# ------------------------------------------------------------------------------
-# Servo load capacitors
-# ------------------------------------------------------------------------------
-
-# The two 1 pF units sit over the right half of the pfet rows, which have no
-# m3 or m4 there. Their bottom plates shield the rows and reach vss through
-# the upper tail-gate unit's plate.
-set servo_half [expr {$mim(servo) / 2.0}]
-set servo_cx   [expr {$pc_x + 1.8 + $servo_half}]
-set servo_y1   [expr {$ng_y1 + $ng_half + 2.2 + $servo_half}]
-set servo_y2   [expr {$servo_y1 + $mim(servo) + 2.2}]
-place_mim tank_lin_servo $mim(servo) $servo_cx $servo_y1
-place_mim tank_lin_servo $mim(servo) $servo_cx $servo_y2
-vbar m4 $servo_cx $servo_y1 $servo_y2 1.0
-vbar m3 [expr {$servo_cx - 8.0}] [expr {$servo_y1 + $servo_half}] [expr {$servo_y2 - $servo_half}] 1.0
-vbar m3 $ng_vss [expr {$ng_y1 + $ng_half}] [expr {$servo_y1 - $servo_half}] 1.0
-
-# v_out rises beside the tail-gate units to the lower unit's top plate
-set out_top [expr {$servo_y1 - $servo_half - 1.6}]
-vbar m3 $out_x $input_y $out_top 0.42
-via $out_x $out_top 3 4
-vbar m4 $out_x $out_top [expr {$servo_y1 - $servo_half + 1.0}] 0.5
-
-# vss rail under the axis, from the trunk to the lower unit's bottom plate
-hbar m3 $rail_y $vss_x [expr {$ng_x - $ng_half + 0.3}] 0.42
-
-# ------------------------------------------------------------------------------
-# Degeneration network
-# ------------------------------------------------------------------------------
-
-# triode under the source drops, its ring tied to the sink's
-set triode_w  [fw triode]
-set triode_y  [expr {-$n_ring - 1.0 - [ring_dy n $triode_w]}]
-set triode_in [expr {$triode_y + $triode_w / 2.0 - 0.5}]
-set dg_pad    [expr {$triode_y - [pad_dy n $triode_w]}]
-set dg_ring   [expr {$triode_y - [ring_dy n $triode_w]}]
-place tank_lin_triode $triode_x $triode_y
-foreach x [list $src_a_x $src_b_x] bar [list $src_a_bar $src_b_bar] {
-    vbar m3 $x $bar $triode_in 0.42
-    via $x $triode_in 1 3
-}
-tie [expr {$triode_x + [ring1 $triode_l]}] [expr {$servo_x - $sink_r}] [expr {$sink_y - 0.15}] [expr {$sink_y + 0.15}]
-
-# Xc_dga between the tank spine and the triode, its top plate on the spine
-# and its bottom-plate strip on the dg line
-set dga_half [expr {$mim(dga) / 2.0}]
-set dga_x    [expr {$spine_x + 0.9 + $dga_half - 0.195}]
-set dga_y    $dg_pad
-set dga_strip [expr {$dga_x + $dga_half + 1.4}]
-place_mim tank_lin_dga $mim(dga) $dga_x $dga_y
-hbar m4 $dga_y $spine_x $dga_x 1.0
-
-via $triode_x $dg_pad 1 4
-m3_patch $triode_x $dg_pad
-hbar m4 $dg_pad $dga_strip $triode_x 0.5
-
-# Xc_dgb under the rail, its bottom plate merged with the rail. It grows to
-# the right, because the tank spine runs close by on its left.
-set dgb_half [expr {$mim(dgb) / 2.0}]
-set dgb_x    [expr {$dga_strip - 0.25 - 0.195 + $dgb_half}]
-set dgb_y    [expr {$rail_y - 0.1 - $dgb_half}]
-place_mim tank_lin_dgb $mim(dgb) $dgb_x $dgb_y
-vbar m4 $dga_strip $dg_pad $dgb_y 0.5
-
-# Xr_dg folded along x under the tail gate capacitors. Stripe 1 ends on
-# vref and the top used stripe on dg, both on the left heads.
-set dg_ring_dy [expr {($dg_nx - 1) / 2.0 * 0.83 + 0.74}]
-set dg_tap [expr {$dgb_x - $dgb_half + 1.0}]
-set rdg_x  [expr {$dg_tap - 0.4 + $dg_l / 2.0 + 1.0}]
-set rdg_y  [expr {$ng_bottom - 0.5 - $dg_ring_dy}]
-set rdg_left  [head_x $rdg_x $dg_l -1]
-set rdg_right [ring_side_x $rdg_x $dg_l 1]
-place tank_lin_r_dg $rdg_x $rdg_y 90
-
-foreach s [list 0 [expr {$dg_nx - 1}]] {
-    foreach side {-1 1} {tie_head $rdg_x $dg_l [segment_y $rdg_y $dg_nx $s] $side}
-}
-for {set k 1} {$k < $dg_count} {incr k} {
-    set head [head_x $rdg_x $dg_l [expr {$k % 2 ? 1 : -1}]]
-    rect m1 [expr {$head - 0.8}] [expr {[segment_y $rdg_y $dg_nx $k] - 0.125}] \
-        [expr {$head + 0.8}] [expr {[segment_y $rdg_y $dg_nx [expr {$k + 1}]] + 0.125}]
-}
-
-set dg_head [segment_y $rdg_y $dg_nx $dg_count]
-via [expr {$rdg_left + 0.4}] $dg_head 1 4
-m3_patch [expr {$rdg_left + 0.4}] $dg_head
-vbar m4 [expr {$rdg_left + 0.4}] $dgb_y $dg_head 0.5
-
-# vref from the pair's B gates, over the vss bar on m3 and down on m2. It
-# stays off m3 below the bar, which would have to keep 1.2 um from Xc_dga.
-set vref_hop  [expr {$vss_y - 0.6}]
-set vref_head [segment_y $rdg_y $dg_nx 1]
-via $vref_x -$pair_pad 2 3
-vbar m3 $vref_x -$pair_pad $vref_hop
-via $vref_x $vref_hop 2 3
-vbar m2 $vref_x $vref_hop $vref_head 0.28
-via [expr {$rdg_left + 0.4}] $vref_head 1 2
-hbar m2 $vref_head $vref_x [expr {$rdg_left + 0.4}] 0.28
-
-# ring to the lower unit's bottom plate
-set rdg_tie [expr {$rdg_y + $dg_ring_dy - 0.6}]
-via $rdg_right $rdg_tie 1 3
-vbar m3 $rdg_right $rdg_tie [expr {$ng_bottom + 0.3}]
+vbar m3 $ng_vss [expr {$ng_y2 - $ng_half}] $deg_bottom 1.0
+via $ng_vss $deg_bottom 3 4
+hbar m4 $deg_bottom $ring_r $ng_vss 0.6
+via $ring_r $deg_bottom 1 4
+m3_patch $ring_r $deg_bottom
 
 # ------------------------------------------------------------------------------
 # Bank and tank spine
 # ------------------------------------------------------------------------------
 
 set unit_half [expr {$mim(unit) / 2.0}]
-set bank_top  [expr {$rail_y - 1.0 - $unit_half}]
+set bank_top  [expr {$deg_bottom - 0.8 - 1.65 - $unit_half}]
 set bank_y    [expr {$bank_top - 5 * $pitch_y}]
 
 proc unit_xy {i k} {
@@ -752,6 +573,7 @@ vbar m3 $bank_x [expr {$bank_y + 5 * $pitch_y}] $rail_y 1.0
 foreach k {1 3} {hbar m4 $bar_y($k) [expr {$bank_x + $pitch_x - 1}] $spine_x 0.6}
 vbar m4 $spine_x $bar_y(1) $tank_y 1.0
 label_at tank m4 $spine_x [expr {$rail_y + 1}]
+hbar m3 $rail_y $vss_x $ring_r 0.42
 
 # ------------------------------------------------------------------------------
 # Switches and pull-ups under the bank
@@ -849,14 +671,13 @@ hbar m3 $sw_top $vss_x [expr {$sw_x(3) - $r + 0.4}] 0.42
 set n1_wire [expr {$vdd_x - 0.9}]
 set rn_x    [expr {$n1_wire - 0.8 - 2 * 0.83 - 0.5}]
 set rn_top  [expr {$src_y + $src_ring}]
-set rn_y    [expr {$rn_top - $n1_l / 2.0 - 2.645}]
-set rn_ring [expr {$rn_y - $n1_l / 2.0 - 2.645}]
+set rn_y    [expr {$rn_top - $res(n1) / 2.0 - 2.645}]
 place tank_lin_r_n1 $rn_x $rn_y
 foreach s {0 2} {
-    foreach end {1 -1} {res_tie [expr {$rn_x + ($s - 1) * 0.83}] $rn_y $n1_l $end}
+    foreach end {1 -1} {res_tie [expr {$rn_x + ($s - 1) * 0.83}] $rn_y $res(n1) $end}
 }
 
-set n1_head [contact_y $rn_y $n1_l 1]
+set n1_head [contact_y $rn_y $res(n1) 1]
 via $rn_x $n1_head 1 2
 hbar m2 $n1_head $rn_x $n1_wire 0.28
 via $n1_wire $n1_head 2 3
@@ -864,39 +685,23 @@ vbar m3 $n1_wire $n1_head $m4_pad 0.42
 via $n1_wire $m4_pad 2 3
 hbar m2 $m4_pad $n1_wire 0 0.26
 
-# Shunt MIM right of the trunks, over the n1 line. Its bottom plate keeps
-# 1.2 um from the vdd trunk and takes vss from below, well inside the capm
-# edge, to stay 1.34 um from the trunk.
-set far_head [contact_y $rn_y $n1_l -1]
+# ring to the vss rail
+set rn_ring [expr {$rn_x + 0.83 + 0.74}]
+via $rn_ring $rail_y 1 2
+hbar m2 $rail_y $rn_ring $vss_x 0.28
+via $vss_x $rail_y 2 3
+
+# shunt MIM beside the far end, bottom plate on the vss trunk
+set far_head [contact_y $rn_y $res(n1) -1]
 set sh_half  [expr {$mim(shunt) / 2.0}]
-set sh_x     [expr {$vdd_x + 0.21 + 1.22 + 0.2 + $sh_half}]
-set sh_y     [expr {$rn_ring + 2.5 + $sh_half}]
-set sh_tap   [expr {$sh_x - $sh_half + 2.0}]
+set sh_x     [expr {$vss_x + $sh_half - 1.0}]
+set sh_y     [expr {$far_head + 1.5 + $sh_half}]
 place_mim tank_lin_shunt $mim(shunt) $sh_x $sh_y
 via $rn_x $far_head 1 4
-m3_patch $rn_x $far_head
-hbar m4 $far_head $rn_x $sh_x 0.5
+rect m3 [expr {$rn_x - 0.3}] [expr {$far_head - 0.3}] [expr {$rn_x + 0.3}] [expr {$far_head + 0.3}]
+hbar m4 $far_head $rn_x $sh_x 1.0
 vbar m4 $sh_x $far_head $sh_y 1.0
-
-# ring and bottom plate to the vss trunk
-via [expr {$rn_x + 1.0}] $rn_ring 1 2
-hbar m2 $rn_ring [expr {$rn_x + 1.0}] $vss_x 0.28
-via $vss_x $rn_ring 2 3
-vbar m3 $vss_x $sw_top $rn_ring 0.42
-hbar m3 $rn_ring $vss_x $sh_tap 0.42
-vbar m3 $sh_tap $rn_ring [expr {$sh_y - $sh_half}] 0.42
-
-# ------------------------------------------------------------------------------
-# Unused gm pins
-# ------------------------------------------------------------------------------
-
-# The gm code no longer reaches this tank, but the pins stay in the port list.
-set gm_y [expr {$rdg_y - $dg_ring_dy - 1.5}]
-foreach k {0 1 2} {
-    set x [expr {$rdg_x + ($k - 1) * 1.5}]
-    rect m2 [expr {$x - 0.25}] [expr {$gm_y - 0.25}] [expr {$x + 0.25}] [expr {$gm_y + 0.25}]
-    label_at gm$k m2 $x $gm_y
-}
+vbar m3 $vss_x [expr {$sh_y + $sh_half}] $sw_top 0.42
 
 # ------------------------------------------------------------------------------
 # Write
