@@ -375,7 +375,8 @@ is covered now.
        ai_re at every code and corner, with arita_tank_lin driven by
        gm_mid in its third set-up), the row tank_lin_re_ohm (tank_re_lin
        on the drawn arita_tank_lin, signoff/arita_tank_lin.toml) and the
-       row tank2_f0_step_pct, which is missed (design notes, section 37).
+       row tank2_f0_step_pct, which is missed (design notes, sections 37
+       and 38).
        Not built yet: the planted fault with the segments in the wrong
        order, which waits for that row to be met.
    * - N13

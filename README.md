@@ -62,59 +62,62 @@ in `benches/blocks/` (tank_re and tank_re_lin for the tanks, from
 The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
-The first table holds every row of the specification. Its figures come from
-the clean-clone `.ci/run` of 329f27f on 2026-12-25 (09:13 to 09:21 UTC),
-with an empty HOME and ../shared beside it, on 8 cores (the commit after it
-changes only this README, the datasheet and two sentences of its
-generator, the design notes and the open items). It passed the 161
-pytest tests, and `signoff run` ended with SIGNOFF PASS on
-`signoff/arita.toml` (all 15 items of its spec check met at every corner,
-the lock equal to the shared copy, both planted circuit faults caught) and
-on each of the seven block configurations, `signoff/arita_tank.toml` with
-its tank_re row judged on the extracted tank and bias cells and its planted
-layout fault caught. That `.ci/run` exited 0 in 7.0 minutes (spec group of
-the amplifier 4.5 minutes, faults 1.0), against 31.2 minutes for the run of
-3d77fa5 with the same circuits, before the simulated netlists had their
-parallel fingers merged (design notes, section 30). It was not a
-`--release` run. Every figure is taken with all seven leaf cells simulated
-from their extraction (Magic, capacitance only, parallel fingers merged by
-`make pex`), joined by the top level's estimated wire loads. Centre,
-bandwidth, gain, rejection, noise and clock gain are taken at the codes
-that the trim search found at each corner. The same figures, with the
-model's fits, budget, the layout table and plots, are in the datasheet,
-which `make datasheet` wrote from the clone's run folders after its
-`.ci/run`.
+The first table holds every row of the specification and the project's own
+rows. Its figures come from the clean-clone `.ci/run` of 31e08c0 on
+2026-12-25 (15:53 to 16:01 UTC), with an empty HOME and ../shared beside it,
+on 8 cores (the commit after it changes only this README, the
+datasheet and one reference in the design review table). It passed the 174 pytest tests, and `signoff run` ended with
+SIGNOFF OPEN on `signoff/arita.toml`, whose one failed item,
+tank2_f0_step_pct, is listed in `signoff/pending` (the lock equal to the
+shared copy and both planted circuit faults caught), and with SIGNOFF PASS
+on each of the eight block configurations, `signoff/arita_tank.toml` with
+its planted layout fault caught. That `.ci/run` exited 0 in 7.7 minutes. It
+was not a `--release` run. Every figure is taken with all eight leaf cells
+simulated from their extraction (Magic, capacitance only, parallel fingers
+merged by `make pex`), joined by the top level's estimated wire loads.
+Centre, bandwidth, gain, rejection, noise, clock gain, compression and
+recovery are taken at the codes that each bench's own trim search found at
+each corner. The same figures, with the model's fits, budget, the layout
+table and plots, are in the datasheet, which `make datasheet` wrote from the
+clone's run folders after its `.ci/run`.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
-| Centre after trim (MHz) | 196 to 204 | 197.92 | 200.66 | 199.31 |
-| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.16 to 200.40 | | |
-| -3 dB bandwidth after trim (MHz) | 24 to 36 | 30.15 | 31.62 | 31.34 |
-| Midband gain into 200 fF (dB) | at least 20 | 29.28 | 25.78 | 29.09 |
-| Rejection at 100 MHz (dB) | at least 30 | 37.60 | 38.99 | 36.23 |
-| Rejection at 400 MHz (dB) | at least 30 | 38.59 | 39.25 | 36.77 |
-| Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 10.30 | 11.51 | 11.29 |
-| Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 3.16 | 2.97 | 4.63 |
-| Supply power (mW) | at most 7 | 3.51 | | |
-| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 25.41 | | |
-| Clock gain, transient at the trimmed codes (dB) | at least 20 | 27.61 | 24.84 | 27.79 |
-| Ringing decay after a step, every gm code (dB) | at least 20 | 57.79 | 34.92 | 63.18 |
-| Reverse transmission below forward, own row (dB) | at least 30 | 72.44 | 58.95 | 67.74 |
-| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 2.09 | 3.99 | 1.30 |
-| Model against transistors, midband gain (dB) | at most 1 | 0.10 | 0.18 | 0.03 |
-| Centre error before trim, stretch (%) | none | 6.57 | -11.13 | 27.28 |
-| Output 1 dB compression, stretch (mV peak) | at least 100 | 53.53 (missed) | | |
-| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 1.22 | | |
+| Centre after trim (MHz) | 196 to 204 | 199.48 | 198.33 | 196.80 |
+| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 197.44 to 201.19 | | |
+| -3 dB bandwidth after trim (MHz) | 24 to 36 | 28.46 | 28.49 | 34.94 |
+| Midband gain into 200 fF (dB) | at least 20 | 39.19 | 38.01 | 38.53 |
+| Rejection at 100 MHz (dB) | at least 30 | 37.22 | 37.23 | 31.36 |
+| Rejection at 400 MHz (dB) | at least 30 | 37.71 | 37.95 | 33.14 |
+| Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 11.87 | 11.07 | 10.98 |
+| Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 3.45 | 3.27 | 4.83 |
+| Supply power (mW) | at most 7 | 4.06 | | |
+| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 35.13 | | |
+| Clock gain, transient at the trimmed codes (dB) | at least 20 | 37.27 | 36.36 | 37.36 |
+| Ringing decay after a step, every gm code (dB) | at least 20 | 72.64 | 45.61 | 73.92 |
+| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 2.58 | 4.38 | 1.28 |
+| Model against transistors, midband gain (dB) | at most 1 | 0.05 | 0.01 | 0.05 |
+| Centre error before trim, stretch (%) | none | 1.54 | -14.24 | 20.10 |
+| Output 1 dB compression at the trimmed codes, stretch (mV peak) | at least 100 | 130.57 | | |
+| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 1.33 | | |
+| Reverse transmission below forward, own row (dB) | at least 30 | 73.63 | 67.57 | 77.89 |
+| Gain expansion before compression, own row (dB) | at most 0.5 | 0.00 | | |
+| AM-PM, 0.2 mV to the 1 dB input, own row (degrees) | at most 10 | 9.70 | | |
+| Recovery after 200 cycles at 400 mV peak-to-peak, own row (ns) | at most 100 | 62.50 | | |
+| Input noise at the corner of least stage-1 gain, own row (nV/rtHz) | at most 16 | | 11.07 | |
+| Least inductor Re(Z) with 2.5 ohm kept for wiring, own row (ohm) | at least 2.5 | 3.45 | 3.27 | 4.83 |
+| Tank 2's f0 step per gm code against tank 1's, own row (%) | at most 1 | 2.64 (missed) | 2.90 (missed) | 2.15 (missed) |
+| Power at the trimmed codes, own row (mW) | at most 5.5 | 4.06 | | |
+| Power at gm code 7, own row (mW) | at most 7 | 5.17 | | |
 
-The codes found by the same run were gm 3, ca 6, cb 5 at tt, gm 5, ca 7,
-cb 6 at ss_1v7_m20 and gm 2, ca 9, cb 9 at ff_1v9_85, each bank five or
+The codes found by the trim bench were gm 4, ca 9, cb 6 at tt, gm 5, ca 6,
+cb 3 at ss_1v7_m20 and gm 2, ca 8, cb 4 at ff_1v9_85, each bank three or
 more codes from its end stop. Over the 8 mismatch samples at tt the
-untrimmed centre spread from +6.21% to +7.42%, and the search picked gm 3
-and bank codes 4 to 7, four or more codes from the stops, in every sample.
-These samples differ from those of the run of 3d77fa5 (+3.91% to +8.82%),
-because a merged device draws one offset for its fingers, with the same
-spread (design notes, section 30). The reverse transmission figures are read from the typ_ac run logs
-of each corner, at the nominal codes. Every open item is listed in
+untrimmed centre spread from +0.21% to +2.59%, and the search picked gm 4
+and bank codes 5 to 10 in every sample. The compression bench found the
+same codes as the trim bench at tt, with t2 at 170.4 mV at the 1 dB point
+and 130.38 mV at the nominal codes beside it. The reverse transmission is
+read from the typ_ac runs at the nominal codes. Every open item is listed in
 `signoff/pending`.
 
 ### Each block on its own
@@ -124,112 +127,108 @@ passed DRC (Magic and KLayout), LVS (netgen) and extraction and judged one
 row on that block alone from its extraction, in the same `.ci/run`. The
 limits are the project's own, from the budgets of the plan. The area is the
 drawn bounding box and the wiring the extracted capacitance of the cell's
-nets; the amplifier's area is the sum of its cell instances (arita_tank and
-arita_tank_bias twice), without the wiring between them.
+nets; the amplifier's area is the sum of its cell instances (arita_tank_bias
+twice), without the wiring between them.
 
 | Cell | Area (um2) | Wiring (fF) | Own row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|---|---|---|
 | arita_bias | 35907 | 4146.4 | Reference current at gm code 4 (uA) | 6.5 to 15 | 9.92 | 7.37 | 13.80 |
 | arita_gm_in | 11180 | 701.9 | Transconductance at 200 MHz into tank 1's level (mS) | 3.4 to 5.6 | 4.35 | 3.87 | 4.90 |
-| arita_tank_bias | 5249 | 277.7 | Tank current at gm code 4 (uA) | 230 to 560 | 359.2 | 269.9 | 496.2 |
-| arita_tank | 11429 | 733.5 | Least inductor Re(Z), tank_re (ohm) | at least 0 | 3.16 | 2.97 | 4.63 |
-| arita_loads | 5123 | 335.7 | R2/R1 at 200 MHz | 0.78 to 0.84 | 0.813 | 0.813 | 0.813 |
-| arita_gm_mid | 10372 | 274.3 | Transconductance at 200 MHz into tank 2's level (mS) | 0.6 to 1.0 | 0.808 | 0.724 | 0.911 |
+| arita_tank_bias | 5249 | 277.7 | Tank current at gm code 4 (uA) | 230 to 560 | 359.15 | 269.92 | 496.23 |
+| arita_tank | 11429 | 735.6 | Least inductor Re(Z), tank_re (ohm) | at least 0 | 3.45 | 3.27 | 4.83 |
+| arita_tank_lin | 18401 | 1037.3 | Least inductor Re(Z), tank_re_lin (ohm) | at least 2.5 | 8.34 | 9.38 | 9.18 |
+| arita_loads | 4546 | 313.7 | R2/R1 at 200 MHz | 1.57 to 1.67 | 1.60 | 1.60 | 1.60 |
+| arita_gm_mid | 8429 | 326.8 | Transconductance at 200 MHz into tank 2's level (mS) | 1.65 to 2.75 | 2.06 | 1.86 | 2.30 |
 | arita_buffer | 3013 | 204.2 | Loss at 200 MHz into 200 fF (dB) | at most 3 | 2.28 | 2.34 | 2.24 |
-| arita (sum of instances) | 98951 | 7685.1 | | | | | |
+| arita (sum of instances) | 103403 | | | | | | |
 
-### Before and after drawing the other blocks
+### Before and after the linear second tank
 
-The least Re(Z), the centre after trim and the midband gain after trim at
-each corner, with only the tank drawn (clean-clone `.ci/run` of c84f21b,
-2026-12-24) and with every cell drawn (the run above):
+The compression, the least Re(Z), the centre and the gain after trim at tt,
+with arita_tank in both stages (clean-clone `.ci/run` of 329f27f,
+2026-12-25, its compression then read at the nominal codes, and the p1db
+bench at the trimmed codes on the same cells) and with arita_tank_lin as
+tank 2 and its companion changes (the run above):
 
-| Figure | Netlist | tt | ss_1v7_m20 | ff_1v9_85 |
-|---|---|---|---|---|
-| Least Re(Z), ai_re (ohm) | tank drawn | 3.53 | 3.43 | 4.79 |
-| Least Re(Z), ai_re (ohm) | every cell drawn | 3.16 | 2.97 | 4.63 |
-| Centre after trim (MHz) | tank drawn | 198.72 | 201.34 | 200.52 |
-| Centre after trim (MHz) | every cell drawn | 197.92 | 200.66 | 199.31 |
-| Midband gain after trim (dB) | tank drawn | 27.07 | 22.94 | 29.27 |
-| Midband gain after trim (dB) | every cell drawn | 29.28 | 25.78 | 29.09 |
-| Trim codes (gm, ca, cb) | tank drawn | 4, 9, 9 | 6, 9, 9 | 2, 8, 8 |
-| Trim codes (gm, ca, cb) | every cell drawn | 3, 6, 5 | 5, 7, 6 | 2, 9, 9 |
+| Figure at tt | arita_tank in both stages | arita_tank_lin as tank 2 |
+|---|---|---|
+| Output 1 dB compression, trimmed codes (mV peak) | 41.18 (53.53 at the nominal codes) | 130.57 (130.38 at the nominal codes) |
+| AM-PM to the 1 dB input (degrees) | not run | 9.70 |
+| Least Re(Z), ai_re (ohm) | 3.16 | 3.45 |
+| Centre after trim (MHz) | 197.92 | 199.48 |
+| Midband gain after trim (dB) | 29.28 | 39.19 |
+| Input noise, tt and ss_1v7_m20 (nV/rtHz) | 10.30, 11.51 | 11.87, 11.07 |
+| Supply power, trimmed codes (mW) | 3.51 | 4.06 |
+| Trim codes (gm, ca, cb) | 3, 6, 5 | 4, 9, 6 |
 
-Drawing the other six cells added little load to the tanks (-0.4% on each
-tank's loaded resonance at the nominal codes, from the model bench), but the
-tank-bias tail mirror, drawn and then given in the schematic in equal
-fingers, raised the tank current by 3.0% on the schematic and its
-extraction by 1.3% more, which moved the untrimmed centre at tt from +3.5%
-to +6.5% (design notes, sections 25 and 28). The trim takes that back with
-one gm code less at tt and ss_1v7_m20, where the gain after trim is 2.2 and
-2.8 dB higher. The least Re(Z), taken over every code, fell by 0.16 to 0.46
-ohm and stays 2.97 ohm or more. The failures met in drawing (buffer sink
-ratio, tank-bias tail fingers, the core resistor's width, MIMs over the
-generator's side, sign-off time, the simulated netlists' parallel fingers)
-are in the design notes, sections 24 to 30.
+The linear tank's larger L and gm_mid at 2.2 mS raise the gain by about 10
+dB, and tank 2 now holds its inductance up to t2's 170 mV at the 1 dB point,
+so the stretch row is met at the codes where the amplifier is used. Tank
+1's Cff went from 4.2 to 4.5 um and its fixed MIM from 11.3 to 12.0 um with
+it (design notes, section 36). The linear tank's poly degeneration does not
+follow the pair's g over the gm code and the res corner, so tank 2's f0 step
+misses its row and its real part falls at the hot, low-res crossing. Two
+triode-degenerated cells were tried and recorded (design notes, sections 37
+and 38), and the second met the f0 step but missed the overdrive recovery,
+so the amplifier keeps the poly cell for now.
 
 ### Nominal codes
 
 The second table gives the figures of `make typ` (typ_ac) at tt and the
 nominal codes (gm 4, ca 7, cb 7), from the typ_ac run at tt of the same
-`.ci/run` (the same deck as `make typ`). At these codes the centre is 6.5%
+`.ci/run` (the same deck as `make typ`). At these codes the centre is 1.5%
 high; the trim brings it back (first table).
 
 | Figure | Value |
 |---|---|
-| Midband gain (dB) | 26.87 |
-| Centre, mean of the -3 dB edges (MHz) | 213.09 |
-| -3 dB bandwidth (MHz) | 36.53 |
-| Stage 1 alone, centre and bandwidth (MHz) | 226.01, 27.34 |
-| Stage 2 alone, centre and bandwidth (MHz) | 199.89, 23.29 |
-| Rejection at 100 and 400 MHz (dB) | 39.41, 36.13 |
-| Reverse transmission, tank 2 to tank 1, below forward (dB) | 72.44 |
-| Input noise at 200 MHz (nV/rtHz) | 13.50 |
+| Midband gain (dB) | 36.36 |
+| Centre, mean of the -3 dB edges (MHz) | 203.10 |
+| -3 dB bandwidth (MHz) | 42.16 |
+| Stage 1 alone, centre and bandwidth (MHz) | 217.96, 32.82 |
+| Stage 2 alone, centre and bandwidth (MHz) | 187.87, 27.24 |
+| Rejection at 100 and 400 MHz (dB) | 34.53, 34.05 |
+| Reverse transmission, tank 2 to tank 1, below forward (dB) | 73.63 |
+| Input noise at 200 MHz (nV/rtHz) | 12.24 |
 
 ### Range and drift
 
 The crossings of the supply, temperature and process ranges are in
 `doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
-Both were run again on 2026-12-25 with every cell extracted and its fingers
-merged. One trim is meant to hold over the whole range. The bias
-reference's core resistor is 69% n-diffusion, so that the tanks' gm at a
-fixed code holds over temperature (design notes, section 17). The banks
-move the centre by about +-13% (5.5 um units), each gm code step is 1.15 to
-1.18 in current with 17/16 of the 10 uA feed at gm code 4, Cff is a 4.2 um
-square and both Q resistors are 10% higher than in the first drawn tank
-(sections 19 to 21).
+Both were run on 2026-12-25 with every cell extracted, arita_tank_lin as
+tank 2 and tank 1's Cff at 4.5 um. One trim is meant to hold over the whole
+range. The bias reference's core resistor is 69% n-diffusion, so that the
+tanks' gm at a fixed code holds over temperature (design notes, section
+17).
 
 `make crossings` trimmed each of the seven crossings and 8 fixed-seed
 mismatch samples at each. Six crossings meet every whole-range goal, the
-least gain after trim being 23.56 dB (ff_1v9_m20_rc_high). At
-ss_1v7_85_rc_low, where the untrimmed centre is +40%, the trim picks gm
-code 0 at the DAC's stop and the least Re(Z) is -0.42 ohm at gm code 0 and
-bank code 0 with the tank alone, against 2.18 ohm at gm code 3 before the
-other cells were drawn. A slightly larger Cff restores the real part but
-costs gain at the cold crossing (design notes, section 33), so both goals
-are open in `signoff/pending` (crossings) until the linear second tank is
-sized. At the three locked corners every row is met.
+least gain after trim being 31.21 dB (ff_1v9_m20_rc_high). At
+ss_1v7_85_rc_low the least Re(Z) is -21.04 ohm in the set-up of the linear
+tank driven by gm_mid (tank 1 alone keeps 2.71 ohm there), and some mismatch
+samples' banks sit one code from their stop, so both goals are open in
+`signoff/pending` (crossings). At the three locked corners every row is met
+except the project's own f0-step row.
 
 `make retrim` trimmed at -20 C, 27 C and 85 C and held each trim's codes
-from -20 C to 85 C. At tt the centre moved at most 1.64% (0.63% before the
-other cells were drawn), at the hot crossing (ss, 1.7 V, res and cap low)
-up to 2.75% and at the cold crossing (ff, 1.9 V, res and cap high) up to
-10.55%, so a die must be trimmed again after its temperature moves 19 K.
-The goal of 1.2% stays open in `signoff/pending` (retrim).
+from -20 C to 85 C. At tt the centre moved at most 2.40%, at the hot
+crossing (ss, 1.7 V, res and cap low) up to 1.10% and at the cold crossing
+(ff, 1.9 V, res and cap high) up to 10.99%, so a die must be trimmed again
+after its temperature moves 11 K. The goal of 1.2% stays open in
+`signoff/pending` (retrim).
 
 ### Model
 
-The model picked the transistor trim's codes at tt and ss_1v7_m20; at
-ff_1v9_85 it picked cb 8 where the transistor search picked cb 9. Its
+The model picked the transistor trim's codes at all three corners. Its
 predicted centre, gain and noise beside the transistors' at the model's
-codes are given below from the same run's model bench (centre in MHz, gain
-in dB, noise in nV/rtHz).
+codes are given below from the model bench runs of 2026-12-25 on the same
+cells (`make model` at each corner; centre in MHz, gain in dB, noise in
+nV/rtHz).
 
 | Corner | Model's codes (gm, ca, cb) | Centre, model / transistors | Gain, model / transistors | Noise, model / transistors |
 |---|---|---|---|---|
-| tt | 3, 6, 5 | 198.24 / 197.92 | 29.38 / 29.28 | 10.94 / 10.30 |
-| ss_1v7_m20 | 5, 7, 6 | 200.60 / 200.66 | 25.96 / 25.78 | 11.84 / 11.51 |
-| ff_1v9_85 | 2, 9, 8 | 200.92 / 200.59 | 29.81 / 29.77 | 11.93 / 11.29 |
+| tt | 4, 9, 6 | 199.91 / 199.48 | 39.14 / 39.19 | 12.21 / 11.87 |
+| ss_1v7_m20 | 5, 6, 3 | 198.79 / 198.33 | 38.02 / 38.01 | 11.27 / 11.07 |
+| ff_1v9_85 | 2, 8, 4 | 197.71 / 196.80 | 38.58 / 38.53 | 11.28 / 10.98 |
 
 ## 3 Set-up
 
