@@ -13,7 +13,7 @@ import numpy as np
 
 from arita import measure, model, search, trim
 from arita.bias import RREF_OHM
-from arita.runner import EXTRACTED_CELL, SimulationError, read_wrdata, run_deck
+from arita.runner import CELLS, EXTRACTED_CELL, SimulationError, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,8 +36,6 @@ PARASITICS_TT_PCT = -10.29
 
 SENSITIVITY_CODES = (3, 4, 5)
 
-CELLS = ("arita_bias", "arita_gm_in", "arita_tank_bias", "arita_tank", "arita_tank_lin", "arita_loads",
-         "arita_gm_mid", "arita_buffer")
 TANK_CELLS = ("arita_tank", "arita_tank_lin")
 SCHEMATIC_SUFFIX = "_schematic"
 SOURCES = ("vs1", "vs2", "vs3")

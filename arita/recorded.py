@@ -11,12 +11,9 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from arita.runner import EXTRACTED_CELL
+from arita.runner import CELLS, EXTRACTED_CELL
 
 ROOT = Path(__file__).resolve().parent.parent
-
-CELLS = ("arita_bias", "arita_gm_in", "arita_tank_bias", "arita_tank", "arita_tank_lin", "arita_loads",
-         "arita_gm_mid", "arita_buffer")
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)=([-+]?(?:[0-9]*\.)?[0-9]+(?:[eE][-+]?[0-9]+)?)$")
 RECORD_KEYS = {"name", "bench", "corner", "command", "date", "returncode", "netlist",

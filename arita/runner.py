@@ -13,6 +13,10 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-i
 # Magic, or the project for the merged netlists of make pex
 EXTRACTED_CELL = re.compile(r"^\*\s*(\w+), extracted by (?:Magic|the project)$", re.MULTILINE)
 
+# leaf cells of the amplifier, in the order of its top level
+CELLS = ("arita_bias", "arita_gm_in", "arita_tank_bias", "arita_tank", "arita_tank_lin", "arita_loads",
+         "arita_gm_mid", "arita_buffer")
+
 # Lines that void a run. A failed measure keeps its old value in ngspice, so
 # it is treated as an error too. A failed gmin stepping is not listed because
 # ngspice goes on to true gmin and source stepping, and only the last failing
