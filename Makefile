@@ -111,8 +111,9 @@ layout-%: build/pex/%.spice
 # when another fails, so that CI shows every open item. The amplifier's run
 # prints to the console and the others' logs follow it. The block runs are
 # niced, so that the amplifier's long runs (ai_re above all) keep their
-# cores and the blocks take the cores that it leaves idle.
-SIDE_CONFIGS := $(BLOCKS:%=signoff/%.toml)
+# cores and the blocks take the cores that it leaves idle. arita_hot holds
+# the real-part rows at the slow, hot corners with typical passives.
+SIDE_CONFIGS := $(BLOCKS:%=signoff/%.toml) signoff/arita_hot.toml
 
 test: $(VENV)/stamp pex
 	python3 -m pytest -q tests
