@@ -82,6 +82,13 @@ Xp_sa   tank_p  pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=800  l=0.35 ad=11
 Xp_sb   tank_p  pgate   vdd     vdd  sky130_fd_pr__pfet_01v8 w=800  l=0.35 ad=116    as=116    pd=800.58 ps=800.58
 Xp_sc   tank    pcas    tank_p  vdd  sky130_fd_pr__pfet_01v8 w=800  l=0.18 ad=116    as=116    pd=800.58 ps=800.58 $ 0.5 uA/um
 
+* The pcas pin is held by 0.5 pF in arita_tank_bias behind 21 kohm, about
+* as much as the cascodes' own gate capacitance here, so alone it follows the
+* tank and the real part went negative at ss and 85 C. 2 pF at the gate
+* holds it still.
+Xc_pc1  pcas    vdd     sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF each
+Xc_pc2  pcas    vdd     sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * ------------------------------------------------------------------------------
 * Tank capacitance
 * ------------------------------------------------------------------------------

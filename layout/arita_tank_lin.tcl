@@ -44,6 +44,7 @@ array set mim {
     unit    3.9
     ngate  22.0
     shunt  16.0
+    pcas   22.0
 }
 
 # bank units, top row first: binary group or d for a dummy
@@ -86,7 +87,7 @@ foreach k {0 1 2 3} {
 }
 device tank_lin_r_n1 sky130_fd_pr__res_high_po_0p35 l $res(n1) nx 3 viagt 100 viagb 100
 
-foreach name {c1 cff ngate shunt} {
+foreach name {c1 cff ngate shunt pcas} {
     device tank_lin_$name sky130_fd_pr__cap_mim_m3_1 w $mim($name) l $mim($name)
 }
 device tank_lin_unit sky130_fd_pr__cap_mim_m3_1 w $mim(unit) l $mim(unit)
@@ -499,6 +500,30 @@ via $ng_vss $deg_bottom 3 4
 hbar m4 $deg_bottom $ring_r $ng_vss 0.6
 via $ring_r $deg_bottom 1 4
 m3_patch $ring_r $deg_bottom
+
+# ------------------------------------------------------------------------------
+# Cascode gate capacitors
+# ------------------------------------------------------------------------------
+
+# two 1 pF units right of the pfet rows, top plates on pcas, bottom plates to
+# the top of the source row's ring, whose sides carry no m1
+set pm_half [expr {$mim(pcas) / 2.0}]
+set pm_x    [expr {$src_r + 2.0 + $pm_half}]
+set pm_y1   $cas_y
+set pm_y2   [expr {$pm_y1 + $mim(pcas) + 2.2}]
+place_mim tank_lin_pcas $mim(pcas) $pm_x $pm_y1
+place_mim tank_lin_pcas $mim(pcas) $pm_x $pm_y2
+
+via $pc_x $cas_y 3 4
+hbar m4 $cas_y $pc_x $pm_x 1.0
+vbar m4 $pm_x $pm_y1 $pm_y2 1.0
+
+set pm_vdd [expr {$pm_x - 6.0}]
+vbar m3 $pm_vdd [expr {$pm_y1 + $pm_half}] [expr {$pm_y2 - $pm_half}] 1.0
+set pm_tap [expr {$src_r - 0.3}]
+set pm_top [expr {$src_y + $src_ring}]
+stack $pm_tap $pm_top 1 3
+hbar m3 $pm_top $pm_tap $pm_vdd 0.42
 
 # ------------------------------------------------------------------------------
 # Bank and tank spine
