@@ -2191,3 +2191,125 @@ but the f0 step is met. The servoed triode is the route to finish: more
 OTA current with a smaller capacitor for the recovery, larger triode and
 servo input devices for the mismatch, and a weaker node-1 shunt for the
 crossing bandwidth.
+
+39 Cascode gate of the linear tank at ss and 85 C
+================================================
+
+The real part of tank 2's active inductor went negative at slow transistors,
+85 C and typical res and cap, a corner that neither the locked corners nor
+the crossings held (they take ss at 85 C only with res and cap both high or
+both low). ``signoff/arita_hot.toml`` now runs tank_re_lin and ai_re at
+ss_1v7_85 and ss_1v9_85 with a limit of 0 ohm, and on the cells before the
+fix it failed (every cell extracted, ``signoff sim signoff/arita_hot.toml
+BENCH --corner C``, 2026-12-25).
+
++----------------------------------------------+-------------------+-------------------+
+| Least Re(Z), 10 MHz to 2 GHz, every code     | ss_1v7_85         | ss_1v9_85         |
++==============================================+===================+===================+
+| tank_re_lin, linear tank on its own bias     | -3.72 (gm 5)      | -7.20 (gm 5)      |
++----------------------------------------------+-------------------+-------------------+
+| ai_re, linear tank driven by gm_mid          | 3.44              | -1.59 (gm 5)      |
++----------------------------------------------+-------------------+-------------------+
+| ai_re, tank 1 alone and with gm_in           | 3.36 and 3.43     | 3.27 and 3.32     |
++----------------------------------------------+-------------------+-------------------+
+
+Cause: tank 2's pfet cascode gate (pcas) is not an AC ground in the band.
+The pin comes from arita_tank_bias with 0.5 pF behind 21 kohm, and the 800
+um source cascode Xp_sc has 0.68 pF of gate at 380 uA (an operating point
+of the device alone at tt), so the pin follows Xp_sc's source and with it
+the tank. The node-1 load cascode Xp_lc sits on the same pin, so it hands
+node 1 a current in phase with the tank, a path beside the pair that adds a
+negative conductance to the inductor. Slow transistors at 85 C leave the
+lead and lag cancellation of section 34 no margin for it. Three trials
+placed the cause, each on tank_re_lin at ss_1v7_85 and ss_1v9_85 with every
+cell extracted. Extra capacitance from the pin to vdd in the bench, of 1, 2
+and 4 pF, gave 6.52 and 4.20, 7.73 and 6.21, and 8.30 and 7.37 ohm. With the
+run's netlist edited and ngspice run on it directly, holding only Xp_sc's
+gate (10 kohm from the pin, 2 pF to vdd) gave 8.59 and 8.27 ohm, and holding
+only Xp_lc's gate the same way 7.68 and 7.40 ohm, so the path runs from one
+cascode to the other through the shared pin.
+
+Fix: two 22 um MIMs (2 pF) from pcas to vdd in arita_tank_lin, drawn right
+of the pfet rows with their bottom plates on the source row's ring. The cell
+passes DRC in Magic and KLayout, LVS and extraction (``signoff run
+signoff/arita_tank_lin.toml --only drc,lvs,pex``), with 21200 um2 against
+18400.8 um2. Tank 1's cascode is 480 um on the same 0.5 pF and stays
+positive at these corners, so arita_tank and arita_tank_bias are unchanged.
+With the cell extracted, tank_re_lin gives 7.78 and 6.32 ohm at ss_1v7_85
+and ss_1v9_85 and 9.54 ohm at tt (8.34 before), and ai_re's linear-tank
+set-up 8.52 and 7.58 ohm. The same coupling set most of the crossing miss
+that section 37 put down to the poly degeneration. At ss_1v7_85_rc_low
+ai_re's linear-tank set-up now gives 5.65 ohm against -21.04 ohm
+(``signoff sim runs/crossings.toml ai_re --corner ss_1v7_85_rc_low``), and
+tank_re_lin gives -12.68 ohm against -57.8 ohm there and 7.15 ohm against
+-2.11 ohm at tt_rc_low (through a configuration, not kept, that adds those
+two crossings to signoff/arita_hot.toml). The tank alone at
+ss_1v7_85_rc_low is still negative, which is the degeneration's move of g R
+at low res. Tank 2's f0 step per gm code moved from 2.64, 2.90
+and 2.15% to 2.17, 2.32 and 1.80% at tt, ss_1v7_m20 and ff_1v9_85.
+
+The coupling had also raised stage 2's Q at tt. typ_ac at the nominal codes
+puts stage 2 alone at 194.80 MHz with 32.69 MHz of bandwidth, against
+187.87 and 27.24 MHz before, so its Q fell from 6.9 to 6.0. The trim picks
+gm 4, ca 9 and cb 9 at tt (cb 6 before), the gain after trim is 37.84,
+37.45 and 38.67 dB (39.19, 38.01 and 38.53 before), and the output 1 dB
+point rose from 130.57 to 140.65 mV. AM-PM to the 1 dB input rose from 9.70
+to 11.44 degrees, which misses the project's row of 10 degrees. The phase
+against output amplitude did not change (about -9.7 degrees at 130 mV in
+both), but the coupling's negative conductance faded with swing, which
+lowered stage 2's Q as the level rose, so the old cell lost gain early and
+with a phase lead. Without it stage 2 compresses by detuning alone, and the
+phase at the 1 dB point is then set by stage 2's offset from 200 MHz in its
+own half-bandwidths. Stage 2's Q is held down by the tank's own parallel
+loss (7.98 kohm in the model bench's fit at tt, against R2's 12.5 kohm), so
+the stagger cannot widen by R2 alone.
+
+Five attempts on AM-PM were run with p1db at tt, every cell extracted, on
+2026-12-25 and 2026-12-26. Each change was made on a copy of the tree in
+the cell and its extraction or at the top level, except the last two rows,
+which edit the netlist of the p1db run above and run its command with that
+run's settings outside signoff. None moved the phase or the 1 dB point far
+enough.
+
++-----------------------------------------------------------+--------------+-----------+
+| Change, with the fix unless said                          | AM-PM (deg)  | 1 dB (mV) |
++===========================================================+==============+===========+
+| Before the fix                                            | 9.70         | 130.57    |
++-----------------------------------------------------------+--------------+-----------+
+| As drawn, 2 pF                                            | 11.44        | 140.65    |
++-----------------------------------------------------------+--------------+-----------+
+| 1.0 pF and 1.5 pF in place of 2 pF                        | 10.93, 10.90 | 138.26,   |
+|                                                           |              | 139.38    |
++-----------------------------------------------------------+--------------+-----------+
+| Stagger MIM 0.1 pF larger, cb back to 6                   | 11.04        | 139.40    |
++-----------------------------------------------------------+--------------+-----------+
+| R2 4% and 10% longer                                      | 11.18, 10.82 | 139.71,   |
+|                                                           |              | 137.18    |
++-----------------------------------------------------------+--------------+-----------+
+| R1 and R2 8%, 12% and 16% longer                          | 11.05,       | 138.06,   |
+|                                                           | 10.87, 10.72 | 136.71,   |
+|                                                           |              | 135.65    |
++-----------------------------------------------------------+--------------+-----------+
+| Node-1 shunt at 400 kohm, and at 2 Mohm                   | 11.24, 10.35 | 137.89,   |
+|                                                           |              | 144.00    |
++-----------------------------------------------------------+--------------+-----------+
+| Shunt at 2 Mohm with R2 4% and 8% longer, and with R1 and | 10.09, 9.86, | 142.16,   |
+| R2 8% longer                                              | 9.96         | 140.57,   |
+|                                                           |              | 140.86    |
++-----------------------------------------------------------+--------------+-----------+
+| Only Xp_sc's gate held, and only Xp_lc's                  | 14.41, 20.68 | 150.48,   |
+|                                                           |              | 173.42    |
++-----------------------------------------------------------+--------------+-----------+
+| Tank 2's current 1.25 and 1.5 times, same density, C1     | 13.96, 18.54 | 153.70,   |
+| scaled with it                                            |              | 173.12    |
++-----------------------------------------------------------+--------------+-----------+
+
+Two of the changes with the shunt at 2 Mohm met the row, by 0.14 and 0.04
+degrees, but that shunt leaves the linear tank 2.15 and 1.20 ohm at
+ss_1v7_85 and ss_1v9_85 on its own bias, and R2 8% longer alone breaks
+arita_loads' own R2/R1 budget, so neither was taken.
+A more linear tank 2 moves the 1 dB point out faster than it cuts the phase,
+which the last two rows show. The cell keeps the 2 pF and the row is listed
+in signoff/pending (am_pm_deg). A tank 2 with less parallel loss of its own,
+so that the stagger can widen at 30 MHz, is the next step. The triode
+degeneration of section 37 gave 8.39 degrees at 136.3 mV on the schematic.

@@ -434,3 +434,9 @@ is covered now.
        either side in short transients, and the whole search runs in
        ``make hosttrim``.
      - Not built yet: the trim mode.
+   * - N20
+     - Tank 2's cascode gate (0.5 pF behind 21 kohm) follows the tank, and
+       Re(Z) falls to -7.2 ohm at ss, 85 C.
+     - high
+     - 2 pF from pcas to vdd in arita_tank_lin.
+     - Now: signoff/arita_hot.toml (tank_re_lin, ai_re).

@@ -63,68 +63,77 @@ The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification and the project's own
-rows. Its figures come from the clean-clone `.ci/run` of 31e08c0 on
-2026-12-25 (15:53 to 16:01 UTC), with an empty HOME and ../shared beside it,
-on 8 cores (the commit after it changes only this README, the
-datasheet and one reference in the design review table). It passed the 174 pytest tests, and `signoff run` ended with
-SIGNOFF OPEN on `signoff/arita.toml`, whose one failed item,
-tank2_f0_step_pct, is listed in `signoff/pending` (the lock equal to the
-shared copy and both planted circuit faults caught), and with SIGNOFF PASS
-on each of the eight block configurations, `signoff/arita_tank.toml` with
-its planted layout fault caught. That `.ci/run` exited 0 in 7.7 minutes. It
-was not a `--release` run. Every figure is taken with all eight leaf cells
-simulated from their extraction (Magic, capacitance only, parallel fingers
-merged by `make pex`), joined by the top level's estimated wire loads.
-Centre, bandwidth, gain, rejection, noise, clock gain, compression and
-recovery are taken at the codes that each bench's own trim search found at
-each corner. The same figures, with the model's fits, budget, the layout
-table and plots, are in the datasheet, which `make datasheet` wrote from the
-clone's run folders after its `.ci/run`.
+rows. Its figures come from `make test` on the cells and layout of commit
+a13940e, run on this machine on 2026-12-25 (22:48 to 23:09 UTC, 21.2 minutes
+on 8 cores). It passed the 174 pytest tests, and `signoff run` ended with
+SIGNOFF FAIL on `signoff/arita.toml` with two failed items,
+tank2_f0_step_pct, then listed in `signoff/pending`, and am_pm_deg, listed
+there after the run (the lock equal to the shared copy and both planted
+circuit faults caught). It ended with SIGNOFF PASS on each of the eight
+block configurations and on `signoff/arita_hot.toml`,
+`signoff/arita_tank.toml` with its planted layout fault caught. Every figure
+is taken with all eight leaf cells simulated from their extraction (Magic,
+capacitance only, parallel fingers merged by `make pex`), joined by the top
+level's estimated wire loads. Centre, bandwidth, gain, rejection, noise,
+clock gain, compression and recovery are taken at the codes that each
+bench's own trim search found at each corner. The same figures, with the
+model's fits, budget, the layout table and plots, are in the datasheet,
+which `make datasheet` wrote from that run's folders.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
-| Centre after trim (MHz) | 196 to 204 | 199.48 | 198.33 | 196.80 |
-| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 197.44 to 201.19 | | |
-| -3 dB bandwidth after trim (MHz) | 24 to 36 | 28.46 | 28.49 | 34.94 |
-| Midband gain into 200 fF (dB) | at least 20 | 39.19 | 38.01 | 38.53 |
-| Rejection at 100 MHz (dB) | at least 30 | 37.22 | 37.23 | 31.36 |
-| Rejection at 400 MHz (dB) | at least 30 | 37.71 | 37.95 | 33.14 |
+| Centre after trim (MHz) | 196 to 204 | 199.58 | 199.05 | 199.35 |
+| Centre after trim, 8 mismatch samples at tt (MHz) | 196 to 204 | 198.53 to 201.66 | | |
+| -3 dB bandwidth after trim (MHz) | 24 to 36 | 30.03 | 28.18 | 31.99 |
+| Midband gain into 200 fF (dB) | at least 20 | 37.84 | 37.45 | 38.67 |
+| Rejection at 100 MHz (dB) | at least 30 | 36.12 | 37.05 | 31.95 |
+| Rejection at 400 MHz (dB) | at least 30 | 36.89 | 37.79 | 33.11 |
 | Input noise at 200 MHz, source excluded (nV/rtHz) | at most 20 | 11.87 | 11.07 | 10.98 |
 | Least inductor Re(Z), 10 MHz to 2 GHz, every code (ohm) | at least 0 | 3.45 | 3.27 | 4.83 |
 | Supply power (mW) | at most 7 | 4.06 | | |
-| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 35.13 | | |
-| Clock gain, transient at the trimmed codes (dB) | at least 20 | 37.27 | 36.36 | 37.36 |
-| Ringing decay after a step, every gm code (dB) | at least 20 | 72.64 | 45.61 | 73.92 |
-| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 2.58 | 4.38 | 1.28 |
-| Model against transistors, midband gain (dB) | at most 1 | 0.05 | 0.01 | 0.05 |
-| Centre error before trim, stretch (%) | none | 1.54 | -14.24 | 20.10 |
-| Output 1 dB compression at the trimmed codes, stretch (mV peak) | at least 100 | 130.57 | | |
-| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 1.33 | | |
-| Reverse transmission below forward, own row (dB) | at least 30 | 73.63 | 67.57 | 77.89 |
+| Clock gain, 300-cycle transient of make typ (dB) | at least 20 | 36.04 | | |
+| Clock gain, transient at the trimmed codes (dB) | at least 20 | 36.56 | 36.09 | 37.62 |
+| Ringing decay after a step, every gm code (dB) | at least 20 | 67.67 | 45.23 | 73.58 |
+| Bias settled after 10 us and 1 ms ramps (us) | at most 20 | 2.04 | 3.86 | 1.17 |
+| Model against transistors, midband gain (dB) | at most 1 | 0.08 | 0.15 | 0.03 |
+| Centre error before trim, stretch (%) | none | 3.71 | -12.48 | 22.66 |
+| Output 1 dB compression at the trimmed codes, stretch (mV peak) | at least 100 | 140.65 | | |
+| Model trim over 200 mismatch samples, stretch (%) | at most 2 | 1.00 | | |
+| Reverse transmission below forward, own row (dB) | at least 30 | 74.56 | 68.77 | 76.19 |
 | Gain expansion before compression, own row (dB) | at most 0.5 | 0.00 | | |
-| AM-PM, 0.2 mV to the 1 dB input, own row (degrees) | at most 10 | 9.70 | | |
-| Recovery after 200 cycles at 400 mV peak-to-peak, own row (ns) | at most 100 | 62.50 | | |
+| AM-PM, 0.2 mV to the 1 dB input, own row (degrees) | at most 10 | 11.44 (missed) | | |
+| Recovery after 200 cycles at 400 mV peak-to-peak, own row (ns) | at most 100 | 60.00 | | |
 | Input noise at the corner of least stage-1 gain, own row (nV/rtHz) | at most 16 | | 11.07 | |
 | Least inductor Re(Z) with 2.5 ohm kept for wiring, own row (ohm) | at least 2.5 | 3.45 | 3.27 | 4.83 |
-| Tank 2's f0 step per gm code against tank 1's, own row (%) | at most 1 | 2.64 (missed) | 2.90 (missed) | 2.15 (missed) |
+| Tank 2's f0 step per gm code against tank 1's, own row (%) | at most 1 | 2.17 (missed) | 2.32 (missed) | 1.80 (missed) |
 | Power at the trimmed codes, own row (mW) | at most 5.5 | 4.06 | | |
 | Power at gm code 7, own row (mW) | at most 7 | 5.17 | | |
 
-The codes found by the trim bench were gm 4, ca 9, cb 6 at tt, gm 5, ca 6,
-cb 3 at ss_1v7_m20 and gm 2, ca 8, cb 4 at ff_1v9_85, each bank three or
+The codes found by the trim bench were gm 4, ca 9, cb 9 at tt, gm 5, ca 6,
+cb 5 at ss_1v7_m20 and gm 2, ca 8, cb 5 at ff_1v9_85, each bank five or
 more codes from its end stop. Over the 8 mismatch samples at tt the
-untrimmed centre spread from +0.21% to +2.59%, and the search picked gm 4
-and bank codes 5 to 10 in every sample. The compression bench found the
-same codes as the trim bench at tt, with t2 at 170.4 mV at the 1 dB point
-and 130.38 mV at the nominal codes beside it. The reverse transmission is
+untrimmed centre spread from +2.41% to +4.66%, and the search picked gm 4
+and bank codes 7 to 10 in every sample. The compression bench found the
+same codes as the trim bench at tt, with t2 at 182.9 mV at the 1 dB point
+and 150.61 mV at the nominal codes beside it. The reverse transmission is
 read from the typ_ac runs at the nominal codes. Every open item is listed in
 `signoff/pending`.
+
+`signoff/arita_hot.toml` holds the real-part row at slow transistors and 85
+C with typical res and cap, at both ends of the supply (ss_1v7_85 and
+ss_1v9_85), where tank 2's cascode gate once followed the tank (design
+notes, section 39). Its figures come from the same run.
+
+| Row | Limit | ss_1v7_85 | ss_1v9_85 |
+|---|---|---|---|
+| Least inductor Re(Z), ai_re, every code (ohm) | at least 0 | 3.36 | 3.27 |
+| Least Re(Z) of the linear tank on its own bias, tank_re_lin (ohm) | at least 0 | 7.78 | 6.32 |
 
 ### Each block on its own
 
 Each leaf cell has its own configuration, `signoff/<cell>.toml`, which
 passed DRC (Magic and KLayout), LVS (netgen) and extraction and judged one
-row on that block alone from its extraction, in the same `.ci/run`. The
+row on that block alone from its extraction, in the same run. The
 limits are the project's own, from the budgets of the plan. The area is the
 drawn bounding box and the wiring the extracted capacitance of the cell's
 nets; the amplifier's area is the sum of its cell instances (arita_tank_bias
@@ -136,11 +145,11 @@ twice), without the wiring between them.
 | arita_gm_in | 11180 | 701.9 | Transconductance at 200 MHz into tank 1's level (mS) | 3.4 to 5.6 | 4.35 | 3.87 | 4.90 |
 | arita_tank_bias | 5249 | 277.7 | Tank current at gm code 4 (uA) | 230 to 560 | 359.15 | 269.92 | 496.23 |
 | arita_tank | 11429 | 735.6 | Least inductor Re(Z), tank_re (ohm) | at least 0 | 3.45 | 3.27 | 4.83 |
-| arita_tank_lin | 18401 | 1037.3 | Least inductor Re(Z), tank_re_lin (ohm) | at least 2.5 | 8.34 | 9.38 | 9.18 |
+| arita_tank_lin | 21200 | 1149.1 | Least inductor Re(Z), tank_re_lin (ohm) | at least 2.5 | 9.54 | 10.44 | 10.40 |
 | arita_loads | 4546 | 313.7 | R2/R1 at 200 MHz | 1.57 to 1.67 | 1.60 | 1.60 | 1.60 |
 | arita_gm_mid | 8429 | 326.8 | Transconductance at 200 MHz into tank 2's level (mS) | 1.65 to 2.75 | 2.06 | 1.86 | 2.30 |
 | arita_buffer | 3013 | 204.2 | Loss at 200 MHz into 200 fF (dB) | at most 3 | 2.28 | 2.34 | 2.24 |
-| arita (sum of instances) | 103403 | | | | | | |
+| arita (sum of instances) | 106202 | | | | | | |
 
 ### Before and after the linear second tank
 
@@ -148,87 +157,91 @@ The compression, the least Re(Z), the centre and the gain after trim at tt,
 with arita_tank in both stages (clean-clone `.ci/run` of 329f27f,
 2026-12-25, its compression then read at the nominal codes, and the p1db
 bench at the trimmed codes on the same cells) and with arita_tank_lin as
-tank 2 and its companion changes (the run above):
+tank 2, its companion changes and its cascode gate held by 2 pF (the run
+above):
 
 | Figure at tt | arita_tank in both stages | arita_tank_lin as tank 2 |
 |---|---|---|
-| Output 1 dB compression, trimmed codes (mV peak) | 41.18 (53.53 at the nominal codes) | 130.57 (130.38 at the nominal codes) |
-| AM-PM to the 1 dB input (degrees) | not run | 9.70 |
+| Output 1 dB compression, trimmed codes (mV peak) | 41.18 (53.53 at the nominal codes) | 140.65 (150.61 at the nominal codes) |
+| AM-PM to the 1 dB input (degrees) | not run | 11.44 |
 | Least Re(Z), ai_re (ohm) | 3.16 | 3.45 |
-| Centre after trim (MHz) | 197.92 | 199.48 |
-| Midband gain after trim (dB) | 29.28 | 39.19 |
+| Centre after trim (MHz) | 197.92 | 199.58 |
+| Midband gain after trim (dB) | 29.28 | 37.84 |
 | Input noise, tt and ss_1v7_m20 (nV/rtHz) | 10.30, 11.51 | 11.87, 11.07 |
 | Supply power, trimmed codes (mW) | 3.51 | 4.06 |
-| Trim codes (gm, ca, cb) | 3, 6, 5 | 4, 9, 6 |
+| Trim codes (gm, ca, cb) | 3, 6, 5 | 4, 9, 9 |
 
-The linear tank's larger L and gm_mid at 2.2 mS raise the gain by about 10
-dB, and tank 2 now holds its inductance up to t2's 170 mV at the 1 dB point,
+The linear tank's larger L and gm_mid at 2.2 mS raise the gain by about 9
+dB, and tank 2 now holds its inductance up to t2's 183 mV at the 1 dB point,
 so the stretch row is met at the codes where the amplifier is used. Tank
 1's Cff went from 4.2 to 4.5 um and its fixed MIM from 11.3 to 12.0 um with
 it (design notes, section 36). The linear tank's poly degeneration does not
 follow the pair's g over the gm code and the res corner, so tank 2's f0 step
-misses its row and its real part falls at the hot, low-res crossing. Two
-triode-degenerated cells were tried and recorded (design notes, sections 37
-and 38), and the second met the f0 step but missed the overdrive recovery,
-so the amplifier keeps the poly cell for now.
+misses its row and its real part on its own bias falls below zero at the
+hot, low-res crossing. Two triode-degenerated cells were tried and recorded
+(design notes, sections 37 and 38), and the second met the f0 step but
+missed the overdrive recovery, so the amplifier keeps the poly cell for
+now. Stage 2 compresses by detuning alone since its cascode gate is held,
+so AM-PM to the 1 dB point misses the project's row of 10 degrees (design
+notes, section 39).
 
 ### Nominal codes
 
 The second table gives the figures of `make typ` (typ_ac) at tt and the
 nominal codes (gm 4, ca 7, cb 7), from the typ_ac run at tt of the same
-`.ci/run` (the same deck as `make typ`). At these codes the centre is 1.5%
+run (the same deck as `make typ`). At these codes the centre is 3.7%
 high; the trim brings it back (first table).
 
 | Figure | Value |
 |---|---|
-| Midband gain (dB) | 36.36 |
-| Centre, mean of the -3 dB edges (MHz) | 203.10 |
-| -3 dB bandwidth (MHz) | 42.16 |
-| Stage 1 alone, centre and bandwidth (MHz) | 217.96, 32.82 |
-| Stage 2 alone, centre and bandwidth (MHz) | 187.87, 27.24 |
-| Rejection at 100 and 400 MHz (dB) | 34.53, 34.05 |
-| Reverse transmission, tank 2 to tank 1, below forward (dB) | 73.63 |
-| Input noise at 200 MHz (nV/rtHz) | 12.24 |
+| Midband gain (dB) | 37.63 |
+| Centre, mean of the -3 dB edges (MHz) | 207.45 |
+| -3 dB bandwidth (MHz) | 33.85 |
+| Stage 1 alone, centre and bandwidth (MHz) | 217.81, 32.99 |
+| Stage 2 alone, centre and bandwidth (MHz) | 194.80, 32.69 |
+| Rejection at 100 and 400 MHz (dB) | 36.33, 34.89 |
+| Reverse transmission, tank 2 to tank 1, below forward (dB) | 74.56 |
+| Input noise at 200 MHz (nV/rtHz) | 12.25 |
 
 ### Range and drift
 
 The crossings of the supply, temperature and process ranges are in
 `doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
-Both were run on 2026-12-25 with every cell extracted, arita_tank_lin as
-tank 2 and tank 1's Cff at 4.5 um. One trim is meant to hold over the whole
+Both were run on 2026-12-26 with every cell extracted and tank 2's
+cascode gate held by 2 pF. One trim is meant to hold over the whole
 range. The bias reference's core resistor is 69% n-diffusion, so that the
 tanks' gm at a fixed code holds over temperature (design notes, section
 17).
 
 `make crossings` trimmed each of the seven crossings and 8 fixed-seed
-mismatch samples at each. Six crossings meet every whole-range goal, the
-least gain after trim being 31.21 dB (ff_1v9_m20_rc_high). At
-ss_1v7_85_rc_low the least Re(Z) is -21.04 ohm in the set-up of the linear
-tank driven by gm_mid (tank 1 alone keeps 2.71 ohm there), and some mismatch
-samples' banks sit one code from their stop, so both goals are open in
+mismatch samples at each. Every crossing meets every whole-range goal, the
+least Re(Z) in ai_re being 2.71 ohm (tank 1 alone at ss_1v7_85_rc_low) and
+the least gain after trim 31.31 dB (ff_1v9_m20_rc_high). The linear tank
+alone on its own bias, which `make crossings` does not run, still falls to
+-12.68 ohm at ss_1v7_85_rc_low (tank_re_lin), so that crossing is open in
 `signoff/pending` (crossings). At the three locked corners every row is met
-except the project's own f0-step row.
+except the project's own f0-step and AM-PM rows.
 
 `make retrim` trimmed at -20 C, 27 C and 85 C and held each trim's codes
-from -20 C to 85 C. At tt the centre moved at most 2.40%, at the hot
-crossing (ss, 1.7 V, res and cap low) up to 1.10% and at the cold crossing
-(ff, 1.9 V, res and cap high) up to 10.99%, so a die must be trimmed again
-after its temperature moves 11 K. The goal of 1.2% stays open in
+from -20 C to 85 C. At tt the centre moved at most 2.39%, at the hot
+crossing (ss, 1.7 V, res and cap low) up to 1.89% and at the cold crossing
+(ff, 1.9 V, res and cap high) up to 9.99%, so a die must be trimmed again
+after its temperature moves 21 K. The goal of 1.2% stays open in
 `signoff/pending` (retrim).
 
 ### Model
 
 The model picked the transistor trim's codes at all three corners. Its
 predicted centre, gain and noise beside the transistors' at the model's
-codes are given below from the model bench runs of 2026-12-25 on the same
-cells (`make model` at each corner; centre in MHz, gain in dB, noise in
-nV/rtHz).
+codes are given below from the model bench's runs in the same `make test`
+(the bench that `make model` runs, at each corner; centre in MHz, gain in
+dB, noise in nV/rtHz).
 
 | Corner | Model's codes (gm, ca, cb) | Centre, model / transistors | Gain, model / transistors | Noise, model / transistors |
 |---|---|---|---|---|
-| tt | 4, 9, 6 | 199.91 / 199.48 | 39.14 / 39.19 | 12.21 / 11.87 |
-| ss_1v7_m20 | 5, 6, 3 | 198.79 / 198.33 | 38.02 / 38.01 | 11.27 / 11.07 |
-| ff_1v9_85 | 2, 8, 4 | 197.71 / 196.80 | 38.58 / 38.53 | 11.28 / 10.98 |
+| tt | 4, 9, 9 | 200.25 / 199.58 | 37.91 / 37.84 | 12.27 / 11.87 |
+| ss_1v7_m20 | 5, 6, 5 | 199.74 / 199.05 | 37.61 / 37.45 | 11.59 / 11.07 |
+| ff_1v9_85 | 2, 8, 5 | 200.31 / 199.35 | 38.70 / 38.67 | 11.41 / 10.98 |
 
 ## 3 Set-up
 
@@ -237,7 +250,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | Command | Does |
 |---|---|
 | `make typ` | Runs the whole amplifier on transistors at typical: AC response, .noise and the 300-cycle clock transient |
-| `make test` | Installs the Python packages in `build/venv`, draws and extracts the eight cells, runs pytest, then `signoff run` on `signoff/arita.toml` and on each block's configuration side by side |
+| `make test` | Installs the Python packages in `build/venv`, draws and extracts the eight cells, runs pytest, then `signoff run` on `signoff/arita.toml`, on each block's configuration and on `signoff/arita_hot.toml` side by side |
 
 `make trim CORNER=ss_1v7_m20` runs the trim search at one corner and prints
 the codes that centre the band, with the untrimmed error.
@@ -289,7 +302,7 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in
 | `benches/` | ngspice decks; `benches/blocks/` holds the block benches |
 | `layout/` | Magic Tcl of each leaf cell, their shared helpers, the plot script of the views, and the configuration through which `make pex` extracts them |
 | `arita/` | ngspice runner, measurements, trim search, model and its bench, post-processing, datasheet |
-| `signoff/` | Locked limits, the amplifier's configuration, one configuration a block, the corners of the block configurations, open items |
+| `signoff/` | Locked limits, the amplifier's configuration, one configuration a block, the corners of the block configurations, the real-part rows at the slow, hot corners (`arita_hot.toml`), open items |
 | `runs/` | Configurations of the recorded runs outside CI |
 | `tests/` | pytest, with its inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet and its plots, design review table, design notes, crossing and re-trim tables, layout views |
