@@ -2255,10 +2255,11 @@ gm 4, ca 9 and cb 9 at tt (cb 6 before), the gain after trim is 37.84,
 37.45 and 38.67 dB (39.19, 38.01 and 38.53 before), and the output 1 dB
 point rose from 130.57 to 140.65 mV. AM-PM to the 1 dB input rose from 9.70
 to 11.44 degrees, which misses the project's row of 10 degrees. The phase
-against output amplitude did not change (about -9.7 degrees at 130 mV in
-both), but the coupling's negative conductance faded with swing, which
-lowered stage 2's Q as the level rose, so the old cell lost gain early and
-with a phase lead. Without it stage 2 compresses by detuning alone, and the
+against output amplitude barely changed (-9.5 and -9.8 degrees at 130 mV,
+read between the sweep's levels), while the gain now falls more slowly with
+level. That fits a negative conductance from the coupling that faded with
+swing, so that the old cell lost Q, and with it gain and some phase lag, as
+the level rose. Without it stage 2 compresses by detuning alone, and the
 phase at the 1 dB point is then set by stage 2's offset from 200 MHz in its
 own half-bandwidths. Stage 2's Q is held down by the tank's own parallel
 loss (7.98 kohm in the model bench's fit at tt, against R2's 12.5 kohm), so

@@ -63,22 +63,22 @@ The corners are tt (27 C, 1.8 V), ss_1v7_m20 (slow, 1.7 V, -20 C, res and
 cap high) and ff_1v9_85 (fast, 1.9 V, 85 C, res and cap low).
 
 The first table holds every row of the specification and the project's own
-rows. Its figures come from `make test` on the cells and layout of commit
-a13940e, run on this machine on 2026-12-25 (22:48 to 23:09 UTC, 21.2 minutes
-on 8 cores). It passed the 174 pytest tests, and `signoff run` ended with
-SIGNOFF FAIL on `signoff/arita.toml` with two failed items,
-tank2_f0_step_pct, then listed in `signoff/pending`, and am_pm_deg, listed
-there after the run (the lock equal to the shared copy and both planted
-circuit faults caught). It ended with SIGNOFF PASS on each of the eight
-block configurations and on `signoff/arita_hot.toml`,
-`signoff/arita_tank.toml` with its planted layout fault caught. Every figure
-is taken with all eight leaf cells simulated from their extraction (Magic,
-capacitance only, parallel fingers merged by `make pex`), joined by the top
-level's estimated wire loads. Centre, bandwidth, gain, rejection, noise,
-clock gain, compression and recovery are taken at the codes that each
+rows. Its figures come from `make test` run on this machine on 2026-12-26
+(00:44 to 01:03 UTC, 18.8 minutes on 8 cores), on the cells, layout,
+configurations and open items as committed here. It passed the 174 pytest
+tests, and `signoff run` ended with SIGNOFF OPEN on `signoff/arita.toml`,
+whose two failed items, tank2_f0_step_pct and am_pm_deg, are listed in
+`signoff/pending` (the lock equal to the shared copy and both planted circuit
+faults caught), and with SIGNOFF PASS on each of the eight block
+configurations and on `signoff/arita_hot.toml`, `signoff/arita_tank.toml`
+with its planted layout fault caught. It was not a `--release` run. Every
+figure is taken with all eight leaf cells simulated from their extraction
+(Magic, capacitance only, parallel fingers merged by `make pex`), joined by
+the top level's estimated wire loads. Centre, bandwidth, gain, rejection,
+noise, clock gain, compression and recovery are taken at the codes that each
 bench's own trim search found at each corner. The same figures, with the
-model's fits, budget, the layout table and plots, are in the datasheet,
-which `make datasheet` wrote from that run's folders.
+model's fits, budget, the layout table and plots, are in the datasheet, which
+`make datasheet` wrote from that run's folders.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
