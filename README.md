@@ -78,7 +78,10 @@ the top level's estimated wire loads. Centre, bandwidth, gain, rejection,
 noise, clock gain, compression and recovery are taken at the codes that each
 bench's own trim search found at each corner. The same figures, with the
 model's fits, budget, the layout table and plots, are in the datasheet, which
-`make datasheet` wrote from that run's folders.
+`make datasheet` wrote from that run's folders. A clean-clone `.ci/run` of
+commit ea6bf48 (2026-12-26, 01:03 to 01:27 UTC, empty HOME, ../shared beside
+it) gave the same figures and verdicts and exited 0 in 24.0 minutes on 8
+cores, under the 30-minute aim.
 
 | Row | Limit | tt | ss_1v7_m20 | ff_1v9_85 |
 |---|---|---|---|---|
