@@ -403,10 +403,11 @@ def goals_section(names, records):
         "6 Goals",
         "=======",
         "",
-        paragraph(f"One trim must hold over the whole range, so each crossing is held to four "
-                  f"goals of the project: every trim (nominal and mismatch samples) picks a gm "
-                  f"code from {GM_GOAL[0]} to {GM_GOAL[1]} with both banks at least "
-                  f"{BANK_GOAL_STEPS} codes from their stops, the inductor's least Re(Z) over "
+        paragraph(f"The project aims for one trim that holds over the whole range. Toward that "
+                  f"aim, each crossing is held to four goals of the project: every trim "
+                  f"(nominal and mismatch samples) picks a gm code from {GM_GOAL[0]} to "
+                  f"{GM_GOAL[1]} with both banks at least {BANK_GOAL_STEPS} codes from their "
+                  f"stops, the inductor's least Re(Z) over "
                   f"every code is at least {RE_GOAL_OHM:.0f} ohm, and the gain after the nominal "
                   f"trim is at least {GAIN_GOAL_DB:.0f} dB. A figure in parentheses is the worst "
                   "value (bank distance in codes, Re(Z) in ohm, gain in dB)."),

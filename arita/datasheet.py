@@ -696,7 +696,8 @@ def code_cell(value):
 PORTS = [
     ["in", "input", "Clock input from a 200 ohm source, coupled through 2.9 pF to the input "
                     "transconductor, so it needs no DC level of its own"],
-    ["out", "output", "Source-follower output, rated into 200 fF, DC level near 0.5 V"],
+    ["out", "output", ("Source-follower output, rated into 200 fF, DC level near 0.5 V at tt, "
+                      "moving with process, supply and temperature")],
     ["vdd", "supply", "1.8 V supply, 1.7 V to 1.9 V"],
     ["vss", "ground", "Ground and substrate"],
     ["gm2..gm0", "input", "Gyrator bias code shared by both tanks, gm2 the most significant bit. "
@@ -752,7 +753,7 @@ def description_section(context):
     drawn = amplifier.drawn
     if set(drawn) >= set(CELLS):
         netlist = ("Every leaf cell is drawn, and every figure of the amplifier is taken with all "
-                   "seven cells simulated from their extraction, with parallel fingers merged, "
+                   f"{len(CELLS)} cells simulated from their extraction, with parallel fingers merged, "
                    "joined by the top level's estimated wire loads.")
     elif drawn:
         netlist = (f"The drawn cells ({', '.join(drawn)}) are simulated from their extraction in "
@@ -836,7 +837,9 @@ def retrim_section(context):
                   f"{retrim['netlist']})."), "",
         rst_table(["Setup", "Trim (C)", "Codes (gm, ca, cb)", "Excursion (%)",
                    "Leaves +-2% after (K)"], retrim["trims"]), "",
-        paragraph(f"The largest excursion is {largest_text}. {retrim['statement']}"), ""]
+        paragraph(f"The largest excursion is {largest_text}. {retrim['statement']} A die must "
+                  "also be trimmed again after its supply moves, since codes found at ff_1v9_85 "
+                  "and held while the supply falls to 1.7 V leave 200 MHz +-2%."), ""]
 
 
 def spec_section(context):

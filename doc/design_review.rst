@@ -440,3 +440,9 @@ is covered now.
      - high
      - 2 pF from pcas to vdd in arita_tank_lin.
      - Now: signoff/arita_hot.toml (tank_re_lin, ai_re).
+   * - N21
+     - Held codes from ff_1v9_85 leave 200 MHz +-2% when the supply falls
+       to 1.7 V; the re-trim rule named only temperature.
+     - medium
+     - The datasheet and README name supply moves.
+     - Run: trim at ff_1v9_85, vdd 1.7 V, codes held.

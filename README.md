@@ -209,12 +209,12 @@ high; the trim brings it back (first table).
 ### Range and drift
 
 The crossings of the supply, temperature and process ranges are in
-`doc/crossings.rst` and the drift with the codes held in `doc/retrim.rst`.
-Both were run on 2026-12-26 with every cell extracted and tank 2's
-cascode gate held by 2 pF. One trim is meant to hold over the whole
-range. The bias reference's core resistor is 69% n-diffusion, so that the
-tanks' gm at a fixed code holds over temperature (design notes, section
-17).
+`doc/crossings.rst` and the drift with the codes held in
+`doc/retrim.rst`. Both were run on 2026-12-26 with every cell extracted
+and tank 2's cascode gate held by 2 pF. A trim holds only near the
+supply and temperature at which it was made (datasheet, section 5). The
+bias reference's core resistor is 69% n-diffusion, so that the tanks' gm
+at a fixed code holds over temperature (design notes, section 17).
 
 `make crossings` trimmed each of the seven crossings and 8 fixed-seed
 mismatch samples at each. Every crossing meets every whole-range goal, the
