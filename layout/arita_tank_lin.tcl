@@ -106,13 +106,16 @@ rect m4 [expr {$unit_right - 0.5}] -1 [expr {$unit_right + 1.4}] 1
 load $top
 
 # two MIMs in a column at x, top plates joined on m4 down the centre and
-# bottom plates joined on m3 across the gap
+# bottom plates joined on m3 across the gap; returns that m3 bar's x, from
+# which the caller routes the bottom plates
 proc mim_pair {cell side x y1 y2} {
     place_mim $cell $side $x $y1
     place_mim $cell $side $x $y2
     vbar m4 $x $y1 $y2 1.0
-    vbar m3 [expr {$x - 6.0}] [expr {min($y1, $y2) + $side / 2.0}] \
+    set bottom_x [expr {$x - 6.0}]
+    vbar m3 $bottom_x [expr {min($y1, $y2) + $side / 2.0}] \
         [expr {max($y1, $y2) - $side / 2.0}] 1.0
+    return $bottom_x
 }
 
 # ------------------------------------------------------------------------------
@@ -492,7 +495,7 @@ set ng_half [expr {$mim(ngate) / 2.0}]
 set ng_x    [expr {$src_b_x + 2.5 + $ng_half}]
 set ng_y1   $pair_pad
 set ng_y2   [expr {$ng_y1 - $mim(ngate) - 2.2}]
-mim_pair tank_lin_ngate $mim(ngate) $ng_x $ng_y1 $ng_y2
+set ng_vss  [mim_pair tank_lin_ngate $mim(ngate) $ng_x $ng_y1 $ng_y2]
 
 set ng_via [expr {$src_b_x + 0.2}]
 via $tail_g7 $pair_pad 1 2
@@ -501,7 +504,6 @@ via $ng_via $pair_pad 2 4
 m3_patch $ng_via $pair_pad
 hbar m4 $pair_pad $ng_via $ng_x 1.0
 
-set ng_vss [expr {$ng_x - 6.0}]
 vbar m3 $ng_vss [expr {$ng_y2 - $ng_half}] $deg_bottom 1.0
 via $ng_vss $deg_bottom 3 4
 hbar m4 $deg_bottom $ring_r $ng_vss 0.6
@@ -518,12 +520,11 @@ set pm_half [expr {$mim(pcas) / 2.0}]
 set pm_x    [expr {$src_r + 2.0 + $pm_half}]
 set pm_y1   $cas_y
 set pm_y2   [expr {$pm_y1 + $mim(pcas) + 2.2}]
-mim_pair tank_lin_pcas $mim(pcas) $pm_x $pm_y1 $pm_y2
+set pm_vdd  [mim_pair tank_lin_pcas $mim(pcas) $pm_x $pm_y1 $pm_y2]
 
 via $pc_x $cas_y 3 4
 hbar m4 $cas_y $pc_x $pm_x 1.0
 
-set pm_vdd [expr {$pm_x - 6.0}]
 set pm_tap [expr {$src_r - 0.3}]
 set pm_top [expr {$src_y + $src_ring}]
 stack $pm_tap $pm_top 1 3
